@@ -1,0 +1,40 @@
+PDK_ROOT ?= /opt/pdk
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+JOBS ?= 6
+export TMPDIR := /tmp
+
+# kit cells that signoff supplies to the benches itself
+BENCH_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_2
+
+.PHONY: all ctrl array test march signoff clean
+
+all: ctrl array
+
+ctrl: build/ctrl/sram_ctrl.sp
+
+build/ctrl/sram_ctrl.json: rtl/sram_ctrl.sv
+	mkdir -p build/ctrl
+	yosys -q -l build/ctrl/synth.log -p "read_verilog -sv $<; synth -top sram_ctrl -flatten; \
+	  dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; abc -liberty $(LIBERTY) -dont_use *lpflow* -dont_use *_0; opt_clean; \
+	  write_json $@; write_verilog -noattr build/ctrl/sram_ctrl.v"
+
+build/ctrl/sram_ctrl.sp: build/ctrl/sram_ctrl.json scripts/ctrl_netlist.py
+	python3 scripts/ctrl_netlist.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ --skip $(BENCH_CELLS)
+
+array: spice/sram_array.sp spice/sram16x16.sp
+
+spice/sram_array.sp spice/sram16x16.sp: scripts/gen_netlists.py
+	python3 $< spice
+
+test: all
+	python3 -m pytest -q tests
+
+march: all
+	signoff sim signoff/sram.toml march --corner tt --at vdd=1.35,1.8 -j 2
+
+signoff: all
+	signoff run signoff/sram.toml -j $(JOBS)
+
+clean:
+	rm -rf build

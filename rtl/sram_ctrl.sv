@@ -1,0 +1,57 @@
+module sram_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        cs,
+    input  logic        we,
+    input  logic [15:0] d,
+    input  logic        rdone,
+    input  logic        rwlr,
+    output logic        rd_en,
+    output logic        wr_en,
+    output logic        pre_n,
+    output logic        wde,
+    output logic [15:0] din
+);
+
+    // reset synchroniser
+    logic [1:0] rst_sync;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) rst_sync <= 2'b00;
+        else        rst_sync <= {rst_sync[0], 1'b1};
+    wire rst_ok = rst_sync[1];
+
+    // command registers
+    // wde holds the write bitlines until the next edge, long after the word line has fallen
+    logic read_q;
+    always_ff @(posedge clk or negedge rst_ok)
+        if (!rst_ok) begin
+            read_q <= 1'b0;
+            wde    <= 1'b0;
+        end else begin
+            read_q <= cs & ~we;
+            wde    <= cs & we;
+        end
+
+    // data register
+    always_ff @(posedge clk or negedge rst_ok)
+        if (!rst_ok)       din <= '0;
+        else if (cs && we) din <= d;
+
+    // read ends on rdone, long before the next edge clears it
+    logic done;
+    always_ff @(posedge clk or posedge rdone)
+        if (rdone) done <= 1'b1;
+        else       done <= 1'b0;
+
+    assign rd_en = read_q & ~done;
+
+    // write enable is the clock-high phase of a write cycle, gated glitch-free
+    logic wr_gate;
+    always_latch
+        if (!clk) wr_gate = cs & we & rst_ok;
+    assign wr_en = clk & wr_gate;
+
+    // precharge stays off until the read word line is back low
+    assign pre_n = rst_ok & (rd_en | rwlr);
+
+endmodule

@@ -1,0 +1,49 @@
+"""Cycle patterns and input timing shared by the bench generator and the march checker."""
+
+PERIOD_NS = 20.0
+EDGE_NS = 0.1
+RESET_CYCLES = 3
+WORD_BITS = 16
+ROWS = 16
+
+CHECKER_EVEN = 0x5555
+CHECKER_ODD = 0xAAAA
+ALL_ONES = 0xFFFF
+
+
+def checkerboard(row):
+    return CHECKER_EVEN if row % 2 == 0 else CHECKER_ODD
+
+
+def inverse(word):
+    return ~word & ALL_ONES
+
+
+def march():
+    """Checkerboard into every row, then each row read and inverted in turn, then the inverse read from row 15 down.
+
+    Reading and rewriting row by row makes an aliased row read back wrong, and
+    every read after the first flips all 16 outputs.
+    """
+    operations = [("write", row, checkerboard(row)) for row in range(ROWS)]
+    for row in range(ROWS):
+        operations.append(("read", row, checkerboard(row)))
+        operations.append(("write", row, inverse(checkerboard(row))))
+    operations += [("read", row, inverse(checkerboard(row))) for row in reversed(range(ROWS))]
+    return operations
+
+
+def power():
+    """Warm-up, then writes and reads alternating over changing rows with 0000 and FFFF, so cells, D and Q toggle."""
+    warm_up = [("write", 0, 0x0000), ("write", 1, ALL_ONES), ("write", 2, 0x0000), ("write", 3, ALL_ONES),
+               ("read", 1, ALL_ONES), ("read", 2, 0x0000)]
+    measured = []
+    for row in range(4):
+        word = ALL_ONES if row % 2 == 0 else 0x0000
+        measured += [("write", row, word), ("read", row, word)]
+    return warm_up, measured
+
+
+def cycle_start_ns(cycle):
+    """Rising CLK edge of an operation's cycle; operations follow the reset cycles."""
+    return (RESET_CYCLES + cycle) * PERIOD_NS + PERIOD_NS / 2
