@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 # kit cells that signoff supplies to the benches itself
 BENCH_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_2
 
-.PHONY: all ctrl array test march signoff clean
+.PHONY: all ctrl array test march signoff check clean
 
 all: ctrl array
 
@@ -33,8 +33,17 @@ test: all
 march: all
 	signoff sim signoff/sram.toml march --corner tt --at vdd=1.35,1.8 -j 2
 
+# every configuration in signoff/, then the list of what is still open
 signoff: all
-	signoff run signoff/sram.toml -j $(JOBS)
+	@status=0; start=$$(date +%s); \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	    signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+check: test signoff
 
 clean:
 	rm -rf build

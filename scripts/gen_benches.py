@@ -55,15 +55,15 @@ def control(lines):
     return [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"] + lines + [".endc", ".end"]
 
 
-def march():
-    operations = pat.march()
+def march(rows=pat.ROWS, data="march.dat"):
+    operations = pat.march(rows)
     end_ns = pat.cycle_start_ns(len(operations)) + pat.PERIOD_NS / 2
-    deck = ["sram16x16 march: checkerboard, row-by-row inverse, inverse read from row 15 down", HEADER,
-            ".include benches/harness.sp"]
+    deck = [f"sram16x16 march on rows 0 to {rows - 1}: checkerboard, row-by-row inverse, inverse read from the last row down",
+            HEADER, ".include benches/harness.sp"]
     deck += stimulus(operations, pat.RESET_CYCLES + len(operations) + 1, end_ns)
     deck.append(".save " + " ".join(f"v({node})" for node in MEASURED))
     deck.append(f".tran 0.1n {end_ns:g}n")
-    deck += control(["run", "wrdata march.dat " + " ".join(f"v({node})" for node in MEASURED)])
+    deck += control(["run", f"wrdata {data} " + " ".join(f"v({node})" for node in MEASURED)])
     return "\n".join(deck) + "\n"
 
 
@@ -114,6 +114,7 @@ def main():
     parser.add_argument("folder", nargs="?", default="benches")
     folder = Path(parser.parse_args().folder)
     (folder / "march.sp").write_text(march())
+    (folder / "march8.sp").write_text(march(pat.SHORT_MARCH_ROWS, "march8.dat"))
     (folder / "power.sp").write_text(power())
     (folder / "standby.sp").write_text(standby())
 

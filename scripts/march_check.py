@@ -4,6 +4,7 @@
 Reads the deck's wrdata file (march.dat) from $SIGNOFF_DIR, or the path given,
 and prints bits_ok, t_access_ns and the per-stage edge times.
 """
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -105,16 +106,21 @@ def report(result):
 
 
 def main():
-    if len(sys.argv) > 1:
-        path = Path(sys.argv[1])
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--rows", type=int, default=pat.ROWS, help="rows that the march covers")
+    parser.add_argument("--data", default="march.dat", help="wrdata file in $SIGNOFF_DIR")
+    parser.add_argument("path", nargs="?", help="wrdata file, in place of --data")
+    args = parser.parse_args()
+    if args.path:
+        path = Path(args.path)
     else:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             print("march_check: SIGNOFF_DIR is not set and no file was given", file=sys.stderr)
             return 2
-        path = Path(folder) / "march.dat"
+        path = Path(folder) / args.data
     try:
-        result = check(load(path), pat.march())
+        result = check(load(path), pat.march(args.rows))
     except MarchError as error:
         print(f"march_check: {error}", file=sys.stderr)
         return 1

@@ -19,18 +19,21 @@ def inverse(word):
     return ~word & ALL_ONES
 
 
-def march():
-    """Checkerboard into every row, then each row read and inverted in turn, then the inverse read from row 15 down.
+def march(rows=ROWS):
+    """Checkerboard into every row, then each row read and inverted in turn, then the inverse read from the last row down.
 
     Reading and rewriting row by row makes an aliased row read back wrong, and
     every read after the first flips all 16 outputs.
     """
-    operations = [("write", row, checkerboard(row)) for row in range(ROWS)]
-    for row in range(ROWS):
+    operations = [("write", row, checkerboard(row)) for row in range(rows)]
+    for row in range(rows):
         operations.append(("read", row, checkerboard(row)))
         operations.append(("write", row, inverse(checkerboard(row))))
-    operations += [("read", row, inverse(checkerboard(row))) for row in reversed(range(ROWS))]
+    operations += [("read", row, inverse(checkerboard(row))) for row in reversed(range(rows))]
     return operations
+
+
+SHORT_MARCH_ROWS = 2
 
 
 def power():

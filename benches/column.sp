@@ -1,0 +1,193 @@
+column: one data column and the replica column through write, read and sense
+
+* supplies, the bench buffers run from their own
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* stimulus, 100 ps edges into buf_2 cells
+vd d_in 0 pwl(0 {vdd} 14n {vdd} 14.1n 0 34n 0 34.1n {vdd} 48n {vdd} 48.1n 0)
+vwde wde_in 0 pwl(0 0 0.5n 0 0.6n {vdd} 5n {vdd} 5.1n 0 14.5n 0 14.6n {vdd} 19n {vdd} 19.1n 0 28.5n 0 28.6n {vdd} 33n {vdd} 33.1n 0 34.5n 0 34.6n {vdd} 39n {vdd} 39.1n 0 48.5n 0 48.6n {vdd} 53n {vdd} 53.1n 0)
+vwwl wwl_in 0 pwl(0 0 1.5n 0 1.6n {vdd} 4n {vdd} 4.1n 0 15.5n 0 15.6n {vdd} 18n {vdd} 18.1n 0 35.5n 0 35.6n {vdd} 38n {vdd} 38.1n 0 49.5n 0 49.6n {vdd} 52n {vdd} 52.1n 0)
+vwwl_other wwl_other_in 0 pwl(0 0 1.5n 0 1.6n {vdd} 4n {vdd} 4.1n 0 29.5n 0 29.6n {vdd} 32n {vdd} 32.1n 0)
+vpre pre_in 0 pwl(0 0 6.5n 0 6.6n {vdd} 12.5n {vdd} 12.6n 0 20.5n 0 20.6n {vdd} 26.5n {vdd} 26.6n 0 40.5n 0 40.6n {vdd} 46.5n {vdd} 46.6n 0 54.5n 0 54.6n {vdd} 60.5n {vdd} 60.6n 0)
+vrd rd_in 0 pwl(0 0 6.5n 0 6.6n {vdd} 11.5n {vdd} 11.6n 0 20.5n 0 20.6n {vdd} 25.5n {vdd} 25.6n 0 40.5n 0 40.6n {vdd} 45.5n {vdd} 45.6n 0 54.5n 0 54.6n {vdd} 59.5n {vdd} 59.6n 0)
+vrwl rwl_in 0 pwl(0 0 7n 0 7.1n {vdd} 12n {vdd} 12.1n 0 21n 0 21.1n {vdd} 26n {vdd} 26.1n 0 41n 0 41.1n {vdd} 46n {vdd} 46.1n 0 55n 0 55.1n {vdd} 60n {vdd} 60.1n 0)
+
+xbuf_d d_in 0 0 vbench vbench d sky130_fd_sc_hd__buf_2
+xbuf_wde wde_in 0 0 vbench vbench wde sky130_fd_sc_hd__buf_2
+xbuf_wwl wwl_in 0 0 vbench vbench wwl sky130_fd_sc_hd__buf_2
+xbuf_wwl_other wwl_other_in 0 0 vbench vbench wwl_other sky130_fd_sc_hd__buf_2
+xbuf_pre pre_in 0 0 vbench vbench pre_n sky130_fd_sc_hd__buf_2
+xbuf_rd rd_in 0 0 vbench vbench rd_en sky130_fd_sc_hd__buf_2
+xbuf_rwl rwl_in 0 0 vbench vbench rwl sky130_fd_sc_hd__buf_2
+xbuf_rwlr rwl_in 0 0 vbench vbench rwlr sky130_fd_sc_hd__buf_2
+xbuf_rwl_other 0 0 0 vbench vbench rwl_other sky130_fd_sc_hd__buf_2
+
+* rest of each row, wire and 16 more cells
+cwwl wwl 0 40f
+cwwl_other wwl_other 0 40f
+crwl rwl 0 15f
+crwlr rwlr 0 15f
+crwl_other rwl_other 0 15f
+
+* data column, row 0 addressed, rows 1 to 15 written together
+xwrite d wde wbl wblb vdd 0 write_driver
+xcell0 wbl wblb wwl rwl rbl vdd 0 bitcell
+xcell1 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
+xcell2 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
+xcell3 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
+xcell4 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
+xcell5 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
+xcell6 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
+xcell7 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
+xcell8 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
+xcell9 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
+xcell10 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
+xcell11 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
+xcell12 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
+xcell13 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
+xcell14 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
+xcell15 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
+xread rbl pre_n sae saeb q vdd 0 read_column
+cwbl wbl 0 7f
+cwblb wblb 0 7f
+crbl rbl 0 7f
+
+* output load
+xq_load q 0 0 vdd vdd q_next sky130_fd_sc_hd__inv_2
+cq q 0 5f
+
+* replica column
+xreplica0 rwlr rrbl vdd 0 replica_cell
+xreplica1 rwlr rrbl vdd 0 replica_cell
+xreplica2 rwlr rrbl vdd 0 replica_cell
+xreplica3 rwlr rrbl vdd 0 replica_cell
+xreplica_load4 rwl_other rrbl vdd 0 replica_load
+xreplica_load5 rwl_other rrbl vdd 0 replica_load
+xreplica_load6 rwl_other rrbl vdd 0 replica_load
+xreplica_load7 rwl_other rrbl vdd 0 replica_load
+xreplica_load8 rwl_other rrbl vdd 0 replica_load
+xreplica_load9 rwl_other rrbl vdd 0 replica_load
+xreplica_load10 rwl_other rrbl vdd 0 replica_load
+xreplica_load11 rwl_other rrbl vdd 0 replica_load
+xreplica_load12 rwl_other rrbl vdd 0 replica_load
+xreplica_load13 rwl_other rrbl vdd 0 replica_load
+xreplica_load14 rwl_other rrbl vdd 0 replica_load
+xreplica_load15 rwl_other rrbl vdd 0 replica_load
+xsense rrbl pre_n rd_en rdone sae saeb vdd 0 replica_sense
+crrbl rrbl 0 7f
+
+* controller input on rdone
+xrdone_load rdone 0 0 vdd vdd rdone_next sky130_fd_sc_hd__buf_2
+
+* the other 15 latches on sae, with a bitline that stays high
+xidle1 rbl_idle pre_n sae saeb q_idle1 vdd 0 read_column
+xidle2 rbl_idle pre_n sae saeb q_idle2 vdd 0 read_column
+xidle3 rbl_idle pre_n sae saeb q_idle3 vdd 0 read_column
+xidle4 rbl_idle pre_n sae saeb q_idle4 vdd 0 read_column
+xidle5 rbl_idle pre_n sae saeb q_idle5 vdd 0 read_column
+xidle6 rbl_idle pre_n sae saeb q_idle6 vdd 0 read_column
+xidle7 rbl_idle pre_n sae saeb q_idle7 vdd 0 read_column
+xidle8 rbl_idle pre_n sae saeb q_idle8 vdd 0 read_column
+xidle9 rbl_idle pre_n sae saeb q_idle9 vdd 0 read_column
+xidle10 rbl_idle pre_n sae saeb q_idle10 vdd 0 read_column
+xidle11 rbl_idle pre_n sae saeb q_idle11 vdd 0 read_column
+xidle12 rbl_idle pre_n sae saeb q_idle12 vdd 0 read_column
+xidle13 rbl_idle pre_n sae saeb q_idle13 vdd 0 read_column
+xidle14 rbl_idle pre_n sae saeb q_idle14 vdd 0 read_column
+xidle15 rbl_idle pre_n sae saeb q_idle15 vdd 0 read_column
+csae sae 0 10f
+csaeb saeb 0 10f
+
+.control
+save v(vbench) v(rwl) v(q) v(rdone) v(xread.sense) v(xcell0.q)
+tran 20p 62n
+
+let supply = v(vbench)[0]
+let half = supply/2
+let high = 0.8*supply
+let low = 0.2*supply
+let failed = 0
+
+* read values after each read, 1 0 1 0
+let q_read1 = -100
+let q_read2 = -100
+let q_read3 = -100
+let q_read4 = -100
+meas tran q_read1 find v(q) at=13.5n
+meas tran q_read2 find v(q) at=27.5n
+meas tran q_read3 find v(q) at=47.5n
+meas tran q_read4 find v(q) at=61.5n
+if q_read1 lt -50 or q_read2 lt -50 or q_read3 lt -50 or q_read4 lt -50
+  let failed = 1
+end
+let reads_ok = (q_read1 gt high) + (q_read2 lt low) + (q_read3 gt high) + (q_read4 lt low)
+
+* cell 0 after each write, 0 1 0
+let cell_write1 = -100
+let cell_write2 = -100
+let cell_write3 = -100
+meas tran cell_write1 find v(xcell0.q) at=19.8n
+meas tran cell_write2 find v(xcell0.q) at=39.8n
+meas tran cell_write3 find v(xcell0.q) at=53.8n
+if cell_write1 lt -50 or cell_write2 lt -50 or cell_write3 lt -50
+  let failed = 1
+end
+let writes_ok = (cell_write1 lt 0.05*supply) + (cell_write2 gt 0.95*supply) + (cell_write3 lt 0.05*supply)
+
+* word line to q, reads 2 to 4 each change q
+let rwl_read2 = -1
+let rwl_read3 = -1
+let rwl_read4 = -1
+let q_edge2 = -1
+let q_edge3 = -1
+let q_edge4 = -1
+meas tran rwl_read2 when v(rwl)=half rise=1 from=20n to=28n
+meas tran rwl_read3 when v(rwl)=half rise=1 from=40n to=48n
+meas tran rwl_read4 when v(rwl)=half rise=1 from=54n to=62n
+meas tran q_edge2 when v(q)=half fall=1 from=20n to=28n
+meas tran q_edge3 when v(q)=half rise=1 from=40n to=48n
+meas tran q_edge4 when v(q)=half fall=1 from=54n to=62n
+let timing_failed = 0
+if rwl_read2 lt 0 or rwl_read3 lt 0 or rwl_read4 lt 0 or q_edge2 lt 0 or q_edge3 lt 0 or q_edge4 lt 0
+  let timing_failed = 1
+end
+let t_rwl_q = vector(3)
+let t_rwl_q[0] = q_edge2 - rwl_read2
+let t_rwl_q[1] = q_edge3 - rwl_read3
+let t_rwl_q[2] = q_edge4 - rwl_read4
+let t_rwl_q_ns = vecmax(t_rwl_q)*1e9
+
+* replica against data sense output, reads of a 0
+let sense_read2 = -1
+let sense_read4 = -1
+let done_read2 = -1
+let done_read4 = -1
+meas tran sense_read2 when v(xread.sense)=half rise=1 from=20n to=28n
+meas tran sense_read4 when v(xread.sense)=half rise=1 from=54n to=62n
+meas tran done_read2 when v(rdone)=half rise=1 from=20n to=28n
+meas tran done_read4 when v(rdone)=half rise=1 from=54n to=62n
+let margin_failed = 0
+if sense_read2 lt 0 or sense_read4 lt 0 or done_read2 lt 0 or done_read4 lt 0
+  let margin_failed = 1
+end
+let margin2 = done_read2 - sense_read2
+let margin4 = done_read4 - sense_read4
+let sense_margin_ps = margin2*1e12
+if margin4 lt margin2
+  let sense_margin_ps = margin4*1e12
+end
+
+if failed eq 0
+  echo "reads_ok = $&reads_ok"
+  echo "writes_ok = $&writes_ok"
+end
+if failed eq 0 and margin_failed eq 0
+  echo "sense_margin_ps = $&sense_margin_ps"
+end
+if failed eq 0 and timing_failed eq 0
+  echo "t_rwl_q_ns = $&t_rwl_q_ns"
+end
+.endc
+
+.end

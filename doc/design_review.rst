@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each finding below was worked as a concrete failing case, and the plan was changed to remove it. No limit was eased. The last column names the test or run that covers the finding in this project, and says so plainly where that part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - End of a write at sf, -40 C: the word-line enable and wde fell on the same edge, the write bitlines returned to VDD while WWL was still high, and a weak cell of the just-written row flipped back in a 6T read through its wide access devices. The write-margin sweep started in that very state, so such a cell passed with a margin of VDD.
+     - serious
+     - wde is a register that holds the bitlines until the next CLK rising edge, while WWL falls with CLK. The wm bench fails a sample that flips at the start of its sweep, and the snm bench prints the butterfly with WWL high and both write bitlines at VDD.
+     - ``write_margin`` at every corner with 30 samples, and ``march_all`` at sf_cold and fs_hot. The dedicated write-end skew bench of one row with mismatch is not built yet and is listed in signoff/pending.
+   * - R2
+     - Access at ss, -40 C: the enable was timed against the predecoder only, while the NOR row select rises through series pFETs. The replica fired before a slow row's bitline had moved, and a runt WWL wrote the next row's data into the previous row.
+     - serious
+     - A dummy row of the same flop, predecode gate and loads times the word-line enables, the enable sits in the last decode stage, and RWLR is driven through the dummy row.
+     - The project's ``row_decoder`` rows at every corner and at ff, 1.98 V, -40 C: no unaddressed word line above 200 mV over every address transition, and RWLR no earlier than the addressed RWL.
+   * - R3
+     - Standby at ff, 125 C, 1.98 V: minimum-length pfet_01v8 leaks 224 nA per um of width, so a macro with such pFETs exceeds 20 uA, and the earlier budget had mistaken this for nFET leakage.
+     - serious
+     - Every pfet_01v8 that is off in standby has L of 0.25 um or more. Write access and read stack nFETs stay at minimum length.
+     - ``standby_current`` and its stretch row at every corner. A per-block leakage bench is not built yet and is listed in signoff/pending.
+   * - R4
+     - Reset test in Icarus: the A and D registers had no reset, so controller outputs stayed unknown, and RST_N released inside the recovery window let part of the sequencer leave reset a cycle late.
+     - serious
+     - Every controller register has a reset, RST_N asserts asynchronously and releases through a two-flop synchroniser, and the address flip-flops sit in the row decoder.
+     - ``ctrl_reset_unknown`` and the cocotb release-offset case belong to the controller bench, which is not built yet and is listed in signoff/pending. The march releases RST_N through the synchroniser at every corner.
+   * - R5
+     - Access at ss, -40 C, 1.62 V: the standard-cell controller on the CLK-to-word-line and rdone-to-sae paths was two to three times slower than budgeted, which left 4.2 to 4.7 ns against 5 ns.
+     - serious
+     - Custom clock buffer and address flip-flops in the row decoder, and a sized sae buffer in replica_sense gated by the read enable level. No standard cell sits on either path.
+     - ``access_1v62`` and ``access_1v35``, with the march printing CLK to RWLR, rdone and sae beside the access time. ``model_agreement`` waits for the model, listed in signoff/pending.
+   * - R6
+     - Read SNM at ff or fs, 125 C, 1.35 V: targets had been set at nominal with 30 mV of slack, while the threshold shift over temperature alone takes more than that.
+     - serious
+     - Targets are means at each row's worst corner, SNM 330 mV and write margin 390 mV, with sigma of 25 mV or less.
+     - ``read_snm`` and ``write_margin`` at all five corners with 30 samples.
+   * - R7
+     - One whole sign-off run: about 35 macro-sized runs, not 16, with a 64-cycle transient of uncertain length, past the 30-minute aim.
+     - serious
+     - Time the march first, save only measured nodes, start standby from .ic, run power for 8 cycles, and aim faults at short rows.
+     - The measured march times and the wall time of the CI run in the README.
+   * - R8
+     - Supply current at tt, 1.8 V, 50 MHz: the controller's clocked flip-flops had been left out of the energy budget.
+     - minor
+     - Controller line of 1.9 pJ a cycle, and D registers clocked only on writes if margin is short.
+     - ``supply_current``.
+   * - R9
+     - The inverse pass read from row 0 up, so its first read returned the word already on Q and a missing sae went unseen.
+     - minor
+     - The inverse pass reads rows 15 down to 0, and the checker fails a read whose expected edge is missing.
+     - The march checker's stuck-latch test in tests/test_march_check.py.
+   * - R10
+     - CI memory and CPU: each kit MOSFET instance copies the kit's binned model cards, so a macro-sized run spends minutes and gigabytes in set-up, and eight at once do not fit the machine.
+     - serious
+     - Budget whole-macro runs by set-up and memory, measure the march's own figures, and give signoff a job count that fits.
+     - The set-up, transient and peak memory of the 8-cycle and 64-cycle tt march in the README.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - With the A3 flip-flop wired to A2, addresses 0 to 15 reach only 8 rows. Each pass of the planned march wrote all 16 rows before reading any, so every read still matched and the march scored 512 bits.
+     - serious
+     - After the checkerboard is written, each row is read and then rewritten with its inverse before the next row is read, and the inverse is read from row 15 down. An aliased row then reads back the inverse where the checkerboard is expected.
+     - The march checker's aliased-row test, and every march.
+   * - S2
+     - Mismatch was run on single cells only, so a replica margin cut too fine for access time still passed every nominal march, while a weak data cell or a strong replica cell would latch a wrong bit.
+     - serious
+     - A fixed-seed mismatch run of a data column, the replica column and their sense stages at 1.35 V and every corner requires the data sense output to settle before rdone, at mean minus three sigma.
+     - The project's ``column_sense_margin`` row.
+   * - S3
+     - The power pattern was left open, and a deck writing and reading one constant word toggles no cell, no D and no Q, which hides about 17 uA.
+     - minor
+     - Writes and reads alternate over four rows with 0000 and FFFF, so cells flip, D and Q toggle on every access, and the average covers one whole repeat.
+     - ``supply_current``.

@@ -1,0 +1,149 @@
+* row decoder of sram16x16
+* Every pfet_01v8 here is 0.25 um long. Which pFETs are off in standby depends on
+* the level the clock stops at and on the last address, so none is left short.
+
+* primitives
+.subckt inv a y vdd vss wn=0.42 wp=0.84
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
+* passes when on is high
+.subckt tgate a b on on_n vdd vss wn=0.42 wp=0.84
+xn b on a vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp b on_n a vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
+* a next to the output, b next to vss
+.subckt nand2 a b y vdd vss wn=0.84 wp=1.0
+xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
+* a next to vdd, c next to the output
+.subckt nor3 a b c y vdd vss wn=0.42 wp=1.5
+xpa n1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb n2 b n1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpc y c n2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnc y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends
+
+* positive-edge flip-flop
+* The slave keeper takes its input from the port hold, so the dummy flop can tie it
+* to vss and clear its slave on every low clock phase.
+.subckt flop_core d q qn ck ck_n hold fb vdd vss
+xin d d_n vdd vss inv wn=0.42 wp=0.84
+xt1 d_n m ck_n ck vdd vss tgate wn=0.42 wp=0.84
+xm m mb vdd vss inv wn=0.84 wp=1.7
+xmk mb mk vdd vss inv wn=0.42 wp=0.42
+xt2 mk m ck ck_n vdd vss tgate wn=0.42 wp=0.42
+xt3 mb s ck ck_n vdd vss tgate wn=0.84 wp=1.7
+xs s qn vdd vss inv wn=1.0 wp=2.0
+xsk qn fb vdd vss inv wn=0.42 wp=0.42
+xt4 hold s ck_n ck vdd vss tgate wn=0.42 wp=0.42
+xq qn q vdd vss inv wn=1.0 wp=2.0
+.ends
+
+.subckt address_flop d q qn ck ck_n vdd vss
+x1 d q qn ck ck_n fb fb vdd vss flop_core
+.ends
+
+* q is low while the clock is low and rises one clock-to-q after each rising edge
+.subckt dummy_flop q ck ck_n vdd vss
+x1 vdd q qn ck ck_n vss fb vdd vss flop_core
+* qn load of a real flop
+xl1 qn vdd y1 vdd vss nand2 wn=0.84 wp=1.0
+xl2 qn vdd y2 vdd vss nand2 wn=0.84 wp=1.0
+.ends
+
+* word-line drivers
+.subckt wwl_driver in wl vdd vss
+x1 in mid vdd vss inv wn=1.0 wp=1.5
+x2 mid wl vdd vss inv wn=3.0 wp=8.0
+.ends
+
+.subckt rwl_driver in wl vdd vss
+x1 in mid vdd vss inv wn=0.7 wp=1.0
+x2 mid wl vdd vss inv wn=2.0 wp=5.0
+.ends
+
+* one row
+* The enable sits next to the output of each NOR3 because it switches last.
+.subckt row pa_n pb_n wen_n ren_n wwl rwl vdd vss
+xws pa_n pb_n wen_n wsel vdd vss nor3 wn=0.42 wp=1.5
+xwd wsel wwl vdd vss wwl_driver
+xrs pa_n pb_n ren_n rsel vdd vss nor3 wn=0.42 wp=1.5
+xrd rsel rwl vdd vss rwl_driver
+.ends
+
+.subckt row_decoder clk a0 a1 a2 a3 rd_en wr_en
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlr vdd vss
+
+* clock buffer
+xck1 clk ck_n vdd vss inv wn=1.5 wp=3.0
+xck2 ck_n ck vdd vss inv wn=1.5 wp=3.0
+
+* address flip-flops
+xf0 a0 q0 q0_n ck ck_n vdd vss address_flop
+xf1 a1 q1 q1_n ck ck_n vdd vss address_flop
+xf2 a2 q2 q2_n ck ck_n vdd vss address_flop
+xf3 a3 q3 q3_n ck ck_n vdd vss address_flop
+
+* predecoders
+xpa0 q1_n q0_n pa_n0 vdd vss nand2 wn=0.84 wp=1.0
+xpa1 q1_n q0 pa_n1 vdd vss nand2 wn=0.84 wp=1.0
+xpa2 q1 q0_n pa_n2 vdd vss nand2 wn=0.84 wp=1.0
+xpa3 q1 q0 pa_n3 vdd vss nand2 wn=0.84 wp=1.0
+xpb0 q3_n q2_n pb_n0 vdd vss nand2 wn=0.84 wp=1.0
+xpb1 q3_n q2 pb_n1 vdd vss nand2 wn=0.84 wp=1.0
+xpb2 q3 q2_n pb_n2 vdd vss nand2 wn=0.84 wp=1.0
+xpb3 q3 q2 pb_n3 vdd vss nand2 wn=0.84 wp=1.0
+
+* dummy row
+* The dummy flop drives the bottom input of its NAND2, the slower of the two.
+xfd dq ck ck_n vdd vss dummy_flop
+xdl dq vdd dl vdd vss nand2 wn=0.84 wp=1.0
+xpd vdd dq pd_n vdd vss nand2 wn=0.84 wp=1.0
+xdn1 vdd pd_n vdd dn1 vdd vss nor3 wn=0.42 wp=1.5
+xdn2 vdd pd_n vdd dn2 vdd vss nor3 wn=0.42 wp=1.5
+xdn3 vdd pd_n vdd dn3 vdd vss nor3 wn=0.42 wp=1.5
+xdn4 vdd pd_n vdd dn4 vdd vss nor3 wn=0.42 wp=1.5
+xdn5 vdd pd_n vdd dn5 vdd vss nor3 wn=0.42 wp=1.5
+xdn6 vdd pd_n vdd dn6 vdd vss nor3 wn=0.42 wp=1.5
+xdn7 vdd pd_n vdd dn7 vdd vss nor3 wn=0.42 wp=1.5
+xvalid pd_n valid vdd vss inv wn=1.0 wp=2.0
+
+* word-line enables
+xwen valid wr_en wen_n vdd vss nand2 wn=3.0 wp=3.0
+xren valid rd_en ren_n vdd vss nand2 wn=3.0 wp=3.0
+
+* replica read word line
+* ren_n enters the dummy NOR3 next to vdd, its slowest input, so RWLR never leads
+* the addressed RWL.
+xrs ren_n pd_n vss rsel vdd vss nor3 wn=0.42 wp=1.5
+xrd rsel rwlr vdd vss rwl_driver
+
+* rows
+xr0 pa_n0 pb_n0 wen_n ren_n wwl0 rwl0 vdd vss row
+xr1 pa_n1 pb_n0 wen_n ren_n wwl1 rwl1 vdd vss row
+xr2 pa_n2 pb_n0 wen_n ren_n wwl2 rwl2 vdd vss row
+xr3 pa_n3 pb_n0 wen_n ren_n wwl3 rwl3 vdd vss row
+xr4 pa_n0 pb_n1 wen_n ren_n wwl4 rwl4 vdd vss row
+xr5 pa_n1 pb_n1 wen_n ren_n wwl5 rwl5 vdd vss row
+xr6 pa_n2 pb_n1 wen_n ren_n wwl6 rwl6 vdd vss row
+xr7 pa_n3 pb_n1 wen_n ren_n wwl7 rwl7 vdd vss row
+xr8 pa_n0 pb_n2 wen_n ren_n wwl8 rwl8 vdd vss row
+xr9 pa_n1 pb_n2 wen_n ren_n wwl9 rwl9 vdd vss row
+xr10 pa_n2 pb_n2 wen_n ren_n wwl10 rwl10 vdd vss row
+xr11 pa_n3 pb_n2 wen_n ren_n wwl11 rwl11 vdd vss row
+xr12 pa_n0 pb_n3 wen_n ren_n wwl12 rwl12 vdd vss row
+xr13 pa_n1 pb_n3 wen_n ren_n wwl13 rwl13 vdd vss row
+xr14 pa_n2 pb_n3 wen_n ren_n wwl14 rwl14 vdd vss row
+xr15 pa_n3 pb_n3 wen_n ren_n wwl15 rwl15 vdd vss row
+.ends
