@@ -34,8 +34,18 @@ if q_before_wbl < half
   echo "write_margin: q fell with wwl high and both write bitlines at vdd (6T read disturb), no margin"
   let ok = 0
 end
+* A meas that finds no crossing leaves its vector as it was, so each one starts
+* from a sentinel: a cell that never flips has no write margin and prints 0.
+let write_margin_mv = 0
 if ok
+  let t_flip_wbl = -1
   meas tran t_flip_wbl when v(xcell.q)=v(xcell.qb) fall=1 from=6n to=48n
+  if t_flip_wbl < 0
+    echo "write_margin: q never flipped during the wbl sweep, no margin"
+    let ok = 0
+  end
+end
+if ok
   meas tran wbl_at_flip find v(wbl) at=t_flip_wbl
   if wbl_at_flip > near_top
     echo "write_margin: q flipped as wbl left vdd (6T read disturb), no margin"
@@ -51,7 +61,14 @@ if ok
   end
 end
 if ok
+  let t_flip_wblb = -1
   meas tran t_flip_wblb when v(xcell.qb)=v(xcell.q) fall=1 from=53n to=93n
+  if t_flip_wblb < 0
+    echo "write_margin: qb never flipped during the wblb sweep, no margin"
+    let ok = 0
+  end
+end
+if ok
   meas tran wblb_at_flip find v(wblb) at=t_flip_wblb
   if wblb_at_flip > near_top
     echo "write_margin: qb flipped as wblb left vdd (6T read disturb), no margin"
@@ -64,8 +81,8 @@ if ok
   if wblb_at_flip < wbl_at_flip
     let write_margin_mv = 1000 * wblb_at_flip
   end
-  print write_margin_mv
 end
+print write_margin_mv
 .endc
 
 .end

@@ -62,7 +62,11 @@ def march(rows=pat.ROWS, data="march.dat"):
             HEADER, ".include benches/harness.sp"]
     deck += stimulus(operations, pat.RESET_CYCLES + len(operations) + 1, end_ns)
     deck.append(".save " + " ".join(f"v({node})" for node in MEASURED))
-    deck.append(f".tran 0.1n {end_ns:g}n")
+    # a 0.5 ns print step with the truncation-error tolerance at 1 (default 7): the 8-cycle
+    # march put each edge within 30 ps of a 0.05 ns run, where 0.1 ns at the default
+    # tolerance was 90 ps late; see doc/design_notes.md, "Edge times that moved with the step"
+    deck.append(".option trtol=1")
+    deck.append(f".tran 0.5n {end_ns:g}n")
     deck += control(["run", f"wrdata {data} " + " ".join(f"v({node})" for node in MEASURED)])
     return "\n".join(deck) + "\n"
 

@@ -1,0 +1,82 @@
+# heldread: a 256-bit SRAM macro for SKY130
+
+sram16x16 is a synchronous SRAM hard macro of 16 words by 16 bits with one read/write port, for automotive and industrial controllers on SKY130. It runs from 1.35 V to 1.98 V and from -40 C to 125 C. Each bit is a read-decoupled 10T cell: a 6T core with wide write access nFETs and a 4T single-ended read buffer, so a read never loads the storage nodes and read stability equals hold stability. A read discharges a precharged read bitline through the buffer, a pFET-skewed inverter senses it, and a replica read bitline of four discharging cells and a MIM capacitor times the sense enable, so the sense moment follows supply, temperature and corner without trim.
+
+Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8. The controller is SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells and simulated at transistor level from the kit's cell netlists.
+
+```
+ CLK  A[3:0]           CS WE RST_N D[15:0]
+  |     |                 |
+  |  +--v-----------------+-----+            +------------------------------+
+  +->| row_decoder              | WWL[15:0]  | sram_array                   |
+  |  | clock buffer, address    |----------->| 16 x 16 bitcells             |
+  |  | flip-flops, predecode,   | RWL[15:0]  | + replica column (RRBL)      |
+  |  | NOR rows, dummy row,     |----------->|                              |
+  |  | WL drivers, RWLR driver  | RWLR       +--+---------------+--------+--+
+  |  +------^-----------^-------+               |WBL/WBLB[15:0] |RBL     |RRBL
+  |         |rd_en,wr_en|                       |               |        |
+  |  +------+-----------+-------+  din_q, wde +-+-------------+ +-v------+ +-v-------------+
+  +->| sram_ctrl (SV, hd cells) |------------>| write_driver | |read_col| | replica_sense |
+     | CS/WE/D registers, reset |             | x16          | |x16     | | precharge,    |
+     | synchroniser, sequencer  |--pre_n----------------------->|        | | keeper, inv,  |
+     +------------^-------------+                               |latch<--+-| sae buffer    |
+                  | rdone, sae                                  +--+-----+ +------+--------+
+                  +------------------------------------------------|--------------+
+                                                                   v Q[15:0]
+```
+
+## Results
+
+All figures below are from the schematic with estimated wire loads (spice/wires.sp). The array is not drawn yet, so no figure is from the extracted layout and none is from the model. Each figure names the `signoff sim signoff/sram.toml` run that made it. The full list of what is not met or not built is signoff/pending.
+
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| march bits read back, tt, 1.8 V | 512 of 512 | MARCH_TT_18_BITS | `march --corner tt --at vdd=1.8` |
+| access time, tt, 1.8 V | | MARCH_TT_18_ACCESS | `march --corner tt --at vdd=1.8` |
+| access time, ss, -40 C, 1.62 V | 5.0 ns or less | MARCH_SS_162_ACCESS | `march --corner ss_cold --at vdd=1.62` |
+| access time, ss, -40 C, 1.35 V | 12.0 ns or less | MARCH_SS_135_ACCESS | `march --corner ss_cold --at vdd=1.35` |
+| read SNM, mean minus 3 sigma, 30 samples, tt, 1.35 V | 250 mV or more | 510 mV | `snm --corner tt --at vdd=1.35` |
+| write margin, mean minus 3 sigma, 30 samples, tt, 1.35 V | 300 mV or more | 410 mV | `wm --corner tt --at vdd=1.35` |
+| replica sense margin, mean minus 3 sigma, 30 samples, fs, 125 C, 1.35 V | 0 ps or more | 161 ps | `column --corner fs_hot --at vdd=1.35` |
+| standby current, ff, 125 C, 1.98 V | 20 uA or less | 0.42 uA | `standby --corner ff_hot` |
+| supply current, 50 MHz, tt, 1.8 V | 150 uA or less | 122 uA | `power --corner tt` |
+| row decoder glitch on an unaddressed word line, tt | 200 mV or less | 0.16 mV | `row_decoder --corner tt` |
+| RWLR rise after the addressed RWL, tt | 0 ps or more | 94 ps | `row_decoder --corner tt` |
+
+The supply current is not split by block, because the macro has one VDD net and the controller's kit cells share it. The kit's standard-cell netlists carry no junction areas (ad, as, pd, ps), so the controller's junction capacitance is left out. Every device of the analog blocks has them.
+
+## Use
+
+The project needs ngspice, Yosys, Python 3 with numpy, scipy, matplotlib and pytest, the SKY130 PDK under $PDK_ROOT (default /opt/pdk), and the `signoff` command, which judges every figure against the specification's limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
+
+The march at the typical corner, at 1.35 V and 1.8 V:
+
+    make march
+
+The tests, which .ci/run calls after installing what they use (the pytest tests of the measurement scripts, then `signoff run` on every configuration in signoff/ and the pending list):
+
+    make check
+
+`make timing` prints the CPU time and peak memory of the 8-cycle and of the 64-cycle march at tt.
+
+## Run time
+
+| Run | CPU | Peak memory |
+|---|---|---|
+| 8-cycle march, tt, 1.8 V | MARCH8_CPU | MARCH8_MEM |
+| 64-cycle march, tt, 1.8 V | MARCH_CPU | MARCH_MEM |
+| whole CI run, clean clone, 5 jobs | CI_WALL wall | |
+
+Each whole-macro run spends about 130 s of its time setting up the kit MOSFET instances, each of which copies the binned model cards, before the transient starts. The marches run the KLU solver with a 0.5 ns print step and a truncation-error tolerance of 1 (doc/design_notes.md gives the evidence). A whole-macro run holds about 3.8 GB, so signoff runs with 5 jobs (`make JOBS=N check` changes it) to leave room in 24 GB for the small benches.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| spice/ | one subcircuit a file; sram_array.sp and sram16x16.sp are generated by scripts/gen_netlists.py |
+| rtl/sram_ctrl.sv | the controller |
+| benches/ | ngspice decks; march, march8, power and standby are generated by scripts/gen_benches.py from scripts/patterns.py |
+| scripts/ | netlist and bench generators, the march checker and the butterfly square |
+| tests/ | pytest tests of the measurement scripts, and tests/faults/ with the planted faults |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | the design review table and the design notes |
