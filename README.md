@@ -31,10 +31,10 @@ All figures below are from the schematic with estimated wire loads (spice/wires.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| march bits read back, tt, 1.8 V | 512 of 512 | MARCH_TT_18_BITS | `march --corner tt --at vdd=1.8` |
-| access time, tt, 1.8 V | | MARCH_TT_18_ACCESS | `march --corner tt --at vdd=1.8` |
-| access time, ss, -40 C, 1.62 V | 5.0 ns or less | MARCH_SS_162_ACCESS | `march --corner ss_cold --at vdd=1.62` |
-| access time, ss, -40 C, 1.35 V | 12.0 ns or less | MARCH_SS_135_ACCESS | `march --corner ss_cold --at vdd=1.35` |
+| march bits read back, tt, 1.8 V | 512 of 512 | 512 | `march --corner tt --at vdd=1.8` |
+| access time, tt, 1.8 V | | 2.38 ns | `march --corner tt --at vdd=1.8` |
+| access time, ss, -40 C, 1.62 V | 5.0 ns or less | 3.80 ns | `march --corner ss_cold --at vdd=1.62` |
+| access time, ss, -40 C, 1.35 V | 12.0 ns or less | 8.04 ns | `march --corner ss_cold --at vdd=1.35` |
 | read SNM, mean minus 3 sigma, 30 samples, tt, 1.35 V | 250 mV or more | 510 mV | `snm --corner tt --at vdd=1.35` |
 | write margin, mean minus 3 sigma, 30 samples, tt, 1.35 V | 300 mV or more | 410 mV | `wm --corner tt --at vdd=1.35` |
 | replica sense margin, mean minus 3 sigma, 30 samples, fs, 125 C, 1.35 V | 0 ps or more | 161 ps | `column --corner fs_hot --at vdd=1.35` |
@@ -63,8 +63,8 @@ The tests, which .ci/run calls after installing what they use (the pytest tests 
 
 | Run | CPU | Peak memory |
 |---|---|---|
-| 8-cycle march, tt, 1.8 V | MARCH8_CPU | MARCH8_MEM |
-| 64-cycle march, tt, 1.8 V | MARCH_CPU | MARCH_MEM |
+| 8-cycle march, tt, 1.8 V | 237 s (228 s user, 8.6 s system), 236 s wall | 3.76 GB (3,756,568 kB) |
+| 64-cycle march, tt, 1.8 V | 1535 s (1526.5 s user, 8.5 s system), 1532 s wall, beside two other marches | 3.76 GB (3,760,800 kB) |
 | whole CI run, clean clone, 5 jobs | CI_WALL wall | |
 
 Each whole-macro run spends about 130 s of its time setting up the kit MOSFET instances, each of which copies the binned model cards, before the transient starts. The marches run the KLU solver with a 0.5 ns print step and a truncation-error tolerance of 1 (doc/design_notes.md gives the evidence). A whole-macro run holds about 3.8 GB, so signoff runs with 5 jobs (`make JOBS=N check` changes it) to leave room in 24 GB for the small benches.
