@@ -5,49 +5,112 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * stimulus, 100 ps edges into buf_2 cells
-vd d_in 0 pwl(0 {vdd} 14n {vdd} 14.1n 0 34n 0 34.1n {vdd} 48n {vdd} 48.1n 0)
-vwde wde_in 0 pwl(0 0 0.5n 0 0.6n {vdd} 5n {vdd} 5.1n 0 14.5n 0 14.6n {vdd} 19n {vdd} 19.1n 0 28.5n 0 28.6n {vdd} 33n {vdd} 33.1n 0 34.5n 0 34.6n {vdd} 39n {vdd} 39.1n 0 48.5n 0 48.6n {vdd} 53n {vdd} 53.1n 0)
-vwwl wwl_in 0 pwl(0 0 1.5n 0 1.6n {vdd} 4n {vdd} 4.1n 0 15.5n 0 15.6n {vdd} 18n {vdd} 18.1n 0 35.5n 0 35.6n {vdd} 38n {vdd} 38.1n 0 49.5n 0 49.6n {vdd} 52n {vdd} 52.1n 0)
-vwwl_other wwl_other_in 0 pwl(0 0 1.5n 0 1.6n {vdd} 4n {vdd} 4.1n 0 29.5n 0 29.6n {vdd} 32n {vdd} 32.1n 0)
-vpre pre_in 0 pwl(0 0 6.5n 0 6.6n {vdd} 12.5n {vdd} 12.6n 0 20.5n 0 20.6n {vdd} 26.5n {vdd} 26.6n 0 40.5n 0 40.6n {vdd} 46.5n {vdd} 46.6n 0 54.5n 0 54.6n {vdd} 60.5n {vdd} 60.6n 0)
-vrd rd_in 0 pwl(0 0 6.5n 0 6.6n {vdd} 11.5n {vdd} 11.6n 0 20.5n 0 20.6n {vdd} 25.5n {vdd} 25.6n 0 40.5n 0 40.6n {vdd} 45.5n {vdd} 45.6n 0 54.5n 0 54.6n {vdd} 59.5n {vdd} 59.6n 0)
-vrwl rwl_in 0 pwl(0 0 7n 0 7.1n {vdd} 12n {vdd} 12.1n 0 21n 0 21.1n {vdd} 26n {vdd} 26.1n 0 41n 0 41.1n {vdd} 46n {vdd} 46.1n 0 55n 0 55.1n {vdd} 60n {vdd} 60.1n 0)
+* Row 0 is written and read; rows 1 to 15 start at 1 by .ic and are then written to 0
+* one row at a time, as the macro writes them, so that read 3 reads a 1 against the
+* leakage of 15 read stacks that are on. Each write of one row uses the same driver
+* timing as row 0.
+vd d_in 0 pwl(0 {vdd} 14n {vdd} 14.1n 0 69n 0 69.1n {vdd} 83n {vdd} 83.1n 0)
+vwde wde_in 0 pwl(0 0 0.5n 0 0.6n {vdd} 5n {vdd} 5.1n 0 14.5n 0 14.6n {vdd} 19n {vdd} 19.1n 0 28.5n 0 28.6n {vdd} 67n {vdd} 67.1n 0 69.5n 0 69.6n {vdd} 74n {vdd} 74.1n 0 83.5n 0 83.6n {vdd} 88n {vdd} 88.1n 0)
+vwwl wwl_in 0 pwl(0 0 1.5n 0 1.6n {vdd} 4n {vdd} 4.1n 0 15.5n 0 15.6n {vdd} 18n {vdd} 18.1n 0 70.5n 0 70.6n {vdd} 73n {vdd} 73.1n 0 84.5n 0 84.6n {vdd} 87n {vdd} 87.1n 0)
+vpre pre_in 0 pwl(0 0 6.5n 0 6.6n {vdd} 12.5n {vdd} 12.6n 0 20.5n 0 20.6n {vdd} 26.5n {vdd} 26.6n 0 75.5n 0 75.6n {vdd} 81.5n {vdd} 81.6n 0 89.5n 0 89.6n {vdd} 95.5n {vdd} 95.6n 0)
+vrd rd_in 0 pwl(0 0 6.5n 0 6.6n {vdd} 11.5n {vdd} 11.6n 0 20.5n 0 20.6n {vdd} 25.5n {vdd} 25.6n 0 75.5n 0 75.6n {vdd} 80.5n {vdd} 80.6n 0 89.5n 0 89.6n {vdd} 94.5n {vdd} 94.6n 0)
+vrwl rwl_in 0 pwl(0 0 7n 0 7.1n {vdd} 12n {vdd} 12.1n 0 21n 0 21.1n {vdd} 26n {vdd} 26.1n 0 76n 0 76.1n {vdd} 81n {vdd} 81.1n 0 90n 0 90.1n {vdd} 95n {vdd} 95.1n 0)
+* rows 1 to 15, one 2.1 ns write each in 2.5 ns slots from 29.5 ns
+vwwl1 wwl1_in 0 pulse(0 {vdd} 29.5n 0.1n 0.1n 1.9n 1u)
+vwwl2 wwl2_in 0 pulse(0 {vdd} 32n 0.1n 0.1n 1.9n 1u)
+vwwl3 wwl3_in 0 pulse(0 {vdd} 34.5n 0.1n 0.1n 1.9n 1u)
+vwwl4 wwl4_in 0 pulse(0 {vdd} 37n 0.1n 0.1n 1.9n 1u)
+vwwl5 wwl5_in 0 pulse(0 {vdd} 39.5n 0.1n 0.1n 1.9n 1u)
+vwwl6 wwl6_in 0 pulse(0 {vdd} 42n 0.1n 0.1n 1.9n 1u)
+vwwl7 wwl7_in 0 pulse(0 {vdd} 44.5n 0.1n 0.1n 1.9n 1u)
+vwwl8 wwl8_in 0 pulse(0 {vdd} 47n 0.1n 0.1n 1.9n 1u)
+vwwl9 wwl9_in 0 pulse(0 {vdd} 49.5n 0.1n 0.1n 1.9n 1u)
+vwwl10 wwl10_in 0 pulse(0 {vdd} 52n 0.1n 0.1n 1.9n 1u)
+vwwl11 wwl11_in 0 pulse(0 {vdd} 54.5n 0.1n 0.1n 1.9n 1u)
+vwwl12 wwl12_in 0 pulse(0 {vdd} 57n 0.1n 0.1n 1.9n 1u)
+vwwl13 wwl13_in 0 pulse(0 {vdd} 59.5n 0.1n 0.1n 1.9n 1u)
+vwwl14 wwl14_in 0 pulse(0 {vdd} 62n 0.1n 0.1n 1.9n 1u)
+vwwl15 wwl15_in 0 pulse(0 {vdd} 64.5n 0.1n 0.1n 1.9n 1u)
 
 xbuf_d d_in 0 0 vbench vbench d sky130_fd_sc_hd__buf_2
 xbuf_wde wde_in 0 0 vbench vbench wde sky130_fd_sc_hd__buf_2
 xbuf_wwl wwl_in 0 0 vbench vbench wwl sky130_fd_sc_hd__buf_2
-xbuf_wwl_other wwl_other_in 0 0 vbench vbench wwl_other sky130_fd_sc_hd__buf_2
 xbuf_pre pre_in 0 0 vbench vbench pre_n sky130_fd_sc_hd__buf_2
 xbuf_rd rd_in 0 0 vbench vbench rd_en sky130_fd_sc_hd__buf_2
 xbuf_rwl rwl_in 0 0 vbench vbench rwl sky130_fd_sc_hd__buf_2
 xbuf_rwlr rwl_in 0 0 vbench vbench rwlr sky130_fd_sc_hd__buf_2
 xbuf_rwl_other 0 0 0 vbench vbench rwl_other sky130_fd_sc_hd__buf_2
+xbuf_wwl1 wwl1_in 0 0 vbench vbench wwl1 sky130_fd_sc_hd__buf_2
+xbuf_wwl2 wwl2_in 0 0 vbench vbench wwl2 sky130_fd_sc_hd__buf_2
+xbuf_wwl3 wwl3_in 0 0 vbench vbench wwl3 sky130_fd_sc_hd__buf_2
+xbuf_wwl4 wwl4_in 0 0 vbench vbench wwl4 sky130_fd_sc_hd__buf_2
+xbuf_wwl5 wwl5_in 0 0 vbench vbench wwl5 sky130_fd_sc_hd__buf_2
+xbuf_wwl6 wwl6_in 0 0 vbench vbench wwl6 sky130_fd_sc_hd__buf_2
+xbuf_wwl7 wwl7_in 0 0 vbench vbench wwl7 sky130_fd_sc_hd__buf_2
+xbuf_wwl8 wwl8_in 0 0 vbench vbench wwl8 sky130_fd_sc_hd__buf_2
+xbuf_wwl9 wwl9_in 0 0 vbench vbench wwl9 sky130_fd_sc_hd__buf_2
+xbuf_wwl10 wwl10_in 0 0 vbench vbench wwl10 sky130_fd_sc_hd__buf_2
+xbuf_wwl11 wwl11_in 0 0 vbench vbench wwl11 sky130_fd_sc_hd__buf_2
+xbuf_wwl12 wwl12_in 0 0 vbench vbench wwl12 sky130_fd_sc_hd__buf_2
+xbuf_wwl13 wwl13_in 0 0 vbench vbench wwl13 sky130_fd_sc_hd__buf_2
+xbuf_wwl14 wwl14_in 0 0 vbench vbench wwl14 sky130_fd_sc_hd__buf_2
+xbuf_wwl15 wwl15_in 0 0 vbench vbench wwl15 sky130_fd_sc_hd__buf_2
 
 * rest of each row, wire and 16 more cells
 cwwl wwl 0 40f
-cwwl_other wwl_other 0 40f
+cwwl1 wwl1 0 40f
+cwwl2 wwl2 0 40f
+cwwl3 wwl3 0 40f
+cwwl4 wwl4 0 40f
+cwwl5 wwl5 0 40f
+cwwl6 wwl6 0 40f
+cwwl7 wwl7 0 40f
+cwwl8 wwl8 0 40f
+cwwl9 wwl9 0 40f
+cwwl10 wwl10 0 40f
+cwwl11 wwl11 0 40f
+cwwl12 wwl12 0 40f
+cwwl13 wwl13 0 40f
+cwwl14 wwl14 0 40f
+cwwl15 wwl15 0 40f
 crwl rwl 0 15f
 crwlr rwlr 0 15f
 crwl_other rwl_other 0 15f
 
-* data column, row 0 addressed, rows 1 to 15 written together
+* data column, row 0 addressed, rows 1 to 15 start at 1
 xwrite d wde wbl wblb vdd 0 write_driver
 xcell0 wbl wblb wwl rwl rbl vdd 0 bitcell
-xcell1 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
-xcell2 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
-xcell3 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
-xcell4 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
-xcell5 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
-xcell6 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
-xcell7 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
-xcell8 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
-xcell9 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
-xcell10 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
-xcell11 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
-xcell12 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
-xcell13 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
-xcell14 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
-xcell15 wbl wblb wwl_other rwl_other rbl vdd 0 bitcell
+xcell1 wbl wblb wwl1 rwl_other rbl vdd 0 bitcell
+xcell2 wbl wblb wwl2 rwl_other rbl vdd 0 bitcell
+xcell3 wbl wblb wwl3 rwl_other rbl vdd 0 bitcell
+xcell4 wbl wblb wwl4 rwl_other rbl vdd 0 bitcell
+xcell5 wbl wblb wwl5 rwl_other rbl vdd 0 bitcell
+xcell6 wbl wblb wwl6 rwl_other rbl vdd 0 bitcell
+xcell7 wbl wblb wwl7 rwl_other rbl vdd 0 bitcell
+xcell8 wbl wblb wwl8 rwl_other rbl vdd 0 bitcell
+xcell9 wbl wblb wwl9 rwl_other rbl vdd 0 bitcell
+xcell10 wbl wblb wwl10 rwl_other rbl vdd 0 bitcell
+xcell11 wbl wblb wwl11 rwl_other rbl vdd 0 bitcell
+xcell12 wbl wblb wwl12 rwl_other rbl vdd 0 bitcell
+xcell13 wbl wblb wwl13 rwl_other rbl vdd 0 bitcell
+xcell14 wbl wblb wwl14 rwl_other rbl vdd 0 bitcell
+xcell15 wbl wblb wwl15 rwl_other rbl vdd 0 bitcell
+.ic v(xcell0.q)=0 v(xcell0.qb)={vdd}
+.ic v(xcell1.q)={vdd} v(xcell1.qb)=0
+.ic v(xcell2.q)={vdd} v(xcell2.qb)=0
+.ic v(xcell3.q)={vdd} v(xcell3.qb)=0
+.ic v(xcell4.q)={vdd} v(xcell4.qb)=0
+.ic v(xcell5.q)={vdd} v(xcell5.qb)=0
+.ic v(xcell6.q)={vdd} v(xcell6.qb)=0
+.ic v(xcell7.q)={vdd} v(xcell7.qb)=0
+.ic v(xcell8.q)={vdd} v(xcell8.qb)=0
+.ic v(xcell9.q)={vdd} v(xcell9.qb)=0
+.ic v(xcell10.q)={vdd} v(xcell10.qb)=0
+.ic v(xcell11.q)={vdd} v(xcell11.qb)=0
+.ic v(xcell12.q)={vdd} v(xcell12.qb)=0
+.ic v(xcell13.q)={vdd} v(xcell13.qb)=0
+.ic v(xcell14.q)={vdd} v(xcell14.qb)=0
+.ic v(xcell15.q)={vdd} v(xcell15.qb)=0
 xread rbl pre_n sae saeb q vdd 0 read_column
 cwbl wbl 0 7f
 cwblb wblb 0 7f
@@ -100,8 +163,8 @@ csae sae 0 10f
 csaeb saeb 0 10f
 
 .control
-save v(vbench) v(rwl) v(q) v(rdone) v(xread.sense) v(xcell0.q)
-tran 20p 62n
+save v(vbench) v(rwl) v(q) v(rdone) v(xread.sense) v(xcell0.q) v(xcell1.q) v(xcell15.q)
+tran 20p 97n
 
 let supply = v(vbench)[0]
 let half = supply/2
@@ -116,8 +179,8 @@ let q_read3 = -100
 let q_read4 = -100
 meas tran q_read1 find v(q) at=13.5n
 meas tran q_read2 find v(q) at=27.5n
-meas tran q_read3 find v(q) at=47.5n
-meas tran q_read4 find v(q) at=61.5n
+meas tran q_read3 find v(q) at=82.5n
+meas tran q_read4 find v(q) at=96.5n
 if q_read1 lt -50 or q_read2 lt -50 or q_read3 lt -50 or q_read4 lt -50
   let failed = 1
 end
@@ -128,12 +191,24 @@ let cell_write1 = -100
 let cell_write2 = -100
 let cell_write3 = -100
 meas tran cell_write1 find v(xcell0.q) at=19.8n
-meas tran cell_write2 find v(xcell0.q) at=39.8n
-meas tran cell_write3 find v(xcell0.q) at=53.8n
+meas tran cell_write2 find v(xcell0.q) at=74.8n
+meas tran cell_write3 find v(xcell0.q) at=88.8n
 if cell_write1 lt -50 or cell_write2 lt -50 or cell_write3 lt -50
   let failed = 1
 end
 let writes_ok = (cell_write1 lt 0.05*supply) + (cell_write2 gt 0.95*supply) + (cell_write3 lt 0.05*supply)
+
+* rows 1 and 15 hold 1 through reads 1 and 2, then take their writes of 0 before read 3
+let other_held = -100
+let other_first = -100
+let other_last = -100
+meas tran other_held find v(xcell15.q) at=27.5n
+meas tran other_first find v(xcell1.q) at=68.5n
+meas tran other_last find v(xcell15.q) at=68.5n
+if other_held lt 0.95*supply or other_first lt -50 or other_last lt -50 or other_first gt 0.05*supply or other_last gt 0.05*supply
+  echo "error: rows 1 to 15 were not in the state that the reads assume"
+  let failed = 1
+end
 
 * word line to q, reads 2 to 4 each change q
 let rwl_read2 = -1
@@ -143,11 +218,11 @@ let q_edge2 = -1
 let q_edge3 = -1
 let q_edge4 = -1
 meas tran rwl_read2 when v(rwl)=half rise=1 from=20n to=28n
-meas tran rwl_read3 when v(rwl)=half rise=1 from=40n to=48n
-meas tran rwl_read4 when v(rwl)=half rise=1 from=54n to=62n
+meas tran rwl_read3 when v(rwl)=half rise=1 from=75n to=83n
+meas tran rwl_read4 when v(rwl)=half rise=1 from=89n to=97n
 meas tran q_edge2 when v(q)=half fall=1 from=20n to=28n
-meas tran q_edge3 when v(q)=half rise=1 from=40n to=48n
-meas tran q_edge4 when v(q)=half fall=1 from=54n to=62n
+meas tran q_edge3 when v(q)=half rise=1 from=75n to=83n
+meas tran q_edge4 when v(q)=half fall=1 from=89n to=97n
 let timing_failed = 0
 if rwl_read2 lt 0 or rwl_read3 lt 0 or rwl_read4 lt 0 or q_edge2 lt 0 or q_edge3 lt 0 or q_edge4 lt 0
   let timing_failed = 1
@@ -164,9 +239,9 @@ let sense_read4 = -1
 let done_read2 = -1
 let done_read4 = -1
 meas tran sense_read2 when v(xread.sense)=half rise=1 from=20n to=28n
-meas tran sense_read4 when v(xread.sense)=half rise=1 from=54n to=62n
+meas tran sense_read4 when v(xread.sense)=half rise=1 from=89n to=97n
 meas tran done_read2 when v(rdone)=half rise=1 from=20n to=28n
-meas tran done_read4 when v(rdone)=half rise=1 from=54n to=62n
+meas tran done_read4 when v(rdone)=half rise=1 from=89n to=97n
 let margin_failed = 0
 if sense_read2 lt 0 or sense_read4 lt 0 or done_read2 lt 0 or done_read4 lt 0
   let margin_failed = 1

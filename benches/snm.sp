@@ -5,6 +5,12 @@ bit cell butterfly in hold, read and write-port conditions
 .include spice/bitcell.sp
 .param wwl_on=0 rwl_on=0
 
+* The sparse solver, not the KLU of the configuration: in these DC sweeps KLU left
+* single points at a false solution after gmin stepping (q near 0 V for one 2 mV step
+* of a falling curve, in 12 of 150 samples); the sparse solver gives smooth curves
+* and the same margins elsewhere.
+.option sparse
+
 * supplies
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}

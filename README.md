@@ -37,7 +37,7 @@ All figures below are from the schematic with estimated wire loads (spice/wires.
 | access time, ss, -40 C, 1.35 V | 12.0 ns or less | 8.04 ns | `march --corner ss_cold --at vdd=1.35` |
 | read SNM, mean minus 3 sigma, 30 samples, tt, 1.35 V | 250 mV or more | 510 mV | `snm --corner tt --at vdd=1.35` |
 | write margin, mean minus 3 sigma, 30 samples, tt, 1.35 V | 300 mV or more | 410 mV | `wm --corner tt --at vdd=1.35` |
-| replica sense margin, mean minus 3 sigma, 30 samples, fs, 125 C, 1.35 V | 0 ps or more | 161 ps | `column --corner fs_hot --at vdd=1.35` |
+| replica sense margin, mean minus 3 sigma, 30 samples, fs, 125 C, 1.35 V | 0 ps or more | 251 ps | `column --corner fs_hot` |
 | standby current, ff, 125 C, 1.98 V | 20 uA or less | 0.42 uA | `standby --corner ff_hot` |
 | supply current, 50 MHz, tt, 1.8 V | 150 uA or less | 122 uA | `power --corner tt` |
 | row decoder glitch on an unaddressed word line, tt | 200 mV or less | 0.16 mV | `row_decoder --corner tt` |
