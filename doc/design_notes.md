@@ -8,7 +8,7 @@ The first replica column had one discharging cell and no added load. The column 
 
 The cause is the pFET threshold at that corner. At 1.35 V and -40 C the pFET-skewed sense inverter and the replica inverter both trip only when their bitline is within about 0.15 V of ground, so both edges sit in the slow tail of the discharge, where cell current mismatch moves them most. The single replica cell added its own mismatch to that of the data cell.
 
-Four replica cells now discharge RRBL together, so the replica's current mismatch averages out, and a MIM capacitor on RRBL makes it fall about twice as slowly as a data bitline. With 128 fF (8 um by 8 um) the same 30 samples gave a mean minus 3 sigma of 394 ps at ss_cold and 342 ps at sf_cold, but the fast-pFET corner fs_hot was the closest, so the capacitor is now 162 fF (9 um by 9 um): at 1.35 V and 30 samples, fs_hot gave +161 ps and ff_hot +265 ps on the first column bench (its flaw is the note below; the corrected bench gives +251 ps at fs_hot). The nominal cost is about 0.23 ns of wordline-to-Q delay at tt and 1.8 V (measured with the 128 fF capacitor). The case is kept as the project's `column_sense_margin` row at every corner; ss_cold and sf_cold with 162 fF run in that row.
+Four replica cells now discharge RRBL together, so the replica's current mismatch averages out, and a MIM capacitor on RRBL makes it fall about twice as slowly as a data bitline. With 128 fF (8 um by 8 um) the same 30 samples gave a mean minus 3 sigma of 394 ps at ss_cold and 342 ps at sf_cold, but the fast-pFET corner fs_hot was the closest, so the capacitor is now 162 fF (9 um by 9 um): at 1.35 V and 30 samples, fs_hot gave +161 ps and ff_hot +265 ps on the first column bench (its flaw is the note below; the corrected bench gives +251 ps at fs_hot). The nominal cost is about 0.23 ns of wordline-to-Q delay at tt and 1.8 V (measured with the 128 fF capacitor). The case is kept as the project's `column_sense_margin` row. A row with samples runs them at the typical corner unless it names its corners, and a whole CI run showed that this row had run at tt alone; it now names all five corners.
 
 ## A longer sense nFET made the margin worse
 
