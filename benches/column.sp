@@ -7,8 +7,8 @@ vbench vbench 0 {vdd}
 * stimulus, 100 ps edges into buf_2 cells
 * Row 0 is written and read; rows 1 to 15 start at 1 by .ic and are then written to 0
 * one row at a time, as the macro writes them, so that read 3 reads a 1 against the
-* leakage of 15 read stacks that are on. Each write of one row uses the same driver
-* timing as row 0.
+* leakage of 15 read stacks that are on. wde stays high across those fifteen writes,
+* and each of their word lines is high for 2.1 ns, against 2.5 ns for row 0.
 vd d_in 0 pwl(0 {vdd} 14n {vdd} 14.1n 0 69n 0 69.1n {vdd} 83n {vdd} 83.1n 0)
 vwde wde_in 0 pwl(0 0 0.5n 0 0.6n {vdd} 5n {vdd} 5.1n 0 14.5n 0 14.6n {vdd} 19n {vdd} 19.1n 0 28.5n 0 28.6n {vdd} 67n {vdd} 67.1n 0 69.5n 0 69.6n {vdd} 74n {vdd} 74.1n 0 83.5n 0 83.6n {vdd} 88n {vdd} 88.1n 0)
 vwwl wwl_in 0 pwl(0 0 1.5n 0 1.6n {vdd} 4n {vdd} 4.1n 0 15.5n 0 15.6n {vdd} 18n {vdd} 18.1n 0 70.5n 0 70.6n {vdd} 73n {vdd} 73.1n 0 84.5n 0 84.6n {vdd} 87n {vdd} 87.1n 0)
@@ -198,7 +198,7 @@ if cell_write1 lt -50 or cell_write2 lt -50 or cell_write3 lt -50
 end
 let writes_ok = (cell_write1 lt 0.05*supply) + (cell_write2 gt 0.95*supply) + (cell_write3 lt 0.05*supply)
 
-* rows 1 and 15 hold 1 through reads 1 and 2, then take their writes of 0 before read 3
+* row 15 holds 1 through reads 1 and 2; rows 1 and 15, the first and last written, hold 0 before read 3
 let other_held = -100
 let other_first = -100
 let other_last = -100
@@ -206,7 +206,7 @@ meas tran other_held find v(xcell15.q) at=27.5n
 meas tran other_first find v(xcell1.q) at=68.5n
 meas tran other_last find v(xcell15.q) at=68.5n
 if other_held lt 0.95*supply or other_first lt -50 or other_last lt -50 or other_first gt 0.05*supply or other_last gt 0.05*supply
-  echo "error: rows 1 to 15 were not in the state that the reads assume"
+  echo "error: rows 1 and 15 were not in the state that the reads assume"
   let failed = 1
 end
 

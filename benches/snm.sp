@@ -7,8 +7,8 @@ bit cell butterfly in hold, read and write-port conditions
 
 * The sparse solver, not the KLU of the configuration: in these DC sweeps KLU left
 * single points at a false solution after gmin stepping (q near 0 V for one 2 mV step
-* of a falling curve, in 12 of 150 samples); the sparse solver gives smooth curves
-* and the same margins elsewhere.
+* of a falling curve, in 12 of 150 samples); the sparse solver gave a smooth curve for
+* such a sample.
 .option sparse
 
 * supplies

@@ -26,4 +26,4 @@ The fix is in the bench, not the driver: rows 1 to 15 start at 1 by .ic and are 
 
 ## False points in the butterfly sweeps under KLU
 
-In the same CI run, 12 of 150 snm samples gave no figure: the butterfly script refused a hold curve with a rising step. The sweep held single points with q near 0 V between neighbours at 1.31 V, each after a gmin-stepping note in the log. The configuration selects the KLU solver for the marches, and the same deck with the sparse solver gave a smooth curve for the same sample (tt, sample 3: 536.6 mV). The snm deck now selects the sparse solver itself; at tt, all 30 samples give a figure, 509.7 mV at mean minus 3 sigma. The script's refusal of a curve that rises faster than unity gain stays: it is what caught the false points.
+In the same CI run, 12 of 150 snm samples gave no figure: the butterfly script refused a hold curve with a rising step. In the one sample examined (tt, sample 3), the hold sweep held single points with q near 0 V between neighbours at 0.5 V to 1.3 V, and its log had gmin-stepping notes. The configuration selects the KLU solver for the marches, and the same deck with the sparse solver gave a smooth curve for the same sample (tt, sample 3: 536.6 mV). The snm deck now selects the sparse solver itself; at tt, all 30 samples give a figure, 509.7 mV at mean minus 3 sigma. The script's refusal of a curve that rises faster than unity gain stays: it is what caught the false points.
