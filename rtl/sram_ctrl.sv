@@ -5,10 +5,8 @@ module sram_ctrl (
     input  logic        we,
     input  logic [15:0] d,
     input  logic        rdone,
-    input  logic        rwlr,
     output logic        rd_en,
     output logic        wr_en,
-    output logic        pre_n,
     output logic        wde,
     output logic [15:0] din
 );
@@ -50,8 +48,5 @@ module sram_ctrl (
     always_latch
         if (!clk) wr_gate = cs & we & rst_ok;
     assign wr_en = clk & wr_gate;
-
-    // precharge stays off until the read word line is back low
-    assign pre_n = rst_ok & (rd_en | rwlr);
 
 endmodule

@@ -15,6 +15,18 @@ def checkerboard(row):
     return CHECKER_EVEN if row % 2 == 0 else CHECKER_ODD
 
 
+def checkerboard_ic(node):
+    """.ic lines that start every cell in its checkerboard state; node names a storage node from row, col and side."""
+    lines = []
+    for row in range(ROWS):
+        word = checkerboard(row)
+        for col in range(WORD_BITS):
+            high = (word >> col) & 1
+            lines.append(f".ic v({node.format(row=row, col=col, side='q')})={'{vdd}' if high else '0'} "
+                         f"v({node.format(row=row, col=col, side='qb')})={'0' if high else '{vdd}'}")
+    return lines
+
+
 def inverse(word):
     return ~word & ALL_ONES
 
