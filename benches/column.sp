@@ -121,22 +121,22 @@ xq_load q 0 0 vdd vdd q_next sky130_fd_sc_hd__inv_2
 cq q 0 5f
 
 * replica column
-xreplica0 rwlr rrbl vdd 0 replica_cell
-xreplica1 rwlr rrbl vdd 0 replica_cell
-xreplica2 rwlr rrbl vdd 0 replica_cell
-xreplica3 rwlr rrbl vdd 0 replica_cell
-xreplica_load4 rwl_other rrbl vdd 0 replica_load
-xreplica_load5 rwl_other rrbl vdd 0 replica_load
-xreplica_load6 rwl_other rrbl vdd 0 replica_load
-xreplica_load7 rwl_other rrbl vdd 0 replica_load
-xreplica_load8 rwl_other rrbl vdd 0 replica_load
-xreplica_load9 rwl_other rrbl vdd 0 replica_load
-xreplica_load10 rwl_other rrbl vdd 0 replica_load
-xreplica_load11 rwl_other rrbl vdd 0 replica_load
-xreplica_load12 rwl_other rrbl vdd 0 replica_load
-xreplica_load13 rwl_other rrbl vdd 0 replica_load
-xreplica_load14 rwl_other rrbl vdd 0 replica_load
-xreplica_load15 rwl_other rrbl vdd 0 replica_load
+xreplica0 0 0 0 rwlr rrbl vdd 0 replica_cell
+xreplica1 0 0 0 rwlr rrbl vdd 0 replica_cell
+xreplica2 0 0 0 rwlr rrbl vdd 0 replica_cell
+xreplica3 0 0 0 rwlr rrbl vdd 0 replica_cell
+xreplica_load4 0 0 0 rwl_other rrbl vdd 0 replica_load
+xreplica_load5 0 0 0 rwl_other rrbl vdd 0 replica_load
+xreplica_load6 0 0 0 rwl_other rrbl vdd 0 replica_load
+xreplica_load7 0 0 0 rwl_other rrbl vdd 0 replica_load
+xreplica_load8 0 0 0 rwl_other rrbl vdd 0 replica_load
+xreplica_load9 0 0 0 rwl_other rrbl vdd 0 replica_load
+xreplica_load10 0 0 0 rwl_other rrbl vdd 0 replica_load
+xreplica_load11 0 0 0 rwl_other rrbl vdd 0 replica_load
+xreplica_load12 0 0 0 rwl_other rrbl vdd 0 replica_load
+xreplica_load13 0 0 0 rwl_other rrbl vdd 0 replica_load
+xreplica_load14 0 0 0 rwl_other rrbl vdd 0 replica_load
+xreplica_load15 0 0 0 rwl_other rrbl vdd 0 replica_load
 xsense rrbl pre_n rd_en rdone sae saeb vdd 0 replica_sense
 crrbl rrbl 0 7f
 

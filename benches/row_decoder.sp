@@ -36,7 +36,8 @@ x28 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 x29 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 x30 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 x31 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cwire wl vss 12f
+* drawn word-line wire, from the extracted array
+cwire wl vss 27f
 .ends
 
 .subckt rwl_load wl vss
@@ -56,7 +57,8 @@ x12 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.7
 x13 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 x14 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 x15 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-cwire wl vss 12f
+* drawn word-line wire, from the extracted array (rwl0 to rwl15 23 to 25 fF, rwlr 25 fF)
+cwire wl vss 25f
 .ends
 
 * supplies

@@ -2,7 +2,7 @@
 """Check the march: every read's word and edges, and the access time from CLK to the slowest Q edge.
 
 Reads the deck's wrdata file (march.dat) from $SIGNOFF_DIR, or the path given,
-and prints bits_ok, t_access_ns and the per-stage edge times.
+and prints bits_ok, t_access_ns, the per-stage edge times and the read timing margins.
 """
 import argparse
 import os
@@ -15,6 +15,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import patterns as pat  # noqa: E402
 
 STAGES = {"rwlr": "v(xsram.rwlr)", "rdone": "v(xsram.rdone)", "sae": "v(xsram.sae)"}
+PRE_N = "v(xsram.pre_n)"
+RD_EN = "v(xsram.rd_en)"
+VALID = "v(xsram.xdec.valid)"
+
+# precharge counts as off at 90 % of the supply on pre_n, and as restarting when pre_n leaves it
+PRE_OFF = 0.9
 
 
 class MarchError(Exception):
@@ -76,9 +82,9 @@ def check(waves, operations):
         end = start + pat.PERIOD_NS * 1e-9 * 0.98
         for name, vector in STAGES.items():
             if vector in waves:
-                found = [t for t in crossings(time, waves[vector], half, rising=True) if start <= t < end]
-                if found:
-                    stages[name].append(found[0] - start)
+                found = first(time, waves[vector], half, True, start, end)
+                if found is not None:
+                    stages[name].append(found - start)
         for bit in range(pat.WORD_BITS):
             signal = waves[f"v(q{bit})"]
             expected = (word >> bit) & 1
@@ -93,6 +99,61 @@ def check(waves, operations):
             bits_ok += 1
         previous = word
     return {"reads": reads, "bits_ok": bits_ok, "access": access, "stages": stages}
+
+
+def first(time, signal, level, rising, after, before):
+    found = [t for t in crossings(time, signal, level, rising) if after <= t < before]
+    return found[0] if found else None
+
+
+def timing(waves, operations):
+    """Worst margin over every read, in seconds, of the read sequence's edges.
+
+    pre_lead: addressed RWL rising (50 %) after precharge is off (pre_n at 90 %)
+    enable_lead: dummy-row valid rising after rd_en rising
+    rwl_lead: RWLR rising after the addressed RWL rising
+    pre_restart: precharge restarting (pre_n leaving 90 %) after sae falling
+    clk_fall_slack: CLK falling after sae rising
+    """
+    rows = sorted({row for kind, row, word in operations if kind == "read"})
+    needed = [PRE_N, RD_EN, VALID, STAGES["rwlr"], STAGES["sae"]] + [f"v(xsram.rwl{row})" for row in rows]
+    missing = [name for name in needed if name not in waves]
+    if missing:
+        raise MarchError(f"no {', '.join(missing)} in the data")
+
+    time = waves["time"]
+    vdd = float(np.median(waves["v(vdd)"]))
+    half = vdd / 2
+    off = PRE_OFF * vdd
+    edges = crossings(time, waves["v(clk)"], half, rising=True)
+    margins = {name: [] for name in ("pre_lead", "enable_lead", "rwl_lead", "pre_restart", "clk_fall_slack")}
+    for index, (kind, row, word) in enumerate(operations):
+        if kind != "read":
+            continue
+        start = edges[pat.RESET_CYCLES + index]
+        end = start + pat.PERIOD_NS * 1e-9 * 0.98
+        rwl = first(time, waves[f"v(xsram.rwl{row})"], half, True, start, end)
+        pre_off = first(time, waves[PRE_N], off, True, start, end)
+        rd_en = first(time, waves[RD_EN], half, True, start, end)
+        valid = first(time, waves[VALID], half, True, start, end)
+        rwlr = first(time, waves[STAGES["rwlr"]], half, True, start, end)
+        sae_rise = first(time, waves[STAGES["sae"]], half, True, start, end)
+        clk_fall = first(time, waves["v(clk)"], half, False, start, end)
+        edges_found = {"RWL": rwl, "pre_n rise": pre_off, "rd_en": rd_en, "valid": valid,
+                       "RWLR": rwlr, "sae rise": sae_rise, "CLK fall": clk_fall}
+        lost = [name for name, when in edges_found.items() if when is None]
+        if lost:
+            raise MarchError(f"read {index} of row {row}: no {', '.join(lost)} edge in its cycle")
+        sae_fall = first(time, waves[STAGES["sae"]], half, False, sae_rise, end)
+        pre_on = first(time, waves[PRE_N], off, False, pre_off, end)
+        if sae_fall is None or pre_on is None:
+            raise MarchError(f"read {index} of row {row}: sae or pre_n does not fall back in its cycle")
+        margins["pre_lead"].append(rwl - pre_off)
+        margins["enable_lead"].append(valid - rd_en)
+        margins["rwl_lead"].append(rwlr - rwl)
+        margins["pre_restart"].append(pre_on - sae_fall)
+        margins["clk_fall_slack"].append(clk_fall - sae_rise)
+    return {name: min(values) for name, values in margins.items() if values}
 
 
 def report(result):
@@ -110,6 +171,7 @@ def main():
     parser.add_argument("--rows", type=int, default=pat.ROWS, help="rows that the march covers")
     parser.add_argument("--data", default="march.dat", help="wrdata file in $SIGNOFF_DIR")
     parser.add_argument("path", nargs="?", help="wrdata file, in place of --data")
+    parser.add_argument("--strict", action="store_true", help="exit 1 unless every bit reads back")
     args = parser.parse_args()
     if args.path:
         path = Path(args.path)
@@ -119,12 +181,19 @@ def main():
             print("march_check: SIGNOFF_DIR is not set and no file was given", file=sys.stderr)
             return 2
         path = Path(folder) / args.data
+    operations = pat.march(args.rows)
     try:
-        result = check(load(path), pat.march(args.rows))
+        waves = load(path)
+        result = check(waves, operations)
+        margins = timing(waves, operations)
     except MarchError as error:
         print(f"march_check: {error}", file=sys.stderr)
         return 1
-    print("\n".join(report(result)))
+    lines = report(result) + [f"{name}_ps = {value * 1e12:.1f}" for name, value in margins.items()]
+    print("\n".join(lines))
+    if args.strict and result["bits_ok"] != result["reads"] * pat.WORD_BITS:
+        print(f"march_check: {result['bits_ok']} bits read back correctly", file=sys.stderr)
+        return 1
     return 0
 
 
