@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - End of a write at sf, -40 C: the word-line enable and wde fell on the same edge, the write bitlines returned to VDD while WWL was still high, and a weak cell of the just-written row flipped back in a 6T read through its wide access devices. The write-margin sweep started in that very state, so such a cell passed with a margin of VDD.
      - serious
      - wde is a register that holds the bitlines until the next CLK rising edge, while WWL falls with CLK. The wm bench fails a sample that flips at the start of its sweep, and the snm bench prints the butterfly with WWL high and both write bitlines at VDD.
-     - ``write_margin`` at every corner with 30 samples, and ``march_all`` at sf_cold and fs_hot. The dedicated write-end skew bench of one row with mismatch is not built yet and is listed in signoff/pending.
+     - ``write_end_lost`` and ``write_end_unwritten`` (one row with mismatch at sf, -40 C, with wde falling anywhere from 300 ps before to 300 ps after WWL), ``write_margin`` at every corner with 30 samples, and ``march_all`` at sf_cold and fs_hot.
    * - R2
      - Access at ss, -40 C: the enable was timed against the predecoder only, while the NOR row select rises through series pFETs. The replica fired before a slow row's bitline had moved, and a runt WWL wrote the next row's data into the previous row.
      - serious
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - Standby at ff, 125 C, 1.98 V: minimum-length pfet_01v8 leaks 224 nA per um of width, so a macro with such pFETs exceeds 20 uA, and the earlier budget had mistaken this for nFET leakage.
      - serious
      - Every pfet_01v8 that is off in standby has L of 0.25 um or more. Write access and read stack nFETs stay at minimum length.
-     - ``standby_current`` and its stretch row at every corner. A per-block leakage bench is not built yet and is listed in signoff/pending.
+     - ``standby_current`` and its stretch row at every corner, and the per-block rows ``leakage_array``, ``leakage_periphery`` and ``leakage_controller`` at ff, 125 C, 1.98 V.
    * - R4
      - Reset test in Icarus: the A and D registers had no reset, so controller outputs stayed unknown, and RST_N released inside the recovery window let part of the sequencer leave reset a cycle late.
      - serious
@@ -92,3 +92,58 @@ A second reading of the plan and the specification found three more cases.
      - minor
      - Writes and reads alternate over four rows with 0000 and FFFF, so cells flip, D and Q toggle on every access, and the average covers one whole repeat.
      - ``supply_current``.
+
+Third review
+------------
+
+A reading of the first cut as built, with its netlists and waveforms, and of the plan for the drawn array, the model and the flow, found eight more cases. T1 was measured before it was fixed, which moved its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Read at ss, -40 C, 1.62 V: pre_n came from a kit o21a_1 loaded by the 17 precharge gates. It crossed half supply with the addressed RWL and reached 90 % of the supply 0.37 ns later, so precharge still conducted while the read stacks pulled their bitlines down.
+     - serious
+     - precharge_driver, a NOR of rd_en and RWLR with a sized bus driver, releases precharge. The controller no longer drives pre_n.
+     - ``march_pre_lead`` at every corner, 1.35 V and 1.98 V, and ``march_pre_lead_1v62`` at ss, -40 C, 1.62 V. The march also prints the read enable's lead over the dummy row's valid.
+   * - T2
+     - LVS of the drawn array: the schematic's replica column held bare read buffers and extra loads that the drawing could not match. Matched naively, RWLR would carry 4 gates instead of 16 and rise before the addressed RWL.
+     - serious
+     - Replica and load cells are full 10T tiles with their storage node strapped and WWL tied low, in schematic and layout alike. A dummy row of such tiles carries RWLR's load. The MIM capacitor stays in replica_sense.
+     - LVS in signoff/array.toml, and ``march_rwl_lead`` at every corner with the drawn RWLR.
+   * - T3
+     - A circuit fault that moves a block parameter moves the model and the transistors alike, so the model's agreement row cannot catch it.
+     - serious
+     - The model gets a row of its own on its access time at ss, -40 C, 1.62 V, and the second circuit fault is aimed at it.
+     - Not built yet. The model, its row and its fault are listed in signoff/pending.
+   * - T4
+     - CI time: the rows and the new parts came to 110 to 118 minutes of a 120-minute limit at the first landing's speed.
+     - serious
+     - The stretch access row runs at ss, -40 C alone, the marches run with bypass=1 (within 3 ps of the present settings on the 8-cycle march at tt and at ss, -40 C, 1.35 V), and faults aim at rows without a march.
+     - The bench cost table and the CI wall time in the README.
+   * - T5
+     - The latch closes when sae falls, while precharge restarts when RWLR falls. Nothing measured the race, and a late close would latch the precharged 1.
+     - serious
+     - The march prints, for every read, precharge restarting minus sae falling.
+     - ``march_pre_restart`` at every corner, 1.35 V and 1.98 V.
+   * - T6
+     - The word-line enables last only while CLK is high. A read that has not reached rdone when CLK falls loses its word line and returns the old word without error.
+     - serious
+     - The march prints CLK falling minus sae rising. The minimum CLK high time goes into the datasheet.
+     - ``march_clk_fall_slack`` at every corner, 1.35 V and 1.98 V. The datasheet is listed in signoff/pending.
+   * - T7
+     - Standby current was averaged 100 ns after the clock stopped, while stack nodes can settle over microseconds.
+     - minor
+     - The standby bench averages two successive windows and gives no figure when they differ by more than 5 %.
+     - ``standby_current`` and its stretch row.
+   * - T8
+     - Write margin was 338 mV against 300 mV at fs, 125 C, the thinnest binding row.
+     - minor
+     - The cell pull-up is 0.5 um long, which gave 376 mV there.
+     - ``write_margin`` at every corner.

@@ -2,7 +2,7 @@
 
 sram16x16 is a synchronous SRAM hard macro of 16 words by 16 bits with one read/write port, for automotive and industrial controllers on SKY130. It runs from 1.35 V to 1.98 V and from -40 C to 125 C. Each bit is a read-decoupled 10T cell: a 6T core with wide write access nFETs and a 4T single-ended read buffer, so a read never loads the storage nodes and read stability equals hold stability. A read discharges a precharged read bitline through the buffer, a pFET-skewed inverter senses it, and a replica read bitline of four discharging cells and a MIM capacitor times the sense enable, so the sense moment follows supply, temperature and corner without trim.
 
-Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8. The controller is SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells and simulated at transistor level from the kit's cell netlists.
+Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8. The controller is SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells and simulated at transistor level from the kit's cell netlists. The array with its replica column is drawn by a klayout.db script, checked in Magic, KLayout and netgen, and every whole-macro bench simulates it from its extraction. The other blocks are not drawn yet and carry estimated wire loads (spice/wires.sp). Precharge is released by precharge_driver, a NOR of the controller's read enable (rd_en) and the decoder's RWLR with a sized bus driver, so that it is off before any read word line rises.
 
 ```
  CLK  A[3:0]           CS WE RST_N D[15:0]
@@ -18,7 +18,7 @@ Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8
   |  +------+-----------+-------+  din_q, wde +-+-------------+ +-v------+ +-v-------------+
   +->| sram_ctrl (SV, hd cells) |------------>| write_driver | |read_col| | replica_sense |
      | CS/WE/D registers, reset |             | x16          | |x16     | | precharge,    |
-     | synchroniser, sequencer  |--pre_n----------------------->|        | | keeper, inv,  |
+     | synchroniser, sequencer  |-rd_en,RWLR->precharge_driver->|        | | keeper, inv,  |
      +------------^-------------+                               |latch<--+-| sae buffer    |
                   | rdone, sae                                  +--+-----+ +------+--------+
                   +------------------------------------------------|--------------+
@@ -27,59 +27,100 @@ Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8
 
 ## Results
 
-All figures below are from the schematic with estimated wire loads (spice/wires.sp). The array is not drawn yet, so no figure is from the extracted layout and none is from the model. Each figure names the run that made it: a `signoff sim signoff/sram.toml` run, or the `signoff run signoff/sram.toml` of the whole CI run on a clean clone (CI below). The full list of what is not met or not built is signoff/pending.
+Each figure names the run that made it and says where it comes from. "Extracted" means the array from its drawn layout (capacitance extracted by Magic) with the other blocks as schematics and estimated wires; "schematic" means block netlists alone. No figure comes from the model, which is not built yet. signoff's table says "met on the schematic" for the whole-macro rows as well, because most of their blocks are schematics; each of those runs' cell netlists opens with "sram_array, extracted by Magic". The full list of what is not met or not built is signoff/pending.
 
-| Figure | Limit | Value | Run |
-|---|---|---|---|
-| march bits read back, tt, 1.8 V | 512 of 512 | 512 | `march --corner tt --at vdd=1.8` |
-| access time, tt, 1.8 V | | 2.38 ns | `march --corner tt --at vdd=1.8` |
-| access time, ss, -40 C, 1.62 V | 5.0 ns or less | 3.80 ns | `march --corner ss_cold --at vdd=1.62` |
-| access time, ss, -40 C, 1.35 V | 12.0 ns or less | 8.04 ns | `march --corner ss_cold --at vdd=1.35` |
-| read SNM, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners (sf, -40 C) | 250 mV or more | 413 mV | CI, row read_snm |
-| write margin, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners (fs, 125 C) | 300 mV or more | 338 mV | CI, row write_margin |
-| replica sense margin, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners (fs, 125 C) | 0 ps or more | 251 ps | `column --corner fs_hot` |
-| standby current, ff, 125 C, 1.98 V | 20 uA or less | 0.42 uA | CI, row standby_current |
-| supply current, 50 MHz, tt, 1.8 V | 150 uA or less | 122 uA | CI, row supply_current |
-| row decoder glitch on an unaddressed word line, worst of five corners (fs, 125 C) | 200 mV or less | 0.25 mV | CI, row row_decoder_glitch |
-| RWLR rise after the addressed RWL, worst of the five corners and ff at -40 C (ff, -40 C, 1.98 V) | 0 ps or more | 62.6 ps | CI, row row_decoder_rwl_lead_ff_cold |
+"CI" is the whole .ci/run on a clean clone of commit 12518a3 (1 h 42 min; it failed on the write-end rows, as told below). In that run every row was met except the two write-end rows, which gave no figure because their deck still used a word-line wire load that had left spice/wires.sp with the drawn array. The deck now carries the drawn loads, and the column and write-end benches moved into a configuration of their own (signoff/blocks.toml) that runs beside the main one. "blocks" is the `signoff run signoff/blocks.toml -j 8` of the final tree, which ended SIGNOFF PASS in 949 s of wall time and 7,390 s of CPU, with the planted read-stack fault caught. No second whole CI run was made after those two changes.
 
-The 64-cycle march at every corner, from the `signoff run signoff/sram.toml` of a whole CI run on a clean clone (schematic): every run read back 512 of 512 bits. Access time, clock to data, slowest read of the march, in ns:
+| Figure | Limit | Value | Source | Run |
+|---|---|---|---|---|
+| march bits read back, every corner, 1.35 V and 1.98 V, and tt at 1.8 V | 512 of 512 | 512 in each of the 12 runs | extracted | CI, rows march_tt and march_all |
+| access time, ss, -40 C, 1.62 V | 5.0 ns or less | 3.96 ns | extracted | CI, row access_1v62 |
+| access time, ss, -40 C, 1.35 V | 12.0 ns or less | 8.41 ns | extracted | CI, row access_1v35 |
+| access time, ss, -40 C, 1.62 V (stretch) | 3.5 ns or less | 3.96 ns, not met | extracted | CI, row access_1v62_stretch |
+| read SNM, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 250 mV or more | 397 mV (sf, -40 C) | schematic | CI, row read_snm |
+| write margin, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 300 mV or more | 366 mV (ss, -40 C) | schematic | CI, row write_margin |
+| standby current, ff, 125 C, 1.98 V | 20 uA or less | 0.34 uA | extracted | CI, row standby_current |
+| standby current, 125 C, 1.98 V, worst of five corners (stretch) | 5 uA or less | 0.34 uA (ff, 125 C) | extracted | CI, row standby_current_stretch |
+| supply current, 50 MHz, tt, 1.8 V | 150 uA or less | 135 uA | extracted | CI, row supply_current |
+| precharge off before the addressed RWL rises, worst read, every corner | 0 ps or more | 119 ps (sf, -40 C, 1.98 V); 215 ps at ss, -40 C, 1.62 V | extracted | CI, rows march_pre_lead and march_pre_lead_1v62 |
+| RWLR rise after the addressed RWL, worst read, every corner | 0 ps or more | 74 ps (fs, 125 C, 1.98 V) | extracted | CI, row march_rwl_lead |
+| precharge restart after sae falls, worst read, every corner | 0 ps or more | 375 ps (ff, 125 C, 1.98 V) | extracted | CI, row march_pre_restart |
+| CLK falling after sae rises, worst read, every corner | 0 ps or more | 2,558 ps (ss, -40 C, 1.35 V) | extracted | CI, row march_clk_fall_slack |
+| replica sense margin, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 0 ps or more | 250 ps (fs, 125 C) | schematic | blocks, row column_sense_margin |
+| written bits lost as wde falls 300 ps before to 300 ps after WWL, sf, -40 C, 30 samples | 0 | 0 at 1.35 V and 1.98 V | schematic | blocks, rows write_end_lost and write_end_unwritten |
+| standby leakage by block, ff, 125 C, 1.98 V: array, periphery, controller | 1, 2 and 2 uA or less | 0.20, 0.053 and 0.083 uA | extracted array | CI, rows leakage_array, leakage_periphery, leakage_controller |
+| row decoder glitch on an unaddressed word line, worst of five corners and ff at -40 C | 200 mV or less | 0.22 mV (fs, 125 C) | schematic | CI, rows row_decoder_glitch and row_decoder_glitch_ff_cold |
+| array, DRC errors in Magic and KLayout, LVS | 0, 0, match | 0, 0, 2,890 devices and 84 ports match | layout | CI, signoff/array.toml |
+| read through the extracted array and one column, tt, ss, -40 C and ff, 125 C | 4 of 4 | 4 | extracted | CI, row array_reads |
 
-| Corner | 1.35 V | 1.62 V | 1.98 V |
-|---|---|---|---|
-| tt, 27 C | 5.03 | 2.99 | 2.01 |
-| ss, -40 C | 8.04 | 3.80 | 2.30 |
-| ff, 125 C | 3.58 | 2.44 | 1.78 |
-| sf, -40 C | 6.99 | 3.12 | 1.90 |
-| fs, 125 C | 4.84 | 3.14 | 2.23 |
+The march at every corner, access time from CLK to data, slowest read of the 64-cycle march, in ns, with the extracted array (CI). Every run read back 512 of 512 bits. At 1.62 V only ss, -40 C is in CI; `make access-table` runs the other corners and writes doc/access_time.csv, and it was not run for this design.
 
-The replica sense margin at the other corners, mean minus 3 sigma of 30 samples at 1.35 V: 526 ps at tt (CI), 870 ps at ss, -40 C, 310 ps at ff, 125 C, and 592 ps at sf, -40 C (`column --corner ss_cold`, `ff_hot`, `sf_cold`).
+| Corner | 1.35 V | 1.62 V | 1.8 V | 1.98 V |
+|---|---|---|---|---|
+| tt, 27 C | 5.24 | not run | 2.47 | 2.08 |
+| ss, -40 C | 8.41 | 3.96 | not run | 2.38 |
+| ff, 125 C | 3.71 | not run | not run | 1.85 |
+| sf, -40 C | 7.37 | not run | not run | 1.98 |
+| fs, 125 C | 5.01 | not run | not run | 2.31 |
 
-The supply current is not split by block, because the macro has one VDD net and the controller's kit cells share it. The kit's standard-cell netlists carry no junction areas (ad, as, pd, ps), so the controller's junction capacitance is left out. Every device of the analog blocks has them.
+The march also prints the read enable's lead over the dummy row's valid (enable_lead_ps). It is negative where rd_en, from the controller's kit gates, arrives after the dummy row and so sets the word-line start (-147 ps at ss, -40 C, 1.35 V and -119 ps at sf, -40 C, 1.35 V; +21 ps at ss, -40 C, 1.62 V).
+
+The stretch access row is not met: 3.96 ns against 3.5 ns at ss, -40 C, 1.62 V. About 1.8 ns of it is CLK to RWLR and 1.5 ns is RWLR to rdone, the replica bitline's fall, which the MIM capacitor slows for the sense margin against mismatch (doc/design_notes.md).
+
+The supply current is not split by block, because the macro has one VDD net and the controller's kit cells share it. The leakage bench splits standby current by block, each on its own supply. The kit's standard-cell netlists carry no junction areas (ad, as, pd, ps), so the controller's junction capacitance is left out. Every device of the analog blocks has them.
+
+## Layout
+
+scripts/draw_array.py draws the bit cell under the kit's logic rules and tiles it, mirrored between neighbouring rows and columns, into 16 rows of 16 data columns, the replica column and a dummy edge row that carries RWLR's load. Replica and dummy cells are the same 10T tile with their storage node strapped and their write word line tied low, in the layout and in spice/sram_array.sp alike.
+
+| Figure | Target | Value |
+|---|---|---|
+| bit cell | 14 um^2 | 5.48 um by 3.26 um, 17.9 um^2 |
+| array with replica column and dummy row, 17 by 17 tiles | 4,200 um^2 | 5,246 um^2 |
+| extracted wiring capacitance of the array | | 2,037 fF |
+
+The area targets are missed because the 6T core and the read buffer sit side by side in one row of the tile and share no contact, the cross-coupling needs two local-interconnect levels over the 1.0 um pull-downs, and the 0.5 um pull-up gates set the core's gate pitch. Bitline contacts are not shared between rows. Figures are from `make layout` and signoff/array.toml. doc/layout_bitcell.png and doc/layout_array.png show the drawing (scripts/plot_layout.py).
+
+![bit cell](doc/layout_bitcell.png)
 
 ## Use
 
-The project needs ngspice, Yosys, Python 3 with numpy, scipy, matplotlib and pytest, the SKY130 PDK under $PDK_ROOT (default /opt/pdk), and the `signoff` command, which judges every figure against the specification's limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
+The project needs ngspice, Yosys, Magic, netgen, KLayout, Python 3 with numpy, scipy, matplotlib, pytest and klayout, the SKY130 PDK under $PDK_ROOT (default /opt/pdk), and the `signoff` command, which judges every figure against the specification's limits. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
 
-The march at the typical corner, at 1.35 V and 1.8 V:
+The march at the typical corner, at 1.35 V and 1.8 V, which fails unless every bit reads back and takes about 27 minutes on two cores:
 
     make march
 
-The tests, which .ci/run calls after installing what they use (the pytest tests of the measurement scripts, then `signoff run` on every configuration in signoff/ and the pending list):
+It prints the march's figures at tt. The access time rows belong to ss, -40 C and are judged by `make check`.
+
+The tests, which .ci/run calls after installing what they use (the pytest tests of the scripts, then `signoff run` on every configuration in signoff/ and the pending list):
 
     make check
 
-`make timing` prints the CPU time and peak memory of the 8-cycle and of the 64-cycle march at tt.
+Other targets: `make layout` builds build/gds/sram_array.gds, `make access-table` runs the march at every corner and supply (15 marches), `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the locked corners leave out (results in benches/crossings.txt), and `make timing` prints the CPU time and peak memory of the 8-cycle and 64-cycle march at tt.
 
 ## Run time
 
-| Run | CPU | Peak memory |
-|---|---|---|
-| 8-cycle march, tt, 1.8 V | 237 s (228 s user, 8.6 s system), 236 s wall | 3.76 GB (3,756,568 kB) |
-| 64-cycle march, tt, 1.8 V | 1535 s (1526.5 s user, 8.5 s system), 1532 s wall, beside two other marches | 3.76 GB (3,760,800 kB) |
-| whole CI run, clean clone, 5 jobs | 5786 s wall (5755 s of it in `signoff run`), within CI's 120 minutes | |
+CPU time and peak memory of one run of each bench, and the runs that one CI makes of it. The march figures are the wall times of the CI run's marches, five at a time, each on one core; the others are single `signoff sim` runs at one corner under `/usr/bin/time`, with the extracted array where the bench holds the macro.
 
-Each whole-macro run spends about 130 s of its time setting up the kit MOSFET instances, each of which copies the binned model cards, before the transient starts. The marches run the KLU solver with a 0.5 ns print step and a truncation-error tolerance of 1 (doc/design_notes.md gives the evidence). A whole-macro run holds about 3.8 GB, so signoff runs with 5 jobs (`make JOBS=N check` changes it) to leave room in 24 GB for the small benches.
+| Bench | CPU a run | Peak memory | Runs in one CI | CPU in one CI |
+|---|---|---|---|---|
+| march, 64 cycles, extracted array | 1,283 s to 1,694 s | 3.94 GB | 12 | 17,722 s |
+| march8, 8 cycles, extracted array | 242 s | 3.94 GB | 1 | 242 s |
+| standby, extracted array | 114 s | 3.94 GB | 5 | 570 s |
+| power | 323 s | 3.75 GB | 1 | 323 s |
+| leakage, extracted array | 289 s | 3.98 GB | 1 | 289 s |
+| row_decoder | 229 s | 1.2 GB | 6 | 1,374 s |
+| column, nominal | 25 s | 0.53 GB | 5, and 5 for the planted fault | 250 s |
+| column, one mismatch sample | 36 s | 0.53 GB | 150 | 5,400 s |
+| write_end, one mismatch sample | 26 s | 0.51 GB | 60 | 1,560 s |
+| snm, one mismatch sample | 2.5 s | 0.11 GB | 150 | 375 s |
+| wm, one mismatch sample | 0.6 s | 0.11 GB | 150 | 90 s |
+| signoff/array.toml: DRC, LVS, extraction, three array_read runs and the layout fault | 177 s | 2.33 GB | 1 | 177 s |
+
+The whole CI run on a clean clone of 12518a3 took 1 h 42 min of wall time and 28,715 s of CPU (28,415 s user, 299 s system), with 6,096 s in signoff and the rest in installing and building. In it every configuration ran one after the other, with five jobs, and the 165 column runs and 60 write-end runs came after the marches. The write-end runs gave no figure there and cost almost nothing, so a run with them would take about 1,800 s of CPU more. The column and write-end benches now run as signoff/blocks.toml, with three jobs, beside the five jobs of signoff/sram.toml. Counted from the table, sram.toml is then bound by its 12 marches in three rounds of about 27 minutes, about 81 minutes, and blocks.toml took 7,390 s of CPU on its own run, or about 41 minutes on three cores, so a whole CI run should take about 90 minutes. That is an estimate from this table, not a measured run, and it is above the 60-minute aim. On a machine with 2 cores its 30,500 s of CPU would take over 4 hours, past the 120 minutes that CI allows.
+
+Each whole-macro run (march, standby, power) and the leakage bench hold about 3.9 GB, because every kit MOSFET instance keeps its own copy of its binned model card, so signoff runs the main configuration with 5 jobs (`make JOBS=N check` changes it) and the block configuration beside it with 3 (`BLOCK_JOBS=N`). signoff/array.toml runs first and alone, in about two minutes, because its reads hold 2.3 GB each. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each).
 
 ## Layout of the project
 
@@ -87,8 +128,8 @@ Each whole-macro run spends about 130 s of its time setting up the kit MOSFET in
 |---|---|
 | spice/ | one subcircuit a file; sram_array.sp and sram16x16.sp are generated by scripts/gen_netlists.py |
 | rtl/sram_ctrl.sv | the controller |
-| benches/ | ngspice decks; march, march8, power and standby are generated by scripts/gen_benches.py from scripts/patterns.py |
-| scripts/ | netlist and bench generators, the march checker and the butterfly square |
-| tests/ | pytest tests of the measurement scripts, and tests/faults/ with the planted faults |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design notes |
+| benches/ | ngspice decks; march, march8, power and standby are generated by scripts/gen_benches.py from scripts/patterns.py, leakage by scripts/gen_leakage.py; crossings.toml and crossings.txt hold the crossings outside CI |
+| scripts/ | netlist and bench generators, the array drawing and its plots, the march checker, the butterfly square and the access table |
+| tests/ | pytest tests of the scripts, and tests/faults/ with the planted faults |
+| signoff/ | the configurations (sram.toml with the locked rows and the whole-macro benches, blocks.toml with the column and write-end benches, array.toml with the drawn array), the locked limits and the pending list |
+| doc/ | the design review table, the design notes and the layout pictures |

@@ -27,3 +27,72 @@ The fix is in the bench, not the driver: rows 1 to 15 start at 1 by .ic and are 
 ## False points in the butterfly sweeps under KLU
 
 In the same CI run, 12 of 150 snm samples gave no figure: the butterfly script refused a hold curve with a rising step. In the one sample examined (tt, sample 3), the hold sweep held single points with q near 0 V between neighbours at 0.5 V to 1.3 V, and its log had gmin-stepping notes. The configuration selects the KLU solver for the marches, and the same deck with the sparse solver gave a smooth curve for the same sample (tt, sample 3: 536.6 mV). The snm deck now selects the sparse solver itself; at tt, all 30 samples give a figure, 509.7 mV at mean minus 3 sigma. The script's refusal of a curve that rises faster than unity gain stays: it is what caught the false points.
+
+## Replica column that LVS could not match
+
+The schematic's replica column held bare 4T read buffers for the four discharging cells and the twelve loads on RRBL, and twelve more bare buffers that only loaded RWLR, while the drawing tiles the full 10T cell everywhere. LVS could not match the two. The replica and load cells are now full 10T tiles in both, with their storage node strapped (VSS for the discharging cells, VDD for the loads), their write word line tied low and their write bitlines at VSS. A dummy edge row of 17 such tiles carries RWLR to twelve read gates, so RWLR has the 16 read gates of a data RWL, and every RBL and RRBL sees 17 tiles.
+
+## DRC findings on the bit cell
+
+Magic's full rules found a poly contact 0.20 um from the sense pFET's p-diffusion (licon.9 and psdm.5a, eight places), which the kit's KLayout deck did not flag. The pFET row was moved so that every poly contact sits 0.235 um clear of p-diffusion. When the tile was compacted, the kit's KLayout deck found a narrow neck where two nitride poly-cut bands overlapped by only 0.1 um (npc.1). The read buffer's band now reaches the core's band with an overlap of 0.28 um by 0.27 um.
+
+## Standby bench and the extracted array
+
+With the extracted array, the standby bench failed at once with an .ic syntax error. Its .ic lines named the cells' storage nodes hierarchically (xsram.xarr.xr0c0.q), but the extracted array is flat, and signoff renames such a probe only when the extracted cell is instantiated in the deck itself. The bench generator now writes the flat names (xsram.xarr.xr0c0_q), so the standby bench runs only with the extracted array.
+
+## Drawn wire loads against the estimates
+
+The extracted array carries about twice the wire capacitance that spice/wires.sp had estimated: 23 fF to 25 fF on a read word line and 25 fF on RWLR (12.5 fF estimated), 27 fF on a write word line, 12.5 fF on a read bitline, 12.3 fF on RRBL and 13.4 fF on a write bitline (7 fF estimated). The 17 columns span about 93 um, where 80 um had been estimated for the column bus. The row decoder bench now loads its word lines with the drawn values, and the column bus estimate is 14 fF. The 8-cycle march at tt, 1.8 V gave an access time of 2.46 ns with the extracted array and the precharge driver, against 2.37 ns with the estimated wires and the controller's precharge release, and the supply current at 50 MHz rose from 123 uA to 135 uA.
+
+## Precharge still on as the read word line rose
+
+On the 8-cycle march at ss, -40 C, 1.62 V, pre_n came from a kit o21a_1 in the controller that drove the 17 precharge gates and the column bus. It crossed half supply with the addressed RWL (1.54 ns against 1.56 ns after CLK) and reached 90 % of the supply 0.37 ns later, so every precharge pFET still conducted while the read stacks began to pull their bitlines down. The column bench never showed it, because there precharge is released 0.5 ns before RWL by a bench buffer.
+
+Precharge is now released by precharge_driver, a NOR of rd_en and RWLR followed by a sized bus driver, and the controller no longer drives pre_n. The march prints, for every read, the addressed RWL rising minus pre_n reaching 90 %, and the rows march_pre_lead and march_pre_lead_1v62 hold it at 0 ps or more.
+
+The first cut gave the NOR 1.0 um nFETs and 2.0 um pFETs. On the 8-cycle march at ss, -40 C, 1.35 V it moved RWLR 158 ps and the access time 170 ps later (8.19 ns against 8.02 ns), because rd_en comes from a weak kit gate that also drives the word-line enables, and the NOR's 3 um of gate slowed its rising edge. With 0.84 um nFETs and 1.0 um pFETs the same march gave 8.05 ns, and the precharge lead grew from 128 ps to 149 ps at ff, 125 C, 1.98 V, since rd_en itself now rises sooner. At ss, -40 C, 1.35 V the lead is 388 ps.
+
+## Write margin widened with a longer cell pull-up
+
+Write margin was the thinnest binding row, 338 mV against 300 mV at fs, 125 C (mean minus 3 sigma of 30 samples at 1.35 V). The cell pull-up was made longer, since a weaker pull-up gives way sooner to the write access device and costs no cell area across the pull-up's width. With 30 samples at 1.35 V the margins at the worst corner were:
+
+| Pull-up length | Write margin, fs, 125 C | Read SNM, sf, -40 C |
+|---|---|---|
+| 0.25 um | 338 mV | 413 mV |
+| 0.35 um | 357 mV | 404 mV |
+| 0.50 um | 376 mV | 397 mV |
+
+The cell pull-up is now 0.5 um long. Read SNM falls by 16 mV at its worst corner and keeps 147 mV above its limit.
+
+## Simulator options for the marches
+
+`.option bypass=1` skips the evaluation of a device whose terminal voltages have not moved since the last iteration. It was tried on the 8-cycle march against the present settings (KLU, trtol=1, 0.5 ns print step), at tt, 1.8 V and at ss, -40 C, 1.35 V, before the precharge driver was added:
+
+| Corner | Settings | CPU | Bits | Access | CLK to RWLR | CLK to rdone | CLK to sae |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V | present | 251 s | 64 | 2.3741 ns | 1.1227 ns | 1.9080 ns | 2.0844 ns |
+| tt, 1.8 V | bypass=1 | 201 s | 64 | 2.3743 ns | 1.1227 ns | 1.9079 ns | 2.0843 ns |
+| ss, -40 C, 1.35 V | present | 251 s | 64 | 8.0213 ns | 3.9615 ns | 6.5721 ns | 7.1332 ns |
+| ss, -40 C, 1.35 V | bypass=1 | 195 s | 64 | 8.0191 ns | 3.9620 ns | 6.5739 ns | 7.1334 ns |
+
+Every printed edge stayed within 3 ps, against a bar of 20 ps, so the march decks set bypass=1. The option is not set for the standby and power benches, whose figures are currents through devices that barely move, nor for the block benches, on which it was not tried.
+
+## Write end at sf, -40 C
+
+The write-end bench writes one row of 16 cells through their own write drivers and the decoder's WWL driver, and sweeps wde falling from 300 ps after to 300 ps before WWL falling, in 50 ps steps, with 30 mismatch samples at sf, -40 C. No cell lost its value at 1.35 V or at 1.98 V. With the estimated wire loads of the first cut, a stored 0 rose by at most 0.54 mV at 1.35 V and 119 mV at 1.98 V, where the drivers are fast against the word line. A single run out to 1,000 ps before WWL lost nothing either, because the write driver takes about 450 ps at 1.35 V from wde falling to a write bitline rising, so the bitlines come back after WWL is down. A calibration run in the same sample sets the skew at the nets, not at the sources, and every write's measured skew must lie within 20 ps of its target or the run gives no figure. The first cut used a 0.1 ns time step for the calibration and a 50 ps step for the sweep, and the skew came out 20 ps off. Both runs now use 50 ps.
+
+## Leakage windows at the cold crossings
+
+The leakage bench gives no figure when its two averaging windows differ by more than 5 %. At ss, -40 C the decoder leaked 0.26 nA in the first window and 0.33 nA in the second, and the run was voided for a drift that no budget could feel. The windows must now agree within 5 % or within 1 nA. The leakage figures are printed in uA, and their row units are marked as printed, since signoff took 0.0015 uA for a figure without its prefix.
+
+## Crossings
+
+`make crossings` ran each block's shortest bench (snm, wm, row_decoder, column, write_end and leakage) once at the crossings that the locked corners leave out: ss, -40 C at 1.35 V and 1.98 V, ff, 125 C at 1.35 V, ff, -40 C at 1.98 V, and the column's sense margin with the passives at their low corner against ff and fs transistors at 125 C, and at their high corner against ss and sf transistors at -40 C. Every block worked and every row was met. The results are in benches/crossings.txt. The thinnest figure is the replica sense margin at fs, 125 C with low passives: 102 ps at mean minus 3 sigma of 30 samples at 1.35 V (sigma 187 ps), against 251 ps with the passives of fs_hot, because the smaller MIM capacitor makes RRBL fall sooner. It is kept as the crossing row `crossing_sense_margin` in benches/crossings.toml. These runs were made on the block benches before the replica cells became full 10T tiles and before the row decoder bench took the drawn word-line loads, so they are not yet repeated on the final netlists.
+
+## Write-end deck without its wire loads
+
+In the first whole CI run with the drawn array, all 60 write-end runs gave no figure: ngspice stopped on an unknown subcircuit, word_line_wire. The deck had been written against spice/wires.sp while the array was still estimated, and the word-line and bitline wire estimates left that file when the array was drawn. The deck now defines its own loads with the drawn values (27 fF on WWL, 13.4 fF on a write bitline), and with them no cell lost its value at sf, -40 C at 1.35 V or 1.98 V (30 samples each; a stored 0 rose by at most 0.45 mV and 105 mV).
+
+## CI time
+
+The first whole CI run with the drawn array took 1 h 42 min on 8 cores, against the 60-minute aim and the 120-minute limit. Five jobs fit in memory beside each other, and signoff ran the 12 marches first, then the 165 column runs, the 60 write-end runs and the rest of the small benches on the same five jobs, so three cores idled for most of the run and the small benches ran last, for about 30 minutes. The column and write-end benches, which hold 0.5 GB a run, now form signoff/blocks.toml, which the Makefile runs beside signoff/sram.toml with three jobs. The row decoder stays in sram.toml, because three of its runs at 1.2 GB each beside five marches would leave too little memory. The marches, 1,300 s to 1,700 s each with five at once, now bound the run.
