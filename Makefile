@@ -65,9 +65,10 @@ timing: all
 	done
 
 # every configuration in signoff/, then the list of what is still open
-# The column and write-end benches hold 0.5 GB a run, so three of them run beside the five whole-macro
-# runs of sram.toml (19 GB); the array runs first, alone.
-BLOCK_JOBS ?= 3
+# The column and write-end benches hold 0.6 GB a run, so two of them run beside the five whole-macro
+# runs of sram.toml (19.7 GB), leaving about 3 GB of the 24 GB for signoff's own processes; the array
+# runs first, alone.
+BLOCK_JOBS ?= 2
 CONFIGS := signoff/array.toml signoff/blocks.toml signoff/sram.toml
 
 signoff: all

@@ -1,7 +1,7 @@
 row decoder, every address transition, reads and writes alternating at 50 MHz
 
-* Word-line loads are estimates until the bit cell is drawn: write access gates
-* (two a cell) or read-stack gates (one a cell) of 16 cells, and 12 fF of wire.
+* Word-line loads: the write access gates (two a cell) or read-stack gates (one a
+* cell) of 16 cells, and the drawn wire's capacitance from the extracted array.
 
 .subckt wwl_load wl vss
 x0 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -120,7 +120,7 @@ CPU time and peak memory of one run of each bench, and the runs that one CI make
 
 The whole CI run on a clean clone of 12518a3 took 1 h 42 min of wall time and 28,715 s of CPU (28,415 s user, 299 s system), with 6,096 s in signoff and the rest in installing and building. In it every configuration ran one after the other, with five jobs, and the 165 column runs and 60 write-end runs came after the marches. The write-end runs gave no figure there and cost almost nothing, so a run with them would take about 1,800 s of CPU more. The column and write-end benches now run as signoff/blocks.toml, with three jobs, beside the five jobs of signoff/sram.toml. Counted from the table, sram.toml is then bound by its 12 marches in three rounds of about 27 minutes, about 81 minutes, and blocks.toml took 7,390 s of CPU on its own run, or about 41 minutes on three cores, so a whole CI run should take about 90 minutes. That is an estimate from this table, not a measured run, and it is above the 60-minute aim. On a machine with 2 cores its 30,500 s of CPU would take over 4 hours, past the 120 minutes that CI allows.
 
-Each whole-macro run (march, standby, power) and the leakage bench hold about 3.9 GB, because every kit MOSFET instance keeps its own copy of its binned model card, so signoff runs the main configuration with 5 jobs (`make JOBS=N check` changes it) and the block configuration beside it with 3 (`BLOCK_JOBS=N`). signoff/array.toml runs first and alone, in about two minutes, because its reads hold 2.3 GB each. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each).
+Each whole-macro run (march, standby, power) and the leakage bench hold about 3.9 GB, because every kit MOSFET instance keeps its own copy of its binned model card, so signoff runs the main configuration with 5 jobs (`make JOBS=N check` changes it) and the block configuration beside it with 2 (`BLOCK_JOBS=N`), whose runs hold 0.6 GB each. signoff/array.toml runs first and alone, in about two minutes, because its reads hold 2.3 GB each. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each).
 
 ## Layout of the project
 
