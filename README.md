@@ -29,7 +29,7 @@ Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8
 
 Each figure names the run that made it and says where it comes from. "Extracted" means the array from its drawn layout (capacitance extracted by Magic) with the other blocks as schematics and estimated wires; "schematic" means block netlists alone. No figure comes from the model, which is not built yet. signoff's table says "met on the schematic" for the whole-macro rows as well, because most of their blocks are schematics; each of those runs' cell netlists opens with "sram_array, extracted by Magic". The full list of what is not met or not built is signoff/pending.
 
-"CI" is the whole .ci/run on a clean clone of commit 12518a3 (1 h 42 min; it failed on the write-end rows, as told below). In that run every row was met except the two write-end rows, which gave no figure because their deck still used a word-line wire load that had left spice/wires.sp with the drawn array. The deck now carries the drawn loads, and the column and write-end benches moved into a configuration of their own (signoff/blocks.toml) that runs beside the main one. "blocks" is the `signoff run signoff/blocks.toml -j 8` of the final tree, which ended SIGNOFF PASS in 949 s of wall time and 7,390 s of CPU, with the planted read-stack fault caught. No second whole CI run was made after those two changes.
+"CI" is the whole .ci/run on a clean clone of commit 5560a07 on 8 cores, with an empty HOME: it passed (exit 0) in 1 h 14 min. Its three configurations ended SIGNOFF PASS (signoff/array.toml), SIGNOFF PASS (signoff/blocks.toml, with the planted read-stack fault caught at all five corners) and SIGNOFF OPEN (signoff/sram.toml, open only on the rows of the model and the controller's bench and flow, which are not built). "blocks" below is that CI run's signoff/blocks.toml. The commits after 5560a07 change only documents and recorded results.
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
@@ -101,24 +101,23 @@ Other targets: `make layout` builds build/gds/sram_array.gds, `make access-table
 
 ## Run time
 
-CPU time and peak memory of one run of each bench, and the runs that one CI makes of it. The march figures are the wall times of the CI run's marches, five at a time, each on one core; the others are single `signoff sim` runs at one corner under `/usr/bin/time`, with the extracted array where the bench holds the macro.
+CPU time and peak memory of one run of each bench, and the runs that one CI makes of it. The times are the CI run's own: each run's wall time on one core, from its deck's start to its log's end, with up to seven runs beside each other; a run's CPU time is close to it, as every run is one thread. Peak memory is from single `signoff sim` runs under `/usr/bin/time`.
 
-| Bench | CPU a run | Peak memory | Runs in one CI | CPU in one CI |
+| Bench | Time a run | Peak memory | Runs in one CI | Time in one CI |
 |---|---|---|---|---|
-| march, 64 cycles, extracted array | 1,283 s to 1,694 s | 3.94 GB | 12 | 17,722 s |
-| march8, 8 cycles, extracted array | 242 s | 3.94 GB | 1 | 242 s |
-| standby, extracted array | 114 s | 3.94 GB | 5 | 570 s |
-| power | 323 s | 3.75 GB | 1 | 323 s |
-| leakage, extracted array | 289 s | 3.98 GB | 1 | 289 s |
-| row_decoder | 229 s | 1.2 GB | 6 | 1,374 s |
-| column, nominal | 25 s | 0.53 GB | 5, and 5 for the planted fault | 250 s |
-| column, one mismatch sample | 36 s | 0.53 GB | 150 | 5,400 s |
-| write_end, one mismatch sample | 26 s | 0.51 GB | 60 | 1,560 s |
-| snm, one mismatch sample | 2.5 s | 0.11 GB | 150 | 375 s |
-| wm, one mismatch sample | 0.6 s | 0.11 GB | 150 | 90 s |
-| signoff/array.toml: DRC, LVS, extraction, three array_read runs and the layout fault | 177 s | 2.33 GB | 1 | 177 s |
+| march, 64 cycles, extracted array | 1,263 s to 1,583 s | 3.94 GB | 12 | 17,013 s |
+| march8, 8 cycles, extracted array | 255 s | 3.94 GB | 1 | 255 s |
+| standby, extracted array | 132 s to 312 s | 3.94 GB | 5 | 1,058 s |
+| power, extracted array | 430 s | 3.75 GB | 1 | 430 s |
+| leakage, extracted array | 317 s | 3.98 GB | 1 | 317 s |
+| row_decoder | 228 s to 249 s | 1.2 GB | 6 | 1,425 s |
+| column, nominal and mismatch samples | 26 s to 45 s | 0.6 GB | 155, and 5 for the planted fault | 5,090 s, and 123 s |
+| write_end, one mismatch sample | 20 s to 36 s | 0.51 GB | 60 | 1,494 s |
+| snm, one mismatch sample | 2 s | 0.11 GB | 150 | 286 s |
+| wm, one mismatch sample | 0.4 s | 0.11 GB | 150 | 59 s |
+| signoff/array.toml: DRC, LVS, extraction, three array_read runs and the layout fault | 177 s in all | 2.33 GB | 1 | 177 s |
 
-The whole CI run on a clean clone of 12518a3 took 1 h 42 min of wall time and 28,715 s of CPU (28,415 s user, 299 s system), with 6,096 s in signoff and the rest in installing and building. In it every configuration ran one after the other, with five jobs, and the 165 column runs and 60 write-end runs came after the marches. The write-end runs gave no figure there and cost almost nothing, so a run with them would take about 1,800 s of CPU more. The column and write-end benches now run as signoff/blocks.toml, with three jobs, beside the five jobs of signoff/sram.toml. Counted from the table, sram.toml is then bound by its 12 marches in three rounds of about 27 minutes, about 81 minutes, and blocks.toml took 7,390 s of CPU on its own run, or about 41 minutes on three cores, so a whole CI run should take about 90 minutes. That is an estimate from this table, not a measured run, and it is above the 60-minute aim. On a machine with 2 cores its 30,500 s of CPU would take over 4 hours, past the 120 minutes that CI allows.
+The whole CI run on a clean clone of 5560a07 took 1 h 14 min of wall time and 27,899 s of CPU (27,649 s user, 250 s system), 4,417 s of it in signoff. signoff/array.toml ran first, alone; then signoff/sram.toml ran with five jobs and signoff/blocks.toml beside it with two. blocks.toml finished after 57 minutes, within the last round of marches; sram.toml took 12 marches in three rounds of about 24 minutes, the third of which held the last two marches and the other whole-macro benches. The 60-minute aim is not met. The floor is memory: the 20 whole-macro runs of one CI (12 marches, march8, five standby runs, power and leakage) hold 3.9 GB each, so no more than five run at once in 24 GB, and their 19,000 s of CPU alone take 64 minutes on five cores. The simulator options tried to cut a march's CPU time are in doc/design_notes.md ("Simulator options for the marches"); the one that passes the 20 ps bar and was not adopted, reltol=2e-3, would save about seven minutes. On a machine with 2 cores the 27,899 s of CPU would take about 4 hours, past the 120 minutes that CI allows.
 
 Each whole-macro run (march, standby, power) and the leakage bench hold about 3.9 GB, because every kit MOSFET instance keeps its own copy of its binned model card, so signoff runs the main configuration with 5 jobs (`make JOBS=N check` changes it) and the block configuration beside it with 2 (`BLOCK_JOBS=N`), whose runs hold 0.6 GB each. signoff/array.toml runs first and alone, in about two minutes, because its reads hold 2.3 GB each. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each).
 

@@ -77,6 +77,25 @@ The cell pull-up is now 0.5 um long. Read SNM falls by 16 mV at its worst corner
 
 Every printed edge stayed within 3 ps, against a bar of 20 ps, so the march decks set bypass=1. The option is not set for the standby and power benches, whose figures are currents through devices that barely move, nor for the block benches, on which it was not tried.
 
+Three more options were tried on the same two 8-cycle marches, with the precharge driver and the extracted array, five runs at once, each run's CPU time from `/usr/bin/time`:
+
+| Corner | Settings | CPU | Bits | Access | CLK to rdone | RWL lead | Precharge lead |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V | present (KLU, trtol=1, bypass=1) | 287 s | 64 | 2.4607 ns | 1.9937 ns | 100.5 ps | 203.8 ps |
+| tt, 1.8 V | method=gear | 368 s | 64 | 2.4597 ns | 1.9904 ns | 100.5 ps | 202.0 ps |
+| tt, 1.8 V | reltol=2e-3 | 247 s | 64 | 2.4657 ns | 1.9986 ns | 101.1 ps | 198.5 ps |
+| tt, 1.8 V | reltol=3e-3 | 241 s | 64 | 2.4727 ns | 2.0001 ns | 99.5 ps | 197.1 ps |
+| tt, 1.8 V | vntol=1e-4 | 282 s | 64 | 2.4615 ns | 1.9928 ns | 100.1 ps | 204.5 ps |
+| ss, -40 C, 1.35 V | present | 267 s | 64 | 8.3923 ns | 6.9495 ns | 280.0 ps | 461.6 ps |
+| ss, -40 C, 1.35 V | method=gear | 350 s | 64 | 8.4094 ns | 6.9417 ns | 275.3 ps | 470.4 ps |
+| ss, -40 C, 1.35 V | reltol=2e-3 | 240 s | 64 | 8.4094 ns | 6.9535 ns | 262.0 ps | 449.3 ps |
+| ss, -40 C, 1.35 V | reltol=3e-3 | 233 s | 64 | 8.4914 ns | 7.0184 ns | 273.3 ps | 416.5 ps |
+| ss, -40 C, 1.35 V | vntol=1e-4 | 283 s | 64 | 8.3913 ns | 6.9481 ns | 271.8 ps | 466.9 ps |
+
+Gear integration is slower at both corners. A wider vntol saves nothing. reltol=3e-3 moves the access at ss, -40 C by 99 ps and fails the 20 ps bar. reltol=2e-3 passes it, with the access 17 ps later and the RWL lead 18 ps smaller at ss, -40 C, for 10 % to 14 % less CPU. It is not adopted: the saving is about seven minutes of a whole CI run, not enough to bring it within 60 minutes (see CI time), and it spends nearly all of the 20 ps bar at the corner where the access rows are judged.
+
+The step argument of the block benches caps their time step. At 0.2 ns in place of 20 ps, the column bench ran 2.6 times faster, but its sense margin at fs, 125 C, 1.35 V came out 286 ps against 250 ps (mean minus 3 sigma, 30 samples). At 0.2 ns in place of 50 ps the row decoder bench at ff, 125 C, 1.98 V put the read word line 20 ps later. Both benches keep their steps; they run beside the marches and do not set the CI's length.
+
 ## Write end at sf, -40 C
 
 The write-end bench writes one row of 16 cells through their own write drivers and the decoder's WWL driver, and sweeps wde falling from 300 ps after to 300 ps before WWL falling, in 50 ps steps, with 30 mismatch samples at sf, -40 C. No cell lost its value at 1.35 V or at 1.98 V. With the estimated wire loads of the first cut, a stored 0 rose by at most 0.54 mV at 1.35 V and 119 mV at 1.98 V, where the drivers are fast against the word line. A single run out to 1,000 ps before WWL lost nothing either, because the write driver takes about 450 ps at 1.35 V from wde falling to a write bitline rising, so the bitlines come back after WWL is down. A calibration run in the same sample sets the skew at the nets, not at the sources, and every write's measured skew must lie within 20 ps of its target or the run gives no figure. The first cut used a 0.1 ns time step for the calibration and a 50 ps step for the sweep, and the skew came out 20 ps off. Both runs now use 50 ps.
@@ -87,7 +106,9 @@ The leakage bench gives no figure when its two averaging windows differ by more 
 
 ## Crossings
 
-`make crossings` ran each block's shortest bench (snm, wm, row_decoder, column, write_end and leakage) once at the crossings that the locked corners leave out: ss, -40 C at 1.35 V and 1.98 V, ff, 125 C at 1.35 V, ff, -40 C at 1.98 V, and the column's sense margin with the passives at their low corner against ff and fs transistors at 125 C, and at their high corner against ss and sf transistors at -40 C. Every block worked and every row was met. The results are in benches/crossings.txt. The thinnest figure is the replica sense margin at fs, 125 C with low passives: 102 ps at mean minus 3 sigma of 30 samples at 1.35 V (sigma 187 ps), against 251 ps with the passives of fs_hot, because the smaller MIM capacitor makes RRBL fall sooner. It is kept as the crossing row `crossing_sense_margin` in benches/crossings.toml. These runs were made on the block benches before the replica cells became full 10T tiles and before the row decoder bench took the drawn word-line loads, so they are not yet repeated on the final netlists.
+`make crossings` runs each block's shortest bench (snm, wm, row_decoder, column, write_end and leakage) once at the crossings that the locked corners leave out: ss, -40 C at 1.35 V and 1.98 V, ff, 125 C at 1.35 V, ff, -40 C at 1.98 V, and the column with the passives at their low corner against ff and fs transistors at 125 C, and at their high corner against ss and sf transistors at -40 C. It was first run before the replica cells became full 10T tiles and before the row decoder bench took the drawn word-line loads, and was run again on the final netlists, with rows added for the column's reads and writes at each of its six crossings. In that run every block worked and every row was met; the results are in benches/crossings.txt.
+
+The thinnest figure is the replica sense margin at fs, 125 C with low passives: 101.7 ps at mean minus 3 sigma of 30 samples at 1.35 V (102.4 ps in the first run), against 250 ps with the passives of fs_hot, because the smaller MIM capacitor makes RRBL fall sooner. It is kept as the crossing row `crossing_sense_margin` in benches/crossings.toml. The other thinnest figures at the crossings: read SNM 472 mV (ff, 125 C, 1.35 V), write margin 366 mV (ss, -40 C, 1.35 V), RWLR lead over the addressed RWL in the decoder 63.5 ps (ff, -40 C, 1.98 V), a decoder glitch of 0.15 mV, no written bit lost at the end of a write, and standby leakage of 0.14, 0.037 and 0.040 uA for array, periphery and controller (ff, 125 C, 1.35 V).
 
 ## Write-end deck without its wire loads
 
@@ -95,4 +116,8 @@ In the first whole CI run with the drawn array, all 60 write-end runs gave no fi
 
 ## CI time
 
-The first whole CI run with the drawn array took 1 h 42 min on 8 cores, against the 60-minute aim and the 120-minute limit. Five jobs fit in memory beside each other, and signoff ran the 12 marches first, then the 165 column runs, the 60 write-end runs and the rest of the small benches on the same five jobs, so three cores idled for most of the run and the small benches ran last, for about 30 minutes. The column and write-end benches, which hold 0.5 GB a run, now form signoff/blocks.toml, which the Makefile runs beside signoff/sram.toml with three jobs. The row decoder stays in sram.toml, because three of its runs at 1.2 GB each beside five marches would leave too little memory. The marches, 1,300 s to 1,700 s each with five at once, now bound the run.
+The first whole CI run with the drawn array took 1 h 42 min on 8 cores, against the 60-minute aim and the 120-minute limit. Five jobs fit in memory beside each other, and signoff ran the 12 marches first, then the 165 column runs, the 60 write-end runs and the rest of the small benches on the same five jobs, so three cores idled for most of the run and the small benches ran last, for about 30 minutes. The column and write-end benches, which hold 0.6 GB a run, now form signoff/blocks.toml, which the Makefile runs beside signoff/sram.toml. The row decoder stays in sram.toml, because its runs hold 1.2 GB each.
+
+A trial beside five whole-macro runs ran out of memory: a `signoff sim` of the column with mismatch starts one worker a core, and with two of them the kernel killed two marches. With five whole-macro runs at 3.94 GB, two block runs of 0.6 GB left 2.4 GB of the 24 GB free at the peak of the next whole CI run, so the block configuration runs with two jobs, not three.
+
+The whole CI run on a clean clone of 5560a07 took 1 h 14 min, with 27,899 s of CPU. The 20 whole-macro runs (12 marches, march8, five standby runs, power and leakage) took 19,073 s of it, and no more than five of them fit in memory at once, so they need about 64 minutes on their own. The 60-minute aim would need each march about a third cheaper. No simulator option tried so far gives that within the 20 ps bar (see "Simulator options for the marches"), and the memory of a run is set by the kit, whose every MOSFET instance keeps its own copy of its device's binned model cards (48 of them for nfet_01v8).
