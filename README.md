@@ -29,7 +29,7 @@ Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8
 
 Each figure names the run that made it and says where it comes from. "Extracted" means the array from its drawn layout (capacitance extracted by Magic) with the other blocks as schematics and estimated wires; "schematic" means block netlists alone. No figure comes from the model, which is not built yet. signoff's table says "met on the schematic" for the whole-macro rows as well, because most of their blocks are schematics; each of those runs' cell netlists opens with "sram_array, extracted by Magic". The full list of what is not met or not built is signoff/pending.
 
-"CI" is the whole .ci/run on a clean clone of commit 5560a07 on 8 cores, with an empty HOME: it passed (exit 0) in 1 h 14 min. Its three configurations ended SIGNOFF PASS (signoff/array.toml), SIGNOFF PASS (signoff/blocks.toml, with the planted read-stack fault caught at all five corners) and SIGNOFF OPEN (signoff/sram.toml, open only on the rows of the model and the controller's bench and flow, which are not built). "blocks" below is that CI run's signoff/blocks.toml. The commits after 5560a07 change only documents and recorded results.
+"CI" is the whole .ci/run on a clean clone of commit 5560a07 on 8 cores, with an empty HOME: it passed (exit 0) in 1 h 14 min. Its three configurations ended SIGNOFF PASS (signoff/array.toml), SIGNOFF PASS (signoff/blocks.toml, with the planted read-stack fault caught at all five corners) and SIGNOFF OPEN (signoff/sram.toml, open only on the rows of the model and the controller's bench and flow, which are not built). "blocks" below is that CI run's signoff/blocks.toml. The commits after 5560a07 change only documents, signoff/pending (one key with no colon, which signoff does not read), and the crossings' configuration and recorded results of `make crossings` and `make access-table`, which CI does not run.
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
@@ -53,15 +53,15 @@ Each figure names the run that made it and says where it comes from. "Extracted"
 | array, DRC errors in Magic and KLayout, LVS | 0, 0, match | 0, 0, 2,890 devices and 84 ports match | layout | CI, signoff/array.toml |
 | read through the extracted array and one column, tt, ss, -40 C and ff, 125 C | 4 of 4 | 4 | extracted | CI, row array_reads |
 
-The march at every corner, access time from CLK to data, slowest read of the 64-cycle march, in ns, with the extracted array (CI). Every run read back 512 of 512 bits. At 1.62 V only ss, -40 C is in CI; `make access-table` runs the other corners and writes doc/access_time.csv, and it was not run for this design.
+The march at every corner, access time from CLK to data, slowest read of the 64-cycle march, in ns, with the extracted array. Every run read back 512 of 512 bits. At 1.62 V only ss, -40 C is in CI; the other four 1.62 V figures are from `make access-table` on this tree, which ran all 15 marches at 1.35 V, 1.62 V and 1.98 V and wrote doc/access_time.csv. Its 11 runs that CI also makes gave the same access times as CI to the last printed digit. At 1.8 V only tt is run (CI).
 
 | Corner | 1.35 V | 1.62 V | 1.8 V | 1.98 V |
 |---|---|---|---|---|
-| tt, 27 C | 5.24 | not run | 2.47 | 2.08 |
+| tt, 27 C | 5.24 | 3.10 | 2.47 | 2.08 |
 | ss, -40 C | 8.41 | 3.96 | not run | 2.38 |
-| ff, 125 C | 3.71 | not run | not run | 1.85 |
-| sf, -40 C | 7.37 | not run | not run | 1.98 |
-| fs, 125 C | 5.01 | not run | not run | 2.31 |
+| ff, 125 C | 3.71 | 2.52 | not run | 1.85 |
+| sf, -40 C | 7.37 | 3.25 | not run | 1.98 |
+| fs, 125 C | 5.01 | 3.25 | not run | 2.31 |
 
 The march also prints the read enable's lead over the dummy row's valid (enable_lead_ps). It is negative where rd_en, from the controller's kit gates, arrives after the dummy row and so sets the word-line start (-147 ps at ss, -40 C, 1.35 V and -119 ps at sf, -40 C, 1.35 V; +21 ps at ss, -40 C, 1.62 V).
 
@@ -97,7 +97,7 @@ The tests, which .ci/run calls after installing what they use (the pytest tests 
 
     make check
 
-Other targets: `make layout` builds build/gds/sram_array.gds, `make access-table` runs the march at every corner and supply (15 marches), `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the locked corners leave out (results in benches/crossings.txt), and `make timing` prints the CPU time and peak memory of the 8-cycle and 64-cycle march at tt.
+Other targets: `make layout` builds build/gds/sram_array.gds, `make access-table` runs the march at every corner at 1.35 V, 1.62 V and 1.98 V (15 marches, 77 minutes with five jobs on 8 cores) and writes doc/access_time.csv, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the locked corners leave out (results in benches/crossings.txt), and `make timing` prints the CPU time and peak memory of the 8-cycle and 64-cycle march at tt.
 
 ## Run time
 
