@@ -30,7 +30,7 @@ spice/sram_array.sp spice/sram16x16.sp: scripts/gen_netlists.py
 
 layout: build/gds/sram_array.gds
 
-build/gds/sram_array.gds: scripts/draw_array.py
+build/gds/sram_array.gds: scripts/draw_array.py scripts/gen_netlists.py
 	python3 $< $@ --cell-gds build/gds/bitcell.gds
 
 BENCHES := benches/march.sp benches/march8.sp benches/power.sp benches/standby.sp

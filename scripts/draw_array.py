@@ -6,10 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-ROWS = 16
-COLS = 16
-REPLICA_CELLS = 4
-DUMMY_RWLR_FROM = REPLICA_CELLS + 1
+# the array's shape and the dummy row's split are the schematic's
+from gen_netlists import COLS, DUMMY_RWLR_FROM, REPLICA_CELLS, ROWS
 
 # gds layer, datatype
 NWELL = (64, 20)

@@ -59,27 +59,34 @@ def value_at(time, signal, when):
     return float(np.interp(when, time, signal))
 
 
-def check(waves, operations):
-    """Score every read: a bit counts when its level at the cycle's end is right and, where it had to change, it crossed."""
-    time = waves["time"]
-    vdd = float(np.median(waves["v(vdd)"]))
-    half = vdd / 2
-    edges = crossings(time, waves["v(clk)"], half, rising=True)
+def supply(waves):
+    return float(np.median(waves["v(vdd)"]))
+
+
+def read_cycles(waves, operations):
+    """(index, row, word, start, end) of every read: its cycle from CLK rising to just before the next."""
+    edges = crossings(waves["time"], waves["v(clk)"], supply(waves) / 2, rising=True)
     needed = pat.RESET_CYCLES + len(operations)
     if len(edges) < needed:
         raise MarchError(f"{len(edges)} CLK rising edges, {needed} needed")
+    for index, (kind, row, word) in enumerate(operations):
+        if kind == "read":
+            start = edges[pat.RESET_CYCLES + index]
+            yield index, row, word, start, start + pat.PERIOD_NS * 1e-9 * 0.98
+
+
+def check(waves, operations):
+    """Score every read: a bit counts when its level at the cycle's end is right and, where it had to change, it crossed."""
+    time = waves["time"]
+    half = supply(waves) / 2
 
     bits_ok = 0
     reads = 0
     access = []
     stages = {name: [] for name in STAGES}
     previous = None
-    for index, (kind, row, word) in enumerate(operations):
-        if kind != "read":
-            continue
+    for _, row, word, start, end in read_cycles(waves, operations):
         reads += 1
-        start = edges[pat.RESET_CYCLES + index]
-        end = start + pat.PERIOD_NS * 1e-9 * 0.98
         for name, vector in STAGES.items():
             if vector in waves:
                 found = first(time, waves[vector], half, True, start, end)
@@ -122,16 +129,11 @@ def timing(waves, operations):
         raise MarchError(f"no {', '.join(missing)} in the data")
 
     time = waves["time"]
-    vdd = float(np.median(waves["v(vdd)"]))
+    vdd = supply(waves)
     half = vdd / 2
     off = PRE_OFF * vdd
-    edges = crossings(time, waves["v(clk)"], half, rising=True)
     margins = {name: [] for name in ("pre_lead", "enable_lead", "rwl_lead", "pre_restart", "clk_fall_slack")}
-    for index, (kind, row, word) in enumerate(operations):
-        if kind != "read":
-            continue
-        start = edges[pat.RESET_CYCLES + index]
-        end = start + pat.PERIOD_NS * 1e-9 * 0.98
+    for index, row, _, start, end in read_cycles(waves, operations):
         rwl = first(time, waves[f"v(xsram.rwl{row})"], half, True, start, end)
         pre_off = first(time, waves[PRE_N], off, True, start, end)
         rd_en = first(time, waves[RD_EN], half, True, start, end)
