@@ -29,7 +29,7 @@ Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8
 
 Each figure names the run that made it and says where it comes from. "Extracted" means the array from its drawn layout (capacitance extracted by Magic) with the other blocks as schematics and estimated wires; "schematic" means block netlists alone. No figure comes from the model, which is not built yet. signoff's table says "met on the schematic" for the whole-macro rows as well, because most of their blocks are schematics; each of those runs' cell netlists opens with "sram_array, extracted by Magic". The full list of what is not met or not built is signoff/pending.
 
-"CI" is the whole .ci/run on a clean clone of commit 5560a07 on 8 cores, with an empty HOME: it passed (exit 0) in 1 h 14 min. Its three configurations ended SIGNOFF PASS (signoff/array.toml), SIGNOFF PASS (signoff/blocks.toml, with the planted read-stack fault caught at all five corners) and SIGNOFF OPEN (signoff/sram.toml, open only on the rows of the model and the controller's bench and flow, which are not built). "blocks" below is that CI run's signoff/blocks.toml. The commits after 5560a07 change only documents, signoff/pending (one key with no colon, which signoff does not read), and the crossings' configuration and recorded results of `make crossings` and `make access-table`, which CI does not run.
+"CI" is the whole .ci/run on a clean clone of commit 5560a07 on 8 cores, with an empty HOME: it passed (exit 0) in 1 h 14 min. Its three configurations ended SIGNOFF PASS (signoff/array.toml), SIGNOFF PASS (signoff/blocks.toml, with the planted read-stack fault caught at all five corners) and SIGNOFF OPEN (signoff/sram.toml, open only on the rows of the model and the controller's bench and flow, which are not built). "blocks" below is that CI run's signoff/blocks.toml. The commits after 5560a07 change only documents, signoff/pending (one key with no colon, which signoff does not read), and the crossings' configuration and recorded results of `make crossings` and `make access-table`, which CI does not run. One later commit, 64a37fc, moves code without changing what it does: the march checker finds each read's cycle in one helper, and the drawing script takes the array's shape from scripts/gen_netlists.py. It gave the same march_check output on the CI run's march data at ss, -40 C, 1.62 V and tt, 1.8 V and on its 8-cycle march, and the same drawn geometry.
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
