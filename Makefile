@@ -8,7 +8,8 @@ export TMPDIR := /tmp
 # kit cells that signoff supplies to the benches itself
 BENCH_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_2
 
-.PHONY: all ctrl array layout benches test march access-table crossings timing signoff check clean
+.PHONY: all ctrl array layout benches test march access-table crossings timing signoff check clean \
+	plots cell-curves standby-temperature timing-table
 
 all: ctrl array layout benches
 
@@ -34,14 +35,18 @@ build/gds/sram_array.gds: scripts/draw_array.py scripts/gen_netlists.py
 	python3 $< $@ --cell-gds build/gds/bitcell.gds
 
 BENCHES := benches/march.sp benches/march8.sp benches/power.sp benches/standby.sp
+MODEL_DECKS := benches/model_decoder.sp benches/model_column.sp
 
-benches: $(BENCHES) benches/leakage.sp
+benches: $(BENCHES) benches/leakage.sp $(MODEL_DECKS)
 
 $(BENCHES): scripts/gen_benches.py scripts/patterns.py
 	python3 scripts/gen_benches.py benches
 
 benches/leakage.sp: scripts/gen_leakage.py scripts/patterns.py
 	python3 scripts/gen_leakage.py benches
+
+$(MODEL_DECKS): scripts/gen_model_decks.py scripts/patterns.py
+	python3 scripts/gen_model_decks.py benches
 
 test: all
 	python3 -m pytest -q tests
@@ -51,11 +56,13 @@ march: all
 	signoff sim signoff/sram.toml march_typical --corner tt --at vdd=1.35,1.8 -j 2 --out build/march
 	@echo "make march: access time is held to its limits at ss_cold, 1.62 V and 1.35 V (rows access_1v62, access_1v35) by make check"
 
-# access time at every corner and supply, 15 marches, about 25 CPU minutes each
+# access time, CLK to sae and the replica's recovery at every corner and supply, 15 marches,
+# about 25 CPU minutes each
 access-table: all
 	signoff sim signoff/sram.toml march_typical --corner tt,ss_cold,ff_hot,sf_cold,fs_hot \
 	    --at vdd=1.35,1.62,1.98 -j $(JOBS) --out build/access
 	python3 scripts/access_table.py build/access/spec doc/access_time.csv
+	python3 scripts/clock_table.py build/access/spec doc/clock_times.csv
 
 # CPU time and peak memory of the 8-cycle and the 64-cycle march at tt, one at a time
 timing: all
@@ -122,3 +129,68 @@ build/crossings/%.log:
 build/crossings/leakage@ss_cold_1v98.log: | build/crossings/leakage@ss_cold_1v35.log
 build/crossings/leakage@ff_hot_1v35.log: | build/crossings/leakage@ss_cold_1v98.log
 build/crossings/leakage@ff_cold_1v98.log: | build/crossings/leakage@ff_hot_1v35.log
+
+# the datasheet's PNGs from the committed CSVs in doc/
+plots:
+	python3 scripts/plot_datasheet.py doc
+
+# butterflies and write-margin sweep at tt, 1.35 V, nominal; margins of 30 samples at ss_cold, 1.35 V
+cell-curves: all
+	/usr/bin/time -f "cell curves: %U s user, %S s system, %M kB peak" \
+	    signoff sim signoff/sram.toml snm wm --corner tt --at vdd=1.35 --samples 0 -j 1 --out build/datasheet/cell
+	python3 scripts/cell_curves.py build/datasheet/cell/spec doc/butterfly_tt.csv doc/write_margin_tt.csv --target cell-curves
+	/usr/bin/time -f "cell samples: %U s user, %S s system, %M kB peak" \
+	    signoff sim signoff/sram.toml snm wm --corner ss_cold --at vdd=1.35 --samples 30 -j 1 --out build/datasheet/cell_samples
+	python3 scripts/datasheet_csv.py snm doc/read_snm_samples_ss_cold.csv build/datasheet/cell_samples \
+	    --figures read_snm_mv --log post.log --target cell-curves --source schematic
+	python3 scripts/datasheet_csv.py wm doc/write_margin_samples_ss_cold.csv build/datasheet/cell_samples \
+	    --figures write_margin_mv --target cell-curves --source schematic
+
+# standby at 1.98 V against temperature, tt and ff, one whole-macro run at a time
+# A run that fails stays in the CSV with its error, and the target fails after writing it.
+STANDBY_TEMPS := -40 27 85 125
+
+standby-temperature: all
+	rm -rf build/datasheet/standby
+	mkdir -p build/datasheet/standby
+	@status=0; for corner in tt ff_hot; do for temp in $(STANDBY_TEMPS); do \
+	    /usr/bin/time -a -o build/datasheet/standby/time.log -f "$$corner $$temp C: %U s user, %S s system, %M kB peak" \
+	        signoff sim benches/datasheet.toml standby_datasheet --corner $$corner --at vdd=1.98 --at temp=$$temp \
+	        --out build/datasheet/standby/$${corner}_$$temp || status=1; \
+	done; done; \
+	cat build/datasheet/standby/time.log; \
+	python3 scripts/datasheet_csv.py standby_datasheet doc/standby_temperature.csv build/datasheet/standby/*/ \
+	    --figures i_standby_ua --keep-failed --target standby-temperature --source extracted || status=1; \
+	exit $$status
+
+# setup, hold, recovery and removal at every corner and supply, one search a run;
+# make -j 3 timing-table runs three at a time, tt first
+TIMING_CORNERS := tt ss_cold sf_cold ff_hot fs_hot
+TIMING_SUPPLIES := 1.35 1.62 1.98
+TIMING_LOGS := $(foreach corner,$(TIMING_CORNERS),$(foreach vdd,$(TIMING_SUPPLIES),build/datasheet/timing/$(corner)@$(vdd).log))
+
+CLOCK_HIGH_LOGS := $(TIMING_LOGS:build/datasheet/timing/%=build/datasheet/clock_high/%)
+
+timing-table: $(TIMING_LOGS) $(CLOCK_HIGH_LOGS)
+	python3 scripts/datasheet_csv.py timing doc/timing.csv $(TIMING_LOGS:.log=) --log command.log \
+	    --figures $(TIMING_FIGURES) --target timing-table --source schematic
+	python3 scripts/datasheet_csv.py clock_high doc/clock_high.csv $(CLOCK_HIGH_LOGS:.log=) --log command.log \
+	    --figures clock_high_min_ns --target timing-table --source schematic
+
+TIMING_FIGURES := setup_a_ns,hold_a_ns,setup_cs_ns,hold_cs_ns,setup_we_ns,hold_we_ns,setup_d_ns,hold_d_ns,recovery_rst_n_ns,removal_rst_n_ns
+
+build/datasheet/timing/%.log: scripts/timing_search.py benches/datasheet.toml build/ctrl/sram_ctrl.sp
+	@mkdir -p build/datasheet/timing
+	/usr/bin/time -o $@.time -f "timing $*: %U s user, %S s system, %M kB peak" \
+	    signoff sim benches/datasheet.toml timing --corner $(word 1,$(subst @, ,$*)) --at vdd=$(word 2,$(subst @, ,$*)) \
+	    -j 1 --out build/datasheet/timing/$* > $@.out 2>&1 || { cat $@.out; exit 1; }
+	@cat $@.time
+	@mv $@.out $@
+
+build/datasheet/clock_high/%.log: scripts/clock_high_search.py scripts/timing_search.py benches/datasheet.toml build/ctrl/sram_ctrl.sp
+	@mkdir -p build/datasheet/clock_high
+	/usr/bin/time -o $@.time -f "clock_high $*: %U s user, %S s system, %M kB peak" \
+	    signoff sim benches/datasheet.toml clock_high --corner $(word 1,$(subst @, ,$*)) --at vdd=$(word 2,$(subst @, ,$*)) \
+	    -j 1 --out build/datasheet/clock_high/$* > $@.out 2>&1 || { cat $@.out; exit 1; }
+	@cat $@.time
+	@mv $@.out $@

@@ -21,6 +21,9 @@ xcell wbl wblb wwl rwl rbl vdd 0 bitcell
 
 .control
 tran 0.1n 95n
+set wr_singlescale
+set wr_vecnames
+wrdata wm_sweep.dat v(wbl) v(wblb) v(xcell.q) v(xcell.qb)
 let top = v(vdd)[0]
 let half = top / 2
 let near_top = 0.9 * top

@@ -20,28 +20,22 @@ module sram_ctrl (
 
     // command registers
     // wde holds the write bitlines until the next edge, long after the word line has fallen
-    logic read_q;
     always_ff @(posedge clk or negedge rst_ok)
-        if (!rst_ok) begin
-            read_q <= 1'b0;
-            wde    <= 1'b0;
-        end else begin
-            read_q <= cs & ~we;
-            wde    <= cs & we;
-        end
+        if (!rst_ok) wde <= 1'b0;
+        else         wde <= cs & we;
+
+    // rd_en comes straight from its flop, with no gate after CLK. rdone clears it to end
+    // the read and holds it clear while high, so a read whose edge comes before rdone has
+    // fallen gets no enable.
+    wire read_clear = rdone | ~rst_ok;
+    always_ff @(posedge clk or posedge read_clear)
+        if (read_clear) rd_en <= 1'b0;
+        else            rd_en <= cs & ~we;
 
     // data register
     always_ff @(posedge clk or negedge rst_ok)
         if (!rst_ok)       din <= '0;
         else if (cs && we) din <= d;
-
-    // read ends on rdone, long before the next edge clears it
-    logic done;
-    always_ff @(posedge clk or posedge rdone)
-        if (rdone) done <= 1'b1;
-        else       done <= 1'b0;
-
-    assign rd_en = read_q & ~done;
 
     // write enable is the clock-high phase of a write cycle, gated glitch-free
     logic wr_gate;

@@ -1,0 +1,48 @@
+current_design sram_ctrl
+
+set period 20.0
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty 0.1 [get_clocks clk]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# pins of the macro, fed by buf_2 (clock by buf_4) in the macro benches
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports clk]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n cs we d[*] rdone}]
+set_load 0.02 [all_outputs]
+
+set_input_delay -clock clk -max 4.0 [get_ports {cs we d[*]}]
+set_input_delay -clock clk -min 0.0 [get_ports {cs we d[*]}]
+
+# the enable levels must have settled when the dummy row's valid starts the word lines,
+# 2.2 ns after CLK at ss, -40 C, 1.35 V
+set_output_delay -clock clk -max [expr {$period - 2.2}] [get_ports {rd_en wr_en}]
+
+# the write data and wde must lead WWL, 3.1 ns after CLK, by the write driver's 0.45 ns
+set_output_delay -clock clk -max [expr {$period - 2.6}] [get_ports {wde din[*]}]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# rst_n asserts at any time and is released through the two-flop synchroniser, so it
+# keeps a bound on its recovery path and has no hold check
+set_input_delay -clock clk 0.0 [get_ports rst_n]
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
+
+# wr_en is CLK gated by the write latch, which is closed while CLK is high. OpenSTA infers
+# no gating check on a gate that drives a port, so the latch output is held to settle
+# within the low phase at the gate's input instead, and is no path to the port. OpenSTA
+# warns that the gate's input is not a valid endpoint, and times it all the same.
+set_max_delay [expr {$period / 2 - 1.0}] -from [get_cells wr_gate*] \
+    -to [get_pins -of_objects [get_nets wr_gate] -filter "direction == input"]
+set_false_path -from [get_cells wr_gate*] -to [get_ports wr_en]
+
+# wr_en falls with CLK falling by design, and only its rise races the word line
+set_false_path -fall_from [get_clocks clk] -to [get_ports wr_en]
+
+# rdone comes from the replica column at any time in the cycle and clears the rd_en flop.
+# OpenSTA leaves set and clear arcs untimed, so the read end from rdone to rd_en is held
+# by the march's precharge restart rows, not here.
+set_input_delay -clock clk 0.0 [get_ports rdone]
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports rdone]
+set_false_path -hold -from [get_ports rdone]
