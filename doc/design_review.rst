@@ -31,12 +31,12 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - Reset test in Icarus: the A and D registers had no reset, so controller outputs stayed unknown, and RST_N released inside the recovery window let part of the sequencer leave reset a cycle late.
      - serious
      - Every controller register has a reset, RST_N asserts asynchronously and releases through a two-flop synchroniser, and the address flip-flops sit in the row decoder.
-     - ``ctrl_reset_unknown`` and the cocotb release-offset case belong to the controller bench, which is not built yet and is listed in signoff/pending. The march releases RST_N through the synchroniser at every corner.
+     - ``ctrl_reset_unknown`` (the reset test in Icarus) and the cocotb bench's case that releases RST_N at several offsets around CLK rising with CS high (``ctrl_bench_failures``), at which the planted fault reset_sync_one_stage is aimed. The flow checks recovery and removal on the synchronised reset. The march releases RST_N through the synchroniser at every corner.
    * - R5
      - Access at ss, -40 C, 1.62 V: the standard-cell controller on the CLK-to-word-line and rdone-to-sae paths was two to three times slower than budgeted, which left 4.2 to 4.7 ns against 5 ns.
      - serious
      - Custom clock buffer and address flip-flops in the row decoder, and a sized sae buffer in replica_sense gated by the read enable level. No standard cell sits on either path.
-     - ``access_1v62`` and ``access_1v35``, with the march printing CLK to RWLR, rdone and sae beside the access time. ``model_agreement`` waits for the model, listed in signoff/pending.
+     - ``access_1v62`` and ``access_1v35``, with the march printing CLK to RWLR, rdone and sae beside the access time, ``model_agreement`` at every corner, and ``ctrl_setup_slack`` on the routed controller.
    * - R6
      - Read SNM at ff or fs, 125 C, 1.35 V: targets had been set at nominal with 30 mV of slack, while the threshold shift over temperature alone takes more than that.
      - serious
@@ -121,7 +121,7 @@ A reading of the first cut as built, with its netlists and waveforms, and of the
      - A circuit fault that moves a block parameter moves the model and the transistors alike, so the model's agreement row cannot catch it.
      - serious
      - The model gets a row of its own on its access time at ss, -40 C, 1.62 V, and the second circuit fault is aimed at it.
-     - Not built yet. The model, its row and its fault are listed in signoff/pending.
+     - ``model_access`` at ss, -40 C, 1.62 V, at which the planted fault replica_capacitor_oversized (the replica's MIM capacitor drawn 18 um square) is aimed.
    * - T4
      - CI time: the rows and the new parts came to 110 to 118 minutes of a 120-minute limit at the first landing's speed.
      - serious
@@ -136,7 +136,7 @@ A reading of the first cut as built, with its netlists and waveforms, and of the
      - The word-line enables last only while CLK is high. A read that has not reached rdone when CLK falls loses its word line and returns the old word without error.
      - serious
      - The march prints CLK falling minus sae rising. The minimum CLK high time goes into the datasheet.
-     - ``march_clk_fall_slack`` at every corner, 1.35 V and 1.98 V. The datasheet is listed in signoff/pending.
+     - ``march_clk_fall_slack`` at every corner, 1.35 V and 1.98 V, and the datasheet's clock table, with CLK to sae at every corner and supply from ``make access-table``.
    * - T7
      - Standby current was averaged 100 ns after the clock stopped, while stack nodes can settle over microseconds.
      - minor

@@ -121,3 +121,42 @@ The first whole CI run with the drawn array took 1 h 42 min on 8 cores, against 
 A trial beside five whole-macro runs ran out of memory: a `signoff sim` of the column with mismatch starts one worker a core, and with two of them the kernel killed two marches. With five whole-macro runs at 3.94 GB, two block runs of 0.6 GB left 2.4 GB of the 24 GB free at the peak of the next whole CI run, so the block configuration runs with two jobs, not three.
 
 The whole CI run on a clean clone of 5560a07 took 1 h 14 min, with 27,899 s of CPU. The 20 whole-macro runs (12 marches, march8, five standby runs, power and leakage) took 19,073 s of it, and no more than five of them fit in memory at once, so they need about 64 minutes on their own. The 60-minute aim would need each march about a third cheaper. No simulator option tried so far gives that within the 20 ps bar (see "Simulator options for the marches"), and the memory of a run is set by the kit, whose every MOSFET instance keeps its own copy of its device's binned model cards (48 of them for nfet_01v8).
+
+## Model writes at the clock edge
+
+The first cut of the real-number model wrote the array while wr_en was high. wr_en rises in the same simulation time step as CLK, before the address and data registers take their new values, so every write also stored the old data at the old address. In Icarus this showed as a stale word surviving a write with an unknown address. The model now writes one decoder delay (t_clk_rwl) after wr_en rises, as the macro's WWL does.
+
+## Model access 2 % to 6 % fast
+
+The replica term of the model, C_rrbl (VDD - V_trip) / I_replica, assumes a constant current from RWL rising. In the transistors RWLR rises 56 ps to 293 ps after the addressed RWL, and the keeper stays on until rdone and opposes the four read stacks. The term gave 0.75 ns against 0.80 ns simulated at tt, 1.8 V, and 1.33 ns against 1.41 ns at ss, -40 C, 1.62 V, so the model reads 1.7 % to 5.6 % fast at the five corners. model_agreement allows 15 %, and no correction was fitted in.
+
+## Controller setup slack at ss, -40 C, 1.35 V
+
+The routed controller first missed its setup row by 2.42 ns. The stock flow built a three-level clock tree for 22 flip-flops (1.72 ns of latency), and rd_en passed the read flip-flop and a gate that combined it with the read-end flip-flop, so it reached the port 4.52 ns after CLK against the 2.2 ns budget of the enable levels. The whole-macro benches had not shown it, because they simulate the synthesised netlist without a clock tree.
+
+Three changes were made, each run through the flow:
+
+| Change | Worst setup slack | Worst path |
+|---|---|---|
+| first cut, every output held to 2.2 ns | -2.42 ns | rd_en at 4.52 ns |
+| clock tree of clkbuf_16 with no separate branch for the wr_en gate (1.12 ns of latency) | -1.66 ns | rd_en at 3.76 ns |
+| budgets by output: rd_en and wr_en 2.2 ns, wde and din 2.6 ns (WWL at 3.1 ns less 0.45 ns of write driver) | -1.66 ns | rd_en at 3.76 ns |
+| rd_en from its own flip-flop, cleared by rdone, with no gate after it | -1.05 ns | rd_en at 3.15 ns |
+
+TritonCTS always builds the first level of its H-tree, so a root buffer and leaf buffers are the shallowest tree that its arguments give. Hold slack stayed at 0.11 ns and the routed layout has no violation.
+
+The new read-enable flip-flop also made the macro faster. In the march at ss, -40 C, rd_en now leads the dummy row's valid by 668 ps at 1.35 V (it trailed by 147 ps) and by 375 ps at 1.62 V, and the access time fell from 8.41 ns to 7.84 ns and from 3.96 ns to 3.83 ns (single `signoff sim` marches). The old gate of read_q and done could also glitch when a read was followed by a write, which the flip-flop cannot.
+
+The row is still missed. At ss_n40C_1v35 the kit's Liberty gives a dfrtp clock-to-Q of 1.80 ns to 1.99 ns into 21 fF, so with the 5 % derate and 0.1 ns of clock uncertainty the flip-flop alone uses up the 2.2 ns budget, and a run without any clock tree still put rd_en at 2.98 ns, because the CLK pin's buffer drives 22 clock pins with a 0.8 ns slew. Meeting the budget needs rd_en launched off the standard cells, from a custom flip-flop on the row decoder's clock buffer as the address flip-flops already are.
+
+## Write word line after CLK falls at ss, -40 C, 1.35 V
+
+At ss, -40 C, 1.35 V the write word line rises 3.4 ns after CLK rising. In the search for the minimum CLK high time, a 3.2 ns high phase still gave a 2 ns WWL pulse after CLK had fallen, and the row was written, because wr_en's fall reaches the enable gate after the dummy row's valid. As the high phase shrinks further the word line becomes a runt. The datasheet's minimum CLK high time of a write therefore counts only cells that have flipped before CLK falls at the pin (3.80 ns there), not a write that completes on the runt.
+
+## Long setup of WE and CS at low supply
+
+The setup of WE is 2.60 ns at ss, -40 C, 1.35 V against 1.28 ns at tt, and CS follows it. The synthesised NAND of CS and WE drives the select inputs of all 16 data-register multiplexers without a buffer. No limit of the specification bears on setup, so it is given in the datasheet as it is. Buffering that net, or a clock gate for the data registers, would shorten it.
+
+## Standby bench at a few nanoamperes
+
+The standby bench gives no figure when its two averaging windows differ by more than 5 %. At 1.98 V the runs at tt, -40 C (8.82 nA, then 8.30 nA) and at ff, 27 C (12.5 nA, then 10.1 nA) drifted by more than that within the 500 ns transient, so the datasheet's standby curve has no point there. The rows of the specification are at 125 C, where the windows agree.

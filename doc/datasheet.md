@@ -1,0 +1,260 @@
+# sram16x16 datasheet
+
+sram16x16 is a synchronous static RAM hard macro of 16 words by 16 bits with one read/write port, on SKY130. It runs from one supply of 1.35 V to 1.98 V over -40 C to 125 C. Every access starts on the rising edge of CLK, and a read completes by itself, timed by a replica bitline, so the access time follows supply, temperature and process corner without trim.
+
+Each bit is a read-decoupled 10T cell. The 6T core holds the data and is written through wide differential access devices. A separate 4T buffer reads one storage node onto a single-ended read bitline, so a read never disturbs the cell and the read margin equals the hold margin.
+
+## Block diagram
+
+```
+ CLK  A[3:0]           CS WE RST_N D[15:0]
+  |     |                 |
+  |  +--v-----------------+-----+            +------------------------------+
+  +->| row_decoder              | WWL[15:0]  | sram_array                   |
+  |  | clock buffer, address    |----------->| 16 x 16 bitcells             |
+  |  | flip-flops, predecode,   | RWL[15:0]  | + replica column (RRBL)      |
+  |  | NOR rows, dummy row,     |----------->|                              |
+  |  | WL drivers, RWLR driver  | RWLR       +--+---------------+--------+--+
+  |  +------^-----------^-------+               |WBL/WBLB[15:0] |RBL     |RRBL
+  |         |rd_en,wr_en|                       |               |        |
+  |  +------+-----------+-------+  din_q, wde +-+-------------+ +-v------+ +-v-------------+
+  +->| sram_ctrl (SV, hd cells) |------------>| write_driver | |read_col| | replica_sense |
+     | CS/WE/D registers, reset |             | x16          | |x16     | | precharge,    |
+     | synchroniser, sequencer  |-rd_en,RWLR->precharge_driver->|        | | keeper, inv,  |
+     +------------^-------------+                               |latch<--+-| sae buffer    |
+                  | rdone, sae                                  +--+-----+ +------+--------+
+                  +------------------------------------------------|--------------+
+                                                                   v Q[15:0]
+```
+
+The row decoder holds the address flip-flops, a dummy row that times the word-line enables, and the drivers of the write word lines (WWL), the read word lines (RWL) and the replica read word line (RWLR). The controller, sram_ctrl, is synthesised to sky130_fd_sc_hd cells and holds the command and data registers, the reset synchroniser and the read and write enables. Each of the 16 columns has a write driver and a read column (precharge, keeper, skewed sense inverter, latch and output inverter). The replica column discharges its bitline (RRBL) through four strapped cells into a 162 fF MIM capacitor, and replica_sense turns its fall into rdone and the sense enable (sae).
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | clock; every access starts on its rising edge |
+| CS | input | chip select, active high, sampled on CLK rising |
+| WE | input | write enable: 1 writes, 0 reads; sampled with CS |
+| A[3:0] | input | word address, sampled on CLK rising |
+| D[15:0] | input | write data, sampled on CLK rising |
+| Q[15:0] | output | read data; holds the last word read until the next read completes |
+| RST_N | input | reset, active low; asserted asynchronously, released through a two-flop synchroniser on CLK |
+| VDD | supply | 1.35 V to 1.98 V |
+| VSS | supply | ground |
+
+The SPICE view is the subcircuit `sram16x16 CLK CS WE RST_N A0 A1 A2 A3 D0 .. D15 Q0 .. Q15 VDD VSS` in spice/sram16x16.sp. The behavioural view is the module `sram16x16_model` in rtl/sram16x16_model.sv, with the same pins as vectors and without the supplies.
+
+## Operation
+
+| RST_N | CS | WE | At CLK rising | Q |
+|---|---|---|---|---|
+| 0 | x | x | nothing; precharge on, every word line off, write drivers idle | held |
+| 1 | 0 | x | nothing | held |
+| 1 | 1 | 0 | read of word A | word A, one access time after CLK rising |
+| 1 | 1 | 1 | write of D into word A | held |
+
+**Read.** A and the command are captured on CLK rising. Precharge is released, the dummy row starts the addressed RWL and RWLR, and every cell that stores 0 discharges its read bitline. When the replica bitline has fallen past the replica inverter's trip point, rdone rises, sae opens the 16 output latches, and Q takes the word. rdone then ends the read enable, the word line falls and precharge resumes. The read must reach sae before CLK falls, because the word-line enables last only while CLK is high (minimum clock high time, below).
+
+**Write.** A and D are captured on CLK rising, and the write drivers drive the write bitlines before any word line rises. The addressed WWL is high for the CLK-high phase and falls with CLK. The write bitlines are held until the next CLK rising edge, so they never release while WWL is high. A write leaves Q unchanged.
+
+**Deselect.** With CS low at CLK rising no node of the array moves, Q holds its word, and the macro draws only leakage when CLK stops.
+
+**Reset.** RST_N low forces precharge on, every word line off, the write drivers idle and the enables low, at once and without CLK. The stored words are kept. After RST_N rises, two CLK rising edges pass through the synchroniser, and the command is first sampled on the third. Q is not reset: it is undefined until the first read after power-up.
+
+**Unknown inputs.** In the model, an unknown level on any input at a sampled CLK edge makes the affected words and Q unknown.
+
+```
+            ____      ____      ____
+ CLK   ____|    |____|    |____|    |____
+ CS    ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________
+ WE    ____/‾‾‾‾‾‾‾‾‾\___________________
+ A     ====X  A1     X  A1     X=========
+ D     ====X  D1     X===================
+           :  write  :  read   :
+ WWL   _____/‾‾‾\________________________
+ RWL   _______________/‾‾\_______________
+ Q     =========================X  D1 ===
+                     |<-tACC--->|
+```
+
+## Timing
+
+All times are from CLK rising at half supply. The access time tACC is to Q at half supply, with each Q loaded by a sky130_fd_sc_hd__inv_2 and 5 fF, and is the slowest Q edge of the 64-cycle march (checkerboard, each row read and rewritten with its inverse, the inverse read back from row 15 down).
+
+### Access time
+
+tACC in ns, extracted array, from the marches of `make access-table` (doc/access_time.csv) and, at 1.8 V, from CI. The specification's limits are 5 ns at 1.62 V and 12 ns at 1.35 V at ss, -40 C.
+
+| Corner | 1.35 V | 1.62 V | 1.8 V | 1.98 V |
+|---|---|---|---|---|
+| tt, 27 C | 5.19 | 3.07 | 2.47 | 2.06 |
+| ss, -40 C | 7.84 | 3.83 |  | 2.34 |
+| ff, 125 C | 3.68 | 2.50 |  | 1.83 |
+| sf, -40 C | 6.86 | 3.16 |  | 1.93 |
+| fs, 125 C | 4.97 | 3.23 |  | 2.30 |
+
+![access time against supply](access_time.png)
+
+### Clock
+
+The clock must stay high until the read has reached sae, because the word-line enables last only while CLK is high: a read whose sae has not risen when CLK falls loses its word line, and Q keeps the previous word without any error. A write needs CLK high until the addressed cells have flipped. After sae the replica bitline is precharged again, and rdone must be low before the next CLK rising edge. The minimum clock high time is the larger of the CLK-to-sae time and the write's figure, and the minimum cycle is at least the CLK-to-rdone-falling time.
+
+CLK to sae and CLK to rdone falling are the latest over the 32 reads of each march of `make access-table` (doc/clock_times.csv, extracted array, written by scripts/clock_table.py). They were taken from the 50 MHz marches, not searched by shortening the clock, so margin must be added. The minimum clock high of a write is a bisection of the CLK high time, to about 40 ps, on the controller, the row decoder and one row of cells with their write drivers, from `make timing-table` (doc/clock_high.csv, scripts/clock_high_search.py, schematic); a write passes when every cell of the row has flipped before CLK falls at the pin and still holds 3 ns later.
+
+| Corner | Supply | CLK to sae (ns) | Minimum clock high of a write (ns) | CLK to rdone falling (ns) |
+|---|---|---|---|---|
+| tt, 27 C | 1.35 V | 4.58 | 2.63 | 7.74 |
+| tt, 27 C | 1.62 V | 2.71 | 1.52 | 4.62 |
+| tt, 27 C | 1.98 V | 1.81 | 0.99 | 3.10 |
+| ss, -40 C | 1.35 V | 6.97 | 3.80 | 12.30 |
+| ss, -40 C | 1.62 V | 3.40 | 1.79 | 5.98 |
+| ss, -40 C | 1.98 V | 2.07 | 1.07 | 3.62 |
+| ff, 125 C | 1.35 V | 3.23 | 1.90 | 5.34 |
+| ff, 125 C | 1.62 V | 2.19 | not run | 3.68 |
+| ff, 125 C | 1.98 V | 1.60 | 0.95 | 2.71 |
+| sf, -40 C | 1.35 V | 5.98 | 3.89 | 10.92 |
+| sf, -40 C | 1.62 V | 2.76 | 1.63 | 5.03 |
+| sf, -40 C | 1.98 V | 1.68 | 0.95 | 3.05 |
+| fs, 125 C | 1.35 V | 4.45 | not run | 7.01 |
+| fs, 125 C | 1.62 V | 2.87 | not run | 4.64 |
+| fs, 125 C | 1.98 V | 2.03 | 1.06 | 3.32 |
+
+At 50 MHz with a 50 % duty cycle the clock is high for 10 ns, so the slowest read, at ss, -40 C, 1.35 V, leaves 3.03 ns between sae and CLK falling.
+
+### Setup and hold
+
+Setup and hold of the sampled inputs and the recovery and removal of RST_N, in ns against CLK rising at the pins, from `make timing-table` (doc/timing.csv, written by scripts/timing_search.py through benches/datasheet.toml). Each figure is a bisection, to 14 ps, of a block bench with real edges: the row decoder's own address flip-flops for A, and the controller's sky130_fd_sc_hd flip-flops, simulated from their transistor netlists, for CS, WE, D and RST_N, schematic with estimated wires. A setup or recovery passes when every output that must change crosses half supply within 110 % of its delay with a wide margin and never crosses back, and every other output stays put. A hold or removal passes when the old value is kept. A negative hold allows the input to change before CLK rises. Hold figures moved by up to 55 ps between repeated runs, so quote them with that guard.
+
+| Corner | Supply | A setup | A hold | CS setup | CS hold | WE setup | WE hold | D setup | D hold | RST_N recovery | RST_N removal |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C | 1.35 V | 0.34 | -0.02 | 1.01 | -0.18 | 1.28 | -0.09 | 0.56 | -0.19 | -0.22 | 0.35 |
+| tt, 27 C | 1.62 V | 0.21 | -0.02 | 0.59 | -0.12 | 0.74 | -0.05 | 0.33 | -0.11 | -0.14 | 0.21 |
+| tt, 27 C | 1.98 V | 0.14 | -0.04 | 0.40 | -0.08 | 0.48 | -0.07 | 0.22 | -0.08 | -0.09 | 0.14 |
+| ss, -40 C | 1.35 V | 0.42 | -0.03 | 1.95 | -0.35 | 2.60 | -0.08 | 1.05 | -0.19 | -0.36 | 0.77 |
+| ss, -40 C | 1.62 V | 0.29 | -0.03 | 0.85 | -0.14 | 1.07 | -0.04 | 0.47 | -0.15 | -0.12 | 0.30 |
+| ss, -40 C | 1.98 V | 0.15 | -0.04 | 0.51 | -0.10 | 0.60 | -0.04 | 0.26 | -0.09 | -0.10 | 0.16 |
+| sf, -40 C | 1.35 V | 0.46 | 0.03 | 2.06 | -0.30 | 2.77 | -0.32 | 1.36 | -0.17 | -0.30 | 0.72 |
+
+The ff and fs corners, and sf at 1.62 V and 1.98 V, have not been run. The setup of WE and CS is long at low supply because one unbuffered kit NAND of CS and WE drives the select inputs of all 16 data-register multiplexers.
+
+![setup, hold and minimum clock high](timing.png)
+
+### Reset
+
+RST_N low takes effect without CLK. RST_N must rise at least the removal time after a CLK rising edge, or at least the recovery time before one, so that the synchroniser's first flip-flop sees it on a known edge. Releasing it inside that window is safe but may delay the first access by one cycle. The first command is sampled on the third CLK rising edge after the release, and commands on the first two edges are ignored.
+
+## Supply current
+
+| Figure | Condition | Value | Source and run |
+|---|---|---|---|
+| supply current, reads and writes alternating | 50 MHz, tt, 27 C, 1.8 V | 135 uA (limit 150 uA) | extracted array, CI (row supply_current) |
+| standby current, CS low, CLK stopped, data held | ff, 125 C, 1.98 V | 0.34 uA (limit 20 uA) | extracted array, CI (row standby_current) |
+
+Standby current at 125 C and 1.98 V at every corner, extracted array, from CI (row standby_current_stretch, whose stretch limit is 5 uA):
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| standby (uA) | 0.101 | 0.053 | 0.338 | 0.193 | 0.259 |
+
+Standby current at 1.98 V against temperature, extracted array, from `make standby-temperature` (doc/standby_temperature.csv):
+
+| Corner | -40 C | 27 C | 85 C | 125 C |
+|---|---|---|---|---|
+| tt | not settled | 0.0106 uA | 0.0198 uA | 0.101 uA |
+| ff | 0.0087 uA | not settled | 0.055 uA | 0.334 uA |
+
+The standby bench gives a figure only when two successive averaging windows agree within 5 %. At a few nanoamperes the two runs marked "not settled" drifted by more than that (8.8 nA then 8.3 nA at tt, -40 C, and 12.5 nA then 10.1 nA at ff, 27 C), so they have no figure.
+
+![standby current against temperature](standby_temperature.png)
+
+Leakage is set by the pFETs. Every pFET that is off in standby has a length of 0.25 um or more.
+
+## Cell stability
+
+Read static noise margin (butterfly, read condition: RWL high, read bitline precharged, WWL low, write bitlines at VDD) and write margin (the highest write-bitline level, swept down from VDD with the other bitline at VDD and WWL high, at which the cell flips), at 1.35 V, each over 30 fixed-seed mismatch samples of the schematic, from CI. The limits are 250 mV and 300 mV at mean minus 3 sigma.
+
+| Corner | Read SNM mean (mV) | sigma (mV) | mean minus 3 sigma (mV) | Write margin mean (mV) | sigma (mV) | mean minus 3 sigma (mV) |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 503.5 | 9.9 | 473.9 | 494.6 | 20.9 | 431.8 |
+| ss, -40 C | 512.7 | 10.5 | 481.2 | 426.8 | 20.2 | 366.3 |
+| ff, 125 C | 501.8 | 9.9 | 472.0 | 548.9 | 21.9 | 483.2 |
+| sf, -40 C | 427.1 | 10.2 | 396.7 | 537.8 | 20.6 | 476.1 |
+| fs, 125 C | 560.2 | 8.7 | 534.0 | 440.4 | 21.4 | 376.3 |
+
+Because the read current never passes through the storage nodes, the read and hold butterflies are the same curve. The curves below are the nominal cell at tt, 27 C, 1.35 V (`make cell-curves`, schematic), with a read SNM of 510 mV, and the spread of the 30 samples at ss, -40 C, 1.35 V, the corner of the thinnest write margin.
+
+![butterfly curves](butterfly_tt.png)
+
+![write-margin sweep](write_margin_tt.png)
+
+![read SNM over 30 samples](read_snm_samples_ss_cold.png)
+
+![write margin over 30 samples](write_margin_samples_ss_cold.png)
+
+## Area and layout
+
+| Figure | Value |
+|---|---|
+| bit cell | 5.48 um by 3.26 um, 17.9 um^2 |
+| array with replica column and dummy row (17 by 17 tiles) | 93.56 um by 56.07 um, 5,246 um^2 |
+| extracted wiring capacitance of the array | 2,037 fF |
+
+Only the array is drawn. The decoder, the columns, the replica sense and the controller are schematics with estimated wire loads, and have no area figure yet.
+
+![drawn array](layout_array.png)
+
+## Behavioural model
+
+rtl/sram16x16_model.sv is a real-number SystemVerilog model of the macro with the same pins, for logic simulation in Icarus (`iverilog -g2012`). It contains the controller's own RTL and models the address flip-flops, the 16 words and the read chain. The access time is
+
+    t_access = t_clk_rwl + C_rrbl * (VDD - V_trip_replica) / I_replica + t_sae + t_latch_out
+
+where t_clk_rwl is CLK to the addressed read word line, the middle term is the fall of the replica bitline to the replica inverter's trip point, t_sae is rdone to sae and t_latch_out is sae to Q. A write stores D one t_clk_rwl after the write enable rises. The parameters are read from the file named by the plusarg `+model_params=FILE`, one name and value a line, and a missing or unknown name stops the simulation. scripts/sram16x16_model_tt.params holds the set for tt, 27 C, 1.8 V.
+
+The model bench (`signoff sim signoff/sram.toml model --corner CORNER`) simulates the decoder with the controller's read enable and the precharge release, and the replica column with one data column, its latch and its output, at the corner, fits the parameters, runs the model in Icarus, and compares it with two reads of the whole macro with the extracted array (both Q directions). Each corner runs at its own supply.
+
+| Corner | Model access (ns) | Transistor access (ns) | Difference |
+|---|---|---|---|
+| tt, 27 C, 1.8 V | 2.345 | 2.437 | 3.8 % |
+| ss, -40 C, 1.62 V | 3.633 | 3.825 | 5.0 % |
+| ff, 125 C, 1.98 V | 1.797 | 1.828 | 1.7 % |
+| sf, -40 C, 1.35 V | 6.436 | 6.815 | 5.6 % |
+| fs, 125 C, 1.98 V | 2.189 | 2.291 | 4.4 % |
+
+The specification allows 15 %. The model reads slightly fast at every corner, because its replica term takes a constant current from the rise of RWL, while RWLR rises later and the keeper opposes the read stacks until rdone. The transistor access of two reads is shorter than the march's, which is the slowest of 32 reads.
+
+## Verification
+
+The macro is signed off by the `signoff` command on three configurations, at the five corners below, with the limits of the specification.
+
+| Corner | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| ss_cold | slow | 1.62 V | -40 C | high |
+| ff_hot | fast | 1.98 V | 125 C | low |
+| sf_cold | slow n, fast p | 1.35 V | -40 C | typical |
+| fs_hot | fast n, slow p | 1.98 V | 125 C | typical |
+
+Four faults are planted as patches on a copy, and each must make a check fail:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| read_stack_on_storage_node | the read stack's lower nFET gated from the storage node instead of the buffered node | the column bench's reads, at every corner |
+| rwlr_via_missing | the via from RWLR to the dummy row's word line left out of the drawing | LVS of the array |
+| replica_capacitor_oversized | the replica bitline's MIM capacitor drawn 18 um square instead of 9 um | the model's access time at ss, -40 C, 1.62 V |
+| reset_sync_one_stage | the controller released from the first stage of its reset synchroniser | the cocotb bench's reset-release case |
+
+The design review (doc/design_review.rst) found 21 failing cases in the plan and the first cut. The ones that shape the use of the macro are these.
+
+| Case | Consequence for the user | Covered by |
+|---|---|---|
+| R1: the write bitlines released while WWL was still high | write data is held until the next CLK rising edge | write-end bench with mismatch at sf, -40 C |
+| R4: registers without reset, reset released inside the recovery window | every register has a reset, and RST_N releases through a two-flop synchroniser | reset test in Icarus and the cocotb bench |
+| T1: precharge still on as the read word line rose | a custom driver releases precharge before any read word line | the march at every corner |
+| T5: latch closing against the precharge restart | precharge restarts only after sae falls | the march at every corner |
+| T6: a read cut short by CLK falling | the minimum clock high time above | the march at every corner and the clock table |
+
+## Sources of the figures
+
+"Extracted" means the drawn array, its capacitance extracted by Magic, simulated with the other blocks as schematics and estimated wires. "Schematic" means block netlists alone. "Model" means rtl/sram16x16_model.sv with its parameters fitted at the corner. "CI" is the whole `.ci/run` on a clean clone named in the README, and `make access-table` ran the 15 marches of the access table on the same netlists.
