@@ -29,45 +29,52 @@ Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8
 
 ## Results
 
-Each figure names the run that made it and says where it comes from. "Extracted" means the array from its drawn layout (capacitance extracted by Magic) with the other blocks as schematics and estimated wires; "schematic" means block netlists alone. No figure comes from the model, which is not built yet. signoff's table says "met on the schematic" for the whole-macro rows as well, because most of their blocks are schematics; each of those runs' cell netlists opens with "sram_array, extracted by Magic". The full list of what is not met or not built is signoff/pending.
+Each figure names the run that made it and says where it comes from. "Extracted" means the array from its drawn layout (capacitance extracted by Magic) with the other blocks as schematics and estimated wires; "schematic" means block netlists alone; "model" means rtl/sram16x16_model.sv with the parameters that the model bench fitted at that corner. signoff's table says "met on the schematic" for the whole-macro rows as well, because most of their blocks are schematics; each of those runs' cell netlists opens with "sram_array, extracted by Magic". The controller's flow figures come from its routed layout, timed with the kit's Liberty. The full list of what is not met or not built is signoff/pending.
 
-"CI" is the whole .ci/run on a clean clone of commit 5560a07 on 8 cores, with an empty HOME: it passed (exit 0) in 1 h 14 min. Its three configurations ended SIGNOFF PASS (signoff/array.toml), SIGNOFF PASS (signoff/blocks.toml, with the planted read-stack fault caught at all five corners) and SIGNOFF OPEN (signoff/sram.toml, open only on the rows of the model and the controller's bench and flow, which are not built). "blocks" below is that CI run's signoff/blocks.toml. The commits after 5560a07 change only documents, signoff/pending (one key with no colon, which signoff does not read), and the crossings' configuration and recorded results of `make crossings` and `make access-table`, which CI does not run. One later commit, 64a37fc, moves code without changing what it does: the march checker finds each read's cycle in one helper, and the drawing script takes the array's shape from scripts/gen_netlists.py. It gave the same march_check output on the CI run's march data at ss, -40 C, 1.62 V and tt, 1.8 V and on its 8-cycle march, and the same drawn geometry.
+"CI" is the whole .ci/run on a clean clone of commit 4c7f55d on 8 cores, with an empty HOME: it passed (exit 0) in 1 h 6 min. Its three configurations ended SIGNOFF PASS (signoff/array.toml, with the layout fault caught by LVS), SIGNOFF PASS (signoff/blocks.toml, with the planted read-stack fault caught at all five corners) and SIGNOFF OPEN (signoff/sram.toml, with the model's and the controller's planted faults caught, and open only on ctrl_setup_slack, which is missed and listed in signoff/pending). "blocks" below is that CI run's signoff/blocks.toml. The commits after 4c7f55d change only documents and signoff/pending.
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
 | march bits read back, every corner, 1.35 V and 1.98 V, and tt at 1.8 V | 512 of 512 | 512 in each of the 12 runs | extracted | CI, rows march_tt and march_all |
-| access time, ss, -40 C, 1.62 V | 5.0 ns or less | 3.96 ns | extracted | CI, row access_1v62 |
-| access time, ss, -40 C, 1.35 V | 12.0 ns or less | 8.41 ns | extracted | CI, row access_1v35 |
-| access time, ss, -40 C, 1.62 V (stretch) | 3.5 ns or less | 3.96 ns, not met | extracted | CI, row access_1v62_stretch |
+| access time, ss, -40 C, 1.62 V | 5.0 ns or less | 3.83 ns | extracted | CI, row access_1v62 |
+| access time, ss, -40 C, 1.35 V | 12.0 ns or less | 7.84 ns | extracted | CI, row access_1v35 |
+| access time, ss, -40 C, 1.62 V (stretch) | 3.5 ns or less | 3.83 ns, not met | extracted | CI, row access_1v62_stretch |
 | read SNM, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 250 mV or more | 397 mV (sf, -40 C) | schematic | CI, row read_snm |
 | write margin, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 300 mV or more | 366 mV (ss, -40 C) | schematic | CI, row write_margin |
-| standby current, ff, 125 C, 1.98 V | 20 uA or less | 0.34 uA | extracted | CI, row standby_current |
-| standby current, 125 C, 1.98 V, worst of five corners (stretch) | 5 uA or less | 0.34 uA (ff, 125 C) | extracted | CI, row standby_current_stretch |
-| supply current, 50 MHz, tt, 1.8 V | 150 uA or less | 135 uA | extracted | CI, row supply_current |
-| precharge off before the addressed RWL rises, worst read, every corner | 0 ps or more | 119 ps (sf, -40 C, 1.98 V); 215 ps at ss, -40 C, 1.62 V | extracted | CI, rows march_pre_lead and march_pre_lead_1v62 |
+| standby current, ff, 125 C, 1.98 V | 20 uA or less | 0.33 uA | extracted | CI, row standby_current |
+| standby current, 125 C, 1.98 V, worst of five corners (stretch) | 5 uA or less | 0.33 uA (ff, 125 C) | extracted | CI, row standby_current_stretch |
+| supply current, 50 MHz, tt, 1.8 V | 150 uA or less | 133 uA | extracted | CI, row supply_current |
+| precharge off before the addressed RWL rises, worst read, every corner | 0 ps or more | 302 ps (sf, -40 C, 1.98 V); 557 ps at ss, -40 C, 1.62 V | extracted | CI, rows march_pre_lead and march_pre_lead_1v62 |
 | RWLR rise after the addressed RWL, worst read, every corner | 0 ps or more | 74 ps (fs, 125 C, 1.98 V) | extracted | CI, row march_rwl_lead |
-| precharge restart after sae falls, worst read, every corner | 0 ps or more | 375 ps (ff, 125 C, 1.98 V) | extracted | CI, row march_pre_restart |
-| CLK falling after sae rises, worst read, every corner | 0 ps or more | 2,558 ps (ss, -40 C, 1.35 V) | extracted | CI, row march_clk_fall_slack |
+| precharge restart after sae falls, worst read, every corner | 0 ps or more | 395 ps (ff, 125 C, 1.98 V) | extracted | CI, row march_pre_restart |
+| CLK falling after sae rises, worst read, every corner | 0 ps or more | 3,134 ps (ss, -40 C, 1.35 V) | extracted | CI, row march_clk_fall_slack |
 | replica sense margin, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 0 ps or more | 250 ps (fs, 125 C) | schematic | blocks, row column_sense_margin |
 | written bits lost as wde falls 300 ps before to 300 ps after WWL, sf, -40 C, 30 samples | 0 | 0 at 1.35 V and 1.98 V | schematic | blocks, rows write_end_lost and write_end_unwritten |
-| standby leakage by block, ff, 125 C, 1.98 V: array, periphery, controller | 1, 2 and 2 uA or less | 0.20, 0.053 and 0.083 uA | extracted array | CI, rows leakage_array, leakage_periphery, leakage_controller |
+| standby leakage by block, ff, 125 C, 1.98 V: array, periphery, controller | 1, 2 and 2 uA or less | 0.20, 0.053 and 0.080 uA | extracted array | CI, rows leakage_array, leakage_periphery, leakage_controller |
 | row decoder glitch on an unaddressed word line, worst of five corners and ff at -40 C | 200 mV or less | 0.22 mV (fs, 125 C) | schematic | CI, rows row_decoder_glitch and row_decoder_glitch_ff_cold |
 | array, DRC errors in Magic and KLayout, LVS | 0, 0, match | 0, 0, 2,890 devices and 84 ports match | layout | CI, signoff/array.toml |
 | read through the extracted array and one column, tt, ss, -40 C and ff, 125 C | 4 of 4 | 4 | extracted | CI, row array_reads |
+| model against transistors on access time, every corner at its own supply | 15 % or less | 5.6 % (sf, -40 C, 1.35 V); 1.7 % to 5.0 % elsewhere | model and extracted | CI, row model_agreement |
+| access time of the model, ss, -40 C, 1.62 V | 5 ns or less | 3.63 ns | model | CI, row model_access |
+| failed checks of the cocotb bench around the model | 0 | 0 | model and controller RTL | CI, row ctrl_bench_failures |
+| controller outputs unknown after reset, Icarus | 0 | 0 | controller RTL | CI, row ctrl_reset_unknown |
+| setup slack of the routed controller, ss_n40C_1v35 and ff_n40C_1v95, 5 % derate | 0 ns or more | -1.05 ns, not met | routed layout | CI, row ctrl_setup_slack |
+| hold slack of the routed controller, same corners | 0 ns or more | 0.11 ns | routed layout | CI, row ctrl_hold_slack |
+| routing, antenna and electrical violations of the routed controller | 0 | 0 | routed layout | CI, row ctrl_route_violations |
 
-The march at every corner, access time from CLK to data, slowest read of the 64-cycle march, in ns, with the extracted array. Every run read back 512 of 512 bits. At 1.62 V only ss, -40 C is in CI; the other four 1.62 V figures are from `make access-table` on this tree, which ran all 15 marches at 1.35 V, 1.62 V and 1.98 V and wrote doc/access_time.csv. Its 11 runs that CI also makes gave the same access times as CI to the last printed digit. At 1.8 V only tt is run (CI).
+The march at every corner, access time from CLK to data, slowest read of the 64-cycle march, in ns, with the extracted array. Every run read back 512 of 512 bits. At 1.62 V only ss, -40 C is in CI; the other four 1.62 V figures are from `make access-table` on the same netlists, which ran all 15 marches at 1.35 V, 1.62 V and 1.98 V and wrote doc/access_time.csv. Its 11 runs that CI also makes gave the same access times as CI to the last printed digit. The datasheet (doc/datasheet.md) gives the clock, setup and hold tables and the currents at every corner. At 1.8 V only tt is run (CI).
 
 | Corner | 1.35 V | 1.62 V | 1.8 V | 1.98 V |
 |---|---|---|---|---|
-| tt, 27 C | 5.24 | 3.10 | 2.47 | 2.08 |
-| ss, -40 C | 8.41 | 3.96 | not run | 2.38 |
-| ff, 125 C | 3.71 | 2.52 | not run | 1.85 |
-| sf, -40 C | 7.37 | 3.25 | not run | 1.98 |
-| fs, 125 C | 5.01 | 3.25 | not run | 2.31 |
+| tt, 27 C | 5.19 | 3.07 | 2.45 | 2.06 |
+| ss, -40 C | 7.84 | 3.83 | not run | 2.34 |
+| ff, 125 C | 3.68 | 2.50 | not run | 1.83 |
+| sf, -40 C | 6.86 | 3.16 | not run | 1.93 |
+| fs, 125 C | 4.97 | 3.23 | not run | 2.30 |
 
-The march also prints the read enable's lead over the dummy row's valid (enable_lead_ps). It is negative where rd_en, from the controller's kit gates, arrives after the dummy row and so sets the word-line start (-147 ps at ss, -40 C, 1.35 V and -119 ps at sf, -40 C, 1.35 V; +21 ps at ss, -40 C, 1.62 V).
+The march also prints the read enable's lead over the dummy row's valid (enable_lead_ps). Since rd_en comes from its own flip-flop in the controller, it leads the valid at every corner of CI, by 668 ps at ss, -40 C, 1.35 V, where it trailed by 147 ps with the earlier gate of read_q and done (doc/design_notes.md, "Controller setup slack").
 
-The stretch access row is not met: 3.96 ns against 3.5 ns at ss, -40 C, 1.62 V. About 1.8 ns of it is CLK to RWLR and 1.5 ns is RWLR to rdone, the replica bitline's fall, which the MIM capacitor slows for the sense margin against mismatch (doc/design_notes.md).
+The stretch access row is not met: 3.83 ns against 3.5 ns at ss, -40 C, 1.62 V. About 1.5 ns of it is the replica bitline's fall from RWLR to rdone, which the MIM capacitor slows for the sense margin against mismatch (doc/design_notes.md).
 
 The supply current is not split by block, because the macro has one VDD net and the controller's kit cells share it. The leakage bench splits standby current by block, each on its own supply. The kit's standard-cell netlists carry no junction areas (ad, as, pd, ps), so the controller's junction capacitance is left out. Every device of the analog blocks has them.
 
@@ -107,19 +114,22 @@ CPU time and peak memory of one run of each bench, and the runs that one CI make
 
 | Bench | Time a run | Peak memory | Runs in one CI | Time in one CI |
 |---|---|---|---|---|
-| march, 64 cycles, extracted array | 1,263 s to 1,583 s | 3.94 GB | 12 | 17,013 s |
-| march8, 8 cycles, extracted array | 255 s | 3.94 GB | 1 | 255 s |
-| standby, extracted array | 132 s to 312 s | 3.94 GB | 5 | 1,058 s |
-| power, extracted array | 430 s | 3.75 GB | 1 | 430 s |
-| leakage, extracted array | 317 s | 3.98 GB | 1 | 317 s |
-| row_decoder | 228 s to 249 s | 1.2 GB | 6 | 1,425 s |
-| column, nominal and mismatch samples | 26 s to 45 s | 0.6 GB | 155, and 5 for the planted fault | 5,090 s, and 123 s |
-| write_end, one mismatch sample | 20 s to 36 s | 0.51 GB | 60 | 1,494 s |
-| snm, one mismatch sample | 2 s | 0.11 GB | 150 | 286 s |
-| wm, one mismatch sample | 0.4 s | 0.11 GB | 150 | 59 s |
-| signoff/array.toml: DRC, LVS, extraction, three array_read runs and the layout fault | 177 s in all | 2.33 GB | 1 | 177 s |
+| march, 64 cycles, extracted array | 1,031 s to 1,313 s | 3.94 GB | 12 | 14,180 s |
+| march8, 8 cycles, extracted array | 235 s | 3.94 GB | 1 | 235 s |
+| standby, extracted array | 97 s to 112 s | 3.94 GB | 5 | 521 s |
+| power, extracted array | 335 s | 3.75 GB | 1 | 335 s |
+| leakage, extracted array | 217 s | 3.98 GB | 1 | 217 s |
+| model: block benches, fit, Icarus and two reads of the macro with the extracted array | 122 s to 221 s | 3.92 GB | 5, and 1 for the planted fault | 808 s, and about 200 s |
+| ctrl_bench: cocotb bench and reset test in Icarus | 1 s | 0.10 GB | 1, and 1 for the planted fault | 1 s |
+| ctrl_flow: the stock OpenROAD flow and its timing at two corners | 55 s | 0.60 GB | 1 | 55 s |
+| row_decoder | 146 s to 173 s | 1.2 GB | 6 | 958 s |
+| column, nominal and mismatch samples | 22 s to 33 s | 0.6 GB | 155, and 5 for the planted fault | 3,949 s, and 70 s |
+| write_end, one mismatch sample | 19 s to 24 s | 0.51 GB | 60 | 1,291 s |
+| snm, one mismatch sample | 1 s to 2 s | 0.11 GB | 150 | 274 s |
+| wm, one mismatch sample | under 1 s | 0.11 GB | 150 | 52 s |
+| signoff/array.toml: DRC, LVS, extraction, three array_read runs and the layout fault | about 180 s in all | 2.33 GB | 1 | about 180 s |
 
-The whole CI run on a clean clone of 5560a07 took 1 h 14 min of wall time and 27,899 s of CPU (27,649 s user, 250 s system), 4,417 s of it in signoff. signoff/array.toml ran first, alone; then signoff/sram.toml ran with five jobs and signoff/blocks.toml beside it with two. blocks.toml finished after 57 minutes, within the last round of marches; sram.toml took 12 marches in three rounds of about 24 minutes, the third of which held the last two marches and the other whole-macro benches. The 60-minute aim is not met. The floor is memory: the 20 whole-macro runs of one CI (12 marches, march8, five standby runs, power and leakage) hold 3.9 GB each, so no more than five run at once in 24 GB, and their 19,000 s of CPU alone take 64 minutes on five cores. The simulator options tried to cut a march's CPU time are in doc/design_notes.md ("Simulator options for the marches"); the one that passes the 20 ps bar and was not adopted, reltol=2e-3, would save about seven minutes. On a machine with 2 cores the 27,899 s of CPU would take about 4 hours, past the 120 minutes that CI allows.
+The whole CI run on a clean clone of 4c7f55d took 1 h 6 min of wall time (3,958 s) and 23,445 s of CPU (23,167 s user, 277 s system), 3,924 s of it in signoff. signoff/array.toml ran first, alone; then signoff/sram.toml ran with five jobs and signoff/blocks.toml beside it with two. The 60-minute aim is not met. The 26 whole-macro runs of one CI (12 marches, march8, five standby runs, power, leakage, five model runs and the model's planted fault) hold 3.9 GB each, so no more than five run at once in 24 GB, and their 16,500 s of CPU alone take 55 minutes on five cores. The whole CPU time, spread over all 8 cores, would still take 49 minutes. The simulator options tried to cut a march's CPU time are in doc/design_notes.md ("Simulator options for the marches"). On a machine with 2 cores the 23,445 s of CPU would take about 3 h 15 min, past the 120 minutes that CI allows.
 
 Each whole-macro run (march, standby, power) and the leakage bench hold about 3.9 GB, because every kit MOSFET instance keeps its own copy of its binned model card, so signoff runs the main configuration with 5 jobs (`make JOBS=N check` changes it) and the block configuration beside it with 2 (`BLOCK_JOBS=N`), whose runs hold 0.6 GB each. signoff/array.toml runs first and alone, in about two minutes, because its reads hold 2.3 GB each. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each).
 

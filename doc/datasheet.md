@@ -88,7 +88,7 @@ tACC in ns, extracted array, from the marches of `make access-table` (doc/access
 
 | Corner | 1.35 V | 1.62 V | 1.8 V | 1.98 V |
 |---|---|---|---|---|
-| tt, 27 C | 5.19 | 3.07 | 2.47 | 2.06 |
+| tt, 27 C | 5.19 | 3.07 | 2.45 | 2.06 |
 | ss, -40 C | 7.84 | 3.83 |  | 2.34 |
 | ff, 125 C | 3.68 | 2.50 |  | 1.83 |
 | sf, -40 C | 6.86 | 3.16 |  | 1.93 |
@@ -148,14 +148,14 @@ RST_N low takes effect without CLK. RST_N must rise at least the removal time af
 
 | Figure | Condition | Value | Source and run |
 |---|---|---|---|
-| supply current, reads and writes alternating | 50 MHz, tt, 27 C, 1.8 V | 135 uA (limit 150 uA) | extracted array, CI (row supply_current) |
-| standby current, CS low, CLK stopped, data held | ff, 125 C, 1.98 V | 0.34 uA (limit 20 uA) | extracted array, CI (row standby_current) |
+| supply current, reads and writes alternating | 50 MHz, tt, 27 C, 1.8 V | 133 uA (limit 150 uA) | extracted array, CI (row supply_current) |
+| standby current, CS low, CLK stopped, data held | ff, 125 C, 1.98 V | 0.33 uA (limit 20 uA) | extracted array, CI (row standby_current) |
 
 Standby current at 125 C and 1.98 V at every corner, extracted array, from CI (row standby_current_stretch, whose stretch limit is 5 uA):
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| standby (uA) | 0.101 | 0.053 | 0.338 | 0.193 | 0.259 |
+| standby (uA) | 0.101 | 0.053 | 0.334 | 0.196 | 0.251 |
 
 Standby current at 1.98 V against temperature, extracted array, from `make standby-temperature` (doc/standby_temperature.csv):
 
@@ -164,7 +164,7 @@ Standby current at 1.98 V against temperature, extracted array, from `make stand
 | tt | not settled | 0.0106 uA | 0.0198 uA | 0.101 uA |
 | ff | 0.0087 uA | not settled | 0.055 uA | 0.334 uA |
 
-The standby bench gives a figure only when two successive averaging windows agree within 5 %. At a few nanoamperes the two runs marked "not settled" drifted by more than that (8.8 nA then 8.3 nA at tt, -40 C, and 12.5 nA then 10.1 nA at ff, 27 C), so they have no figure.
+The standby bench gives a figure only when two successive averaging windows agree within 5 %. At a few nanoamperes the two runs marked "not settled" drifted by more than that (8.8 nA then 8.3 nA at tt, -40 C, and 12.5 nA then 10.1 nA at ff, 27 C), so they have no figure. The tt points and the ff points below 125 C were run on the controller as it was before rd_en got its own flip-flop; the ff, 125 C point was run on the present one and equals CI's figure, and at tt, 125 C the earlier controller gave 0.1006 uA against CI's 0.1010 uA.
 
 ![standby current against temperature](standby_temperature.png)
 
@@ -212,7 +212,7 @@ rtl/sram16x16_model.sv is a real-number SystemVerilog model of the macro with th
 
 where t_clk_rwl is CLK to the addressed read word line, the middle term is the fall of the replica bitline to the replica inverter's trip point, t_sae is rdone to sae and t_latch_out is sae to Q. A write stores D one t_clk_rwl after the write enable rises. The parameters are read from the file named by the plusarg `+model_params=FILE`, one name and value a line, and a missing or unknown name stops the simulation. scripts/sram16x16_model_tt.params holds the set for tt, 27 C, 1.8 V.
 
-The model bench (`signoff sim signoff/sram.toml model --corner CORNER`) simulates the decoder with the controller's read enable and the precharge release, and the replica column with one data column, its latch and its output, at the corner, fits the parameters, runs the model in Icarus, and compares it with two reads of the whole macro with the extracted array (both Q directions). Each corner runs at its own supply.
+The model bench (`signoff sim signoff/sram.toml model --corner CORNER`, and CI at every corner) simulates the decoder with the controller's read enable and the precharge release, and the replica column with one data column, its latch and its output, at the corner, fits the parameters, runs the model in Icarus, and compares it with two reads of the whole macro with the extracted array (both Q directions). Each corner runs at its own supply.
 
 | Corner | Model access (ns) | Transistor access (ns) | Difference |
 |---|---|---|---|
@@ -257,4 +257,4 @@ The design review (doc/design_review.rst) found 21 failing cases in the plan and
 
 ## Sources of the figures
 
-"Extracted" means the drawn array, its capacitance extracted by Magic, simulated with the other blocks as schematics and estimated wires. "Schematic" means block netlists alone. "Model" means rtl/sram16x16_model.sv with its parameters fitted at the corner. "CI" is the whole `.ci/run` on a clean clone named in the README, and `make access-table` ran the 15 marches of the access table on the same netlists.
+"Extracted" means the drawn array, its capacitance extracted by Magic, simulated with the other blocks as schematics and estimated wires. "Schematic" means block netlists alone. "Model" means rtl/sram16x16_model.sv with its parameters fitted at the corner. "CI" is the whole `.ci/run` on a clean clone of commit 4c7f55d, and `make access-table` ran the 15 marches of the access table on the same netlists. The model table, the currents, the cell margins and the area are CI's figures.

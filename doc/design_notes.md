@@ -122,6 +122,8 @@ A trial beside five whole-macro runs ran out of memory: a `signoff sim` of the c
 
 The whole CI run on a clean clone of 5560a07 took 1 h 14 min, with 27,899 s of CPU. The 20 whole-macro runs (12 marches, march8, five standby runs, power and leakage) took 19,073 s of it, and no more than five of them fit in memory at once, so they need about 64 minutes on their own. The 60-minute aim would need each march about a third cheaper. No simulator option tried so far gives that within the 20 ps bar (see "Simulator options for the marches"), and the memory of a run is set by the kit, whose every MOSFET instance keeps its own copy of its device's binned model cards (48 of them for nfet_01v8).
 
+The whole CI run on a clean clone of 4c7f55d, with the model bench, the controller's bench and flow and their planted faults added, took 1 h 6 min, with 23,445 s of CPU. The 12 marches took 14,180 s against 17,013 s before, 17 % less. The new read-enable flip-flop shortened the access time at every corner and supply of the access table, but no march was timed alone on both controllers, so how much of the saving it accounts for is not known. The 26 whole-macro runs (12 marches, march8, five standby runs, power, leakage, five model runs and the model's planted fault) took about 16,500 s and need about 55 minutes on five jobs, and the whole run's CPU time would fill 49 minutes of all 8 cores. The 60-minute aim is still missed by 6 minutes.
+
 ## Model writes at the clock edge
 
 The first cut of the real-number model wrote the array while wr_en was high. wr_en rises in the same simulation time step as CLK, before the address and data registers take their new values, so every write also stored the old data at the old address. In Icarus this showed as a stale word surviving a write with an unknown address. The model now writes one decoder delay (t_clk_rwl) after wr_en rises, as the macro's WWL does.
