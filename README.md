@@ -106,7 +106,7 @@ The tests, which .ci/run calls after installing what they use (the pytest tests 
 
     make check
 
-Other targets: `make layout` builds build/gds/sram_array.gds, `make access-table` runs the march at every corner at 1.35 V, 1.62 V and 1.98 V (15 marches, 77 minutes with five jobs on 8 cores) and writes doc/access_time.csv and doc/clock_times.csv (CLK to sae and to the replica's recovery, for the datasheet's clock table), `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the locked corners leave out (results in benches/crossings.txt), and `make timing` prints the CPU time and peak memory of the 8-cycle and 64-cycle march at tt.
+Other targets: `make layout` builds build/gds/sram_array.gds, `make access-table` runs the march at every corner at 1.35 V, 1.62 V and 1.98 V (15 marches, 77 minutes with five jobs on 8 cores) and writes doc/access_time.csv and doc/clock_times.csv (CLK to sae and to the replica's recovery, for the datasheet's clock table), `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the locked corners leave out (results in benches/crossings.txt), `make timing` prints the CPU time and peak memory of the 8-cycle and 64-cycle march at tt, and `make timing-table`, `make cell-curves` and `make standby-temperature` write the datasheet's setup and hold, cell curves and standby CSVs in doc/ (benches/datasheet.toml), from which `make plots` draws its PNGs.
 
 ## Run time
 
