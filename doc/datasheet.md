@@ -111,20 +111,20 @@ CLK to sae and CLK to rdone falling are the latest over the 32 reads of each mar
 | ss, -40 C | 1.62 V | 3.40 | 1.79 | 5.98 |
 | ss, -40 C | 1.98 V | 2.07 | 1.07 | 3.62 |
 | ff, 125 C | 1.35 V | 3.23 | 1.90 | 5.34 |
-| ff, 125 C | 1.62 V | 2.19 | not run | 3.68 |
+| ff, 125 C | 1.62 V | 2.19 | 1.29 | 3.68 |
 | ff, 125 C | 1.98 V | 1.60 | 0.95 | 2.71 |
 | sf, -40 C | 1.35 V | 5.98 | 3.89 | 10.92 |
 | sf, -40 C | 1.62 V | 2.76 | 1.63 | 5.03 |
 | sf, -40 C | 1.98 V | 1.68 | 0.95 | 3.05 |
-| fs, 125 C | 1.35 V | 4.45 | not run | 7.01 |
-| fs, 125 C | 1.62 V | 2.87 | not run | 4.64 |
+| fs, 125 C | 1.35 V | 4.45 | 2.20 | 7.01 |
+| fs, 125 C | 1.62 V | 2.87 | 1.48 | 4.64 |
 | fs, 125 C | 1.98 V | 2.03 | 1.06 | 3.32 |
 
 At 50 MHz with a 50 % duty cycle the clock is high for 10 ns, so the slowest read, at ss, -40 C, 1.35 V, leaves 3.03 ns between sae and CLK falling.
 
 ### Setup and hold
 
-Setup and hold of the sampled inputs and the recovery and removal of RST_N, in ns against CLK rising at the pins, from `make timing-table` (doc/timing.csv, written by scripts/timing_search.py through benches/datasheet.toml). Each figure is a bisection, to 14 ps, of a block bench with real edges: the row decoder's own address flip-flops for A, and the controller's sky130_fd_sc_hd flip-flops, simulated from their transistor netlists, for CS, WE, D and RST_N, schematic with estimated wires. A setup or recovery passes when every output that must change crosses half supply within 110 % of its delay with a wide margin and never crosses back, and every other output stays put. A hold or removal passes when the old value is kept. A negative hold allows the input to change before CLK rises. Hold figures moved by up to 55 ps between repeated runs, so quote them with that guard.
+Setup and hold of the sampled inputs and the recovery and removal of RST_N, in ns against CLK rising at the pins, from `make timing-table` (doc/timing.csv, written by scripts/timing_search.py through benches/datasheet.toml). Each figure is a bisection, to 14 ps, of a block bench with real edges: the row decoder's own address flip-flops for A, and the controller's sky130_fd_sc_hd flip-flops, simulated from their transistor netlists, for CS, WE, D and RST_N, schematic with estimated wires. A setup or recovery passes when every output that must change crosses half supply within 110 % of its delay with a wide margin and never crosses back, and every other output stays put. A hold or removal passes when the old value is kept. A negative hold allows the input to change that much before CLK rises, and a negative recovery allows RST_N to rise that much after CLK rises. The recovery of RST_N is positive at ff, 125 C, 1.35 V (0.25 ns) and at sf, -40 C, 1.62 V (0.40 ns), against negative figures at every other point; these two searches were not repeated. Hold figures moved by up to 55 ps between repeated runs, so quote them with that guard.
 
 | Corner | Supply | A setup | A hold | CS setup | CS hold | WE setup | WE hold | D setup | D hold | RST_N recovery | RST_N removal |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -134,9 +134,17 @@ Setup and hold of the sampled inputs and the recovery and removal of RST_N, in n
 | ss, -40 C | 1.35 V | 0.42 | -0.03 | 1.95 | -0.35 | 2.60 | -0.08 | 1.05 | -0.19 | -0.36 | 0.77 |
 | ss, -40 C | 1.62 V | 0.29 | -0.03 | 0.85 | -0.14 | 1.07 | -0.04 | 0.47 | -0.15 | -0.12 | 0.30 |
 | ss, -40 C | 1.98 V | 0.15 | -0.04 | 0.51 | -0.10 | 0.60 | -0.04 | 0.26 | -0.09 | -0.10 | 0.16 |
+| ff, 125 C | 1.35 V | 0.23 | -0.01 | 0.70 | -0.08 | 0.83 | -0.04 | 0.34 | -0.09 | 0.25 | 0.22 |
+| ff, 125 C | 1.62 V | 0.13 | -0.03 | 0.50 | -0.10 | 0.59 | -0.07 | 0.23 | -0.07 | -0.11 | 0.15 |
+| ff, 125 C | 1.98 V | 0.11 | -0.03 | 0.40 | -0.08 | 0.45 | -0.04 | 0.17 | -0.07 | -0.09 | 0.12 |
 | sf, -40 C | 1.35 V | 0.46 | 0.03 | 2.06 | -0.30 | 2.77 | -0.32 | 1.36 | -0.17 | -0.30 | 0.72 |
+| sf, -40 C | 1.62 V | 0.25 | -0.01 | 0.76 | -0.11 | 1.10 | -0.12 | 0.56 | -0.08 | 0.40 | 0.26 |
+| sf, -40 C | 1.98 V | 0.15 | -0.02 | 0.45 | -0.09 | 0.58 | -0.08 | 0.30 | -0.08 | -0.08 | 0.14 |
+| fs, 125 C | 1.35 V | 0.28 | -0.01 | 0.95 | -0.14 | 0.97 | -0.07 | 0.34 | -0.19 | -0.22 | 0.28 |
+| fs, 125 C | 1.62 V | 0.18 | -0.04 | 0.65 | -0.09 | 0.66 | -0.04 | 0.25 | -0.13 | -0.11 | 0.19 |
+| fs, 125 C | 1.98 V | 0.13 | -0.03 | 0.47 | -0.08 | 0.47 | -0.04 | 0.17 | -0.09 | -0.09 | 0.13 |
 
-The ff and fs corners, and sf at 1.62 V and 1.98 V, have not been run. The setup of WE and CS is long at low supply because one unbuffered kit NAND of CS and WE drives the select inputs of all 16 data-register multiplexers.
+The setup of WE and CS is long at low supply because one unbuffered kit NAND of CS and WE drives the select inputs of all 16 data-register multiplexers.
 
 ![setup, hold and minimum clock high](timing.png)
 
