@@ -27,17 +27,23 @@ def figures(path):
     return values
 
 
+def runs(spec_folder, filename):
+    """(corner, supply, path) of the named file in every march_typical run, in folder order."""
+    paths = sorted(Path(spec_folder).glob(f"march_typical/*/{filename}"))
+    if not paths:
+        raise TableError(f"{spec_folder}: no march_typical runs")
+    for path in paths:
+        match = FOLDER.match(path.parent.name)
+        if not match:
+            raise TableError(f"{path.parent}: not a corner and supply")
+        yield match["corner"], float(match["vdd"]), path
+
+
 def collect(spec_folder):
     rows = []
-    runs = sorted(Path(spec_folder).glob("march_typical/*/post.log"))
-    if not runs:
-        raise TableError(f"{spec_folder}: no march_typical runs")
-    for log in runs:
-        match = FOLDER.match(log.parent.name)
-        if not match:
-            raise TableError(f"{log.parent}: not a corner and supply")
+    for corner, vdd, log in runs(spec_folder, "post.log"):
         values = figures(log)
-        rows.append((match["corner"], float(match["vdd"]), int(values["bits_ok"]), values["t_access_ns"]))
+        rows.append((corner, vdd, int(values["bits_ok"]), values["t_access_ns"]))
     return rows
 
 

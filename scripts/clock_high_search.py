@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from timing_search import EDGE, SearchError, crossings, pwl
+from timing_search import EDGE, SearchError, crossings, pwl, read_table
 
 CYCLE = 15e-9
 RESTORE_HIGH = 7e-9
@@ -135,20 +135,8 @@ def deck(widths, header, netlist, vdd, data_file):
 
 
 def read_waves(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SearchError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
     names = ["time", "v(clk)", "v(wwl0)"] + [f"v(xc{bit}.q)" for bit in range(BITS)] + [f"v(xc{bit}.qb)" for bit in range(BITS)]
-    if not lines or lines[0].split() != names:
-        raise SearchError(f"{path}: header is not {' '.join(names)}")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise SearchError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(names) or len(table) < 100:
-        raise SearchError(f"{path}: expected {len(names)} columns and at least 100 rows")
-    return {name: table[:, index] for index, name in enumerate(names)}
+    return read_table(path, names, names)
 
 
 def judge(waves, rise, vdd):

@@ -40,21 +40,14 @@ def read_times(waves, operations):
 
 
 def collect(spec_folder):
-    runs = sorted(Path(spec_folder).glob("march_typical/*/march.dat"))
-    if not runs:
-        raise ClockError(f"{spec_folder}: no march_typical runs")
     operations = pat.march()
     rows = []
-    for data in runs:
-        match = access_table.FOLDER.match(data.parent.name)
-        if not match:
-            raise ClockError(f"{data.parent}: not a corner and supply")
-        try:
-            waves = march.load(data)
-            sae, recovery = read_times(waves, operations)
-        except march.MarchError as error:
-            raise ClockError(str(error)) from error
-        rows.append((match["corner"], float(match["vdd"]), sae, recovery))
+    try:
+        for corner, vdd, data in access_table.runs(spec_folder, "march.dat"):
+            sae, recovery = read_times(march.load(data), operations)
+            rows.append((corner, vdd, sae, recovery))
+    except (access_table.TableError, march.MarchError) as error:
+        raise ClockError(str(error)) from error
     return rows
 
 

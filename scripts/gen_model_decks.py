@@ -123,7 +123,7 @@ xread rbl pre_n sae saeb q vdd 0 read_column
 xq_load q 0 0 vbench vbench q_next sky130_fd_sc_hd__inv_2
 cq q 0 5f"""
 
-COLUMN_CONTROL = """\
+COLUMN_CONTROL_START = """\
 .save v(vdd) v(rwlr) v(rrbl) v(rdone) v(sae) v(q) v(rd_en) i(vreplica)
 .control
 ac lin 1 100meg 100meg
@@ -138,81 +138,55 @@ tran 0.05n 40n
 let supply = v(vdd)[0]
 let half = supply/2
 let failed = 0
-let rwlr1 = -1
-let done1 = -1
-let sae1 = -1
-let q1 = -1
-let rdfall1 = -1
-let donefall1 = -1
-let vtrip1 = -1
-let irep1 = -1
-meas tran rwlr1 when v(rwlr)=half rise=1 from=2n to=20n
-meas tran done1 when v(rdone)=half rise=1 from=2n to=20n
-meas tran sae1 when v(sae)=half rise=1 from=2n to=20n
-meas tran q1 when v(q)=half rise=1 from=2n to=20n
-meas tran rdfall1 when v(rd_en)=half fall=1 from=2n to=20n
-meas tran donefall1 when v(rdone)=half fall=1 from=2n to=20n
-if rwlr1 lt 0 or done1 lt 0 or sae1 lt 0 or q1 lt 0 or rdfall1 lt 0 or donefall1 lt 0
-  echo "error: read 1 lacks an edge of rwlr, rdone, sae, q or rd_en"
+"""
+
+# the read of row 1 raises Q, the read of row 0 lowers it
+COLUMN_READS = ((1, 2, 20, "rise"), (2, 22, 40, "fall"))
+
+COLUMN_READ_EDGES = """\
+let rwlr{read} = -1
+let done{read} = -1
+let sae{read} = -1
+let q{read} = -1
+let rdfall{read} = -1
+let donefall{read} = -1
+let vtrip{read} = -1
+let irep{read} = -1
+meas tran rwlr{read} when v(rwlr)=half rise=1 from={start}n to={stop}n
+meas tran done{read} when v(rdone)=half rise=1 from={start}n to={stop}n
+meas tran sae{read} when v(sae)=half rise=1 from={start}n to={stop}n
+meas tran q{read} when v(q)=half {q_edge}=1 from={start}n to={stop}n
+meas tran rdfall{read} when v(rd_en)=half fall=1 from={start}n to={stop}n
+meas tran donefall{read} when v(rdone)=half fall=1 from={start}n to={stop}n
+if rwlr{read} lt 0 or done{read} lt 0 or sae{read} lt 0 or q{read} lt 0 or rdfall{read} lt 0 or donefall{read} lt 0
+  echo "error: read {read} lacks an edge of rwlr, rdone, sae, q or rd_en"
   let failed = 1
 else
-  meas tran vtrip1 find v(rrbl) when v(rdone)=half rise=1 from=2n to=20n
-  meas tran irep1 avg i(vreplica) from=$&rwlr1 to=$&done1
-  if vtrip1 lt 0 or irep1 le 0
-    echo "error: read 1 has no trip level or replica current"
+  meas tran vtrip{read} find v(rrbl) when v(rdone)=half rise=1 from={start}n to={stop}n
+  meas tran irep{read} avg i(vreplica) from=$&rwlr{read} to=$&done{read}
+  if vtrip{read} lt 0 or irep{read} le 0
+    echo "error: read {read} has no trip level or replica current"
     let failed = 1
   end
 end
-let rwlr2 = -1
-let done2 = -1
-let sae2 = -1
-let q2 = -1
-let rdfall2 = -1
-let donefall2 = -1
-let vtrip2 = -1
-let irep2 = -1
-meas tran rwlr2 when v(rwlr)=half rise=1 from=22n to=40n
-meas tran done2 when v(rdone)=half rise=1 from=22n to=40n
-meas tran sae2 when v(sae)=half rise=1 from=22n to=40n
-meas tran q2 when v(q)=half fall=1 from=22n to=40n
-meas tran rdfall2 when v(rd_en)=half fall=1 from=22n to=40n
-meas tran donefall2 when v(rdone)=half fall=1 from=22n to=40n
-if rwlr2 lt 0 or done2 lt 0 or sae2 lt 0 or q2 lt 0 or rdfall2 lt 0 or donefall2 lt 0
-  echo "error: read 2 lacks an edge of rwlr, rdone, sae, q or rd_en"
-  let failed = 1
-else
-  meas tran vtrip2 find v(rrbl) when v(rdone)=half rise=1 from=22n to=40n
-  meas tran irep2 avg i(vreplica) from=$&rwlr2 to=$&done2
-  if vtrip2 lt 0 or irep2 le 0
-    echo "error: read 2 has no trip level or replica current"
-    let failed = 1
-  end
-end
-if failed eq 0
-  let v_trip_read1 = vtrip1
-  let i_replica_read1 = irep1*1e6
-  let t_rrbl_read1 = (done1 - rwlr1)*1e9
-  let t_sae_read1 = (sae1 - done1)*1e9
-  let t_latch_out_read1 = (q1 - sae1)*1e9
-  let t_rdone_reset_read1 = (donefall1 - rdfall1)*1e9
-  echo "v_trip_read1_v = $&v_trip_read1"
-  echo "i_replica_read1_ua = $&i_replica_read1"
-  echo "t_rrbl_read1_ns = $&t_rrbl_read1"
-  echo "t_sae_read1_ns = $&t_sae_read1"
-  echo "t_latch_out_read1_ns = $&t_latch_out_read1"
-  echo "t_rdone_reset_read1_ns = $&t_rdone_reset_read1"
-  let v_trip_read2 = vtrip2
-  let i_replica_read2 = irep2*1e6
-  let t_rrbl_read2 = (done2 - rwlr2)*1e9
-  let t_sae_read2 = (sae2 - done2)*1e9
-  let t_latch_out_read2 = (q2 - sae2)*1e9
-  let t_rdone_reset_read2 = (donefall2 - rdfall2)*1e9
-  echo "v_trip_read2_v = $&v_trip_read2"
-  echo "i_replica_read2_ua = $&i_replica_read2"
-  echo "t_rrbl_read2_ns = $&t_rrbl_read2"
-  echo "t_sae_read2_ns = $&t_sae_read2"
-  echo "t_latch_out_read2_ns = $&t_latch_out_read2"
-  echo "t_rdone_reset_read2_ns = $&t_rdone_reset_read2"
+"""
+
+COLUMN_READ_FIGURES = """\
+  let v_trip_read{read} = vtrip{read}
+  let i_replica_read{read} = irep{read}*1e6
+  let t_rrbl_read{read} = (done{read} - rwlr{read})*1e9
+  let t_sae_read{read} = (sae{read} - done{read})*1e9
+  let t_latch_out_read{read} = (q{read} - sae{read})*1e9
+  let t_rdone_reset_read{read} = (donefall{read} - rdfall{read})*1e9
+  echo "v_trip_read{read}_v = $&v_trip_read{read}"
+  echo "i_replica_read{read}_ua = $&i_replica_read{read}"
+  echo "t_rrbl_read{read}_ns = $&t_rrbl_read{read}"
+  echo "t_sae_read{read}_ns = $&t_sae_read{read}"
+  echo "t_latch_out_read{read}_ns = $&t_latch_out_read{read}"
+  echo "t_rdone_reset_read{read}_ns = $&t_rdone_reset_read{read}"
+"""
+
+COLUMN_CONTROL_END = """\
 end
 .endc
 .end"""
@@ -304,7 +278,13 @@ def column():
     lines += [f"xidle{col} rbl_idle pre_n sae saeb q_idle{col} vdd 0 read_column" for col in range(1, pat.WORD_BITS)]
     lines += ["xwpre pre_n 0 column_bus_wire", "xwsae sae 0 column_bus_wire", "xwsaeb saeb 0 column_bus_wire", ""]
 
-    lines += COLUMN_CONTROL.splitlines()
+    lines += COLUMN_CONTROL_START.splitlines()
+    for read, start, stop, q_edge in COLUMN_READS:
+        lines += COLUMN_READ_EDGES.format(read=read, start=start, stop=stop, q_edge=q_edge).splitlines()
+    lines.append("if failed eq 0")
+    for read, *_ in COLUMN_READS:
+        lines += COLUMN_READ_FIGURES.format(read=read).splitlines()
+    lines += COLUMN_CONTROL_END.splitlines()
     return "\n".join(lines) + "\n"
 
 

@@ -248,15 +248,14 @@ def probes(sync):
     return {name: node.format(sync=sync) for name, node in OUTPUTS.items()}
 
 
-def read_waves(path, sync):
+def read_table(path, header, names):
+    """Columns of a wrdata file whose header must be exactly header, under the given names."""
     path = Path(path)
     if not path.is_file():
         raise SearchError(f"{path}: no such file")
     lines = path.read_text().splitlines()
-    names = ["time", "clk", *PINS, *OUTPUTS]
-    expected = ["time", "v(clk)", *[f"v({pin})" for pin in PINS], *probes(sync).values()]
-    if not lines or lines[0].split() != expected:
-        raise SearchError(f"{path}: header is not {' '.join(expected)}")
+    if not lines or lines[0].split() != header:
+        raise SearchError(f"{path}: header is not {' '.join(header)}")
     try:
         table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
     except ValueError as error:
@@ -264,6 +263,11 @@ def read_waves(path, sync):
     if table.ndim != 2 or table.shape[1] != len(names) or len(table) < 100:
         raise SearchError(f"{path}: expected {len(names)} columns and at least 100 rows")
     return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def read_waves(path, sync):
+    expected = ["time", "v(clk)", *[f"v({pin})" for pin in PINS], *probes(sync).values()]
+    return read_table(path, expected, ["time", "clk", *PINS, *OUTPUTS])
 
 
 def crossings(time, wave, level, start, stop):
