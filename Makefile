@@ -34,7 +34,7 @@ layout: build/gds/sram_array.gds
 build/gds/sram_array.gds: scripts/draw_array.py scripts/gen_netlists.py
 	python3 $< $@ --cell-gds build/gds/bitcell.gds
 
-BENCHES := benches/march.sp benches/march8.sp benches/power.sp benches/standby.sp
+BENCHES := benches/march.sp benches/march8.sp benches/power.sp benches/standby.sp benches/standby_settled.sp
 MODEL_DECKS := benches/model_decoder.sp benches/model_column.sp
 
 benches: $(BENCHES) benches/leakage.sp $(MODEL_DECKS)
@@ -177,7 +177,7 @@ timing-table: $(TIMING_LOGS) $(CLOCK_HIGH_LOGS)
 	python3 scripts/datasheet_csv.py clock_high doc/clock_high.csv $(CLOCK_HIGH_LOGS:.log=) --log command.log \
 	    --figures clock_high_min_ns --target timing-table --source schematic
 
-TIMING_FIGURES := setup_a_ns,hold_a_ns,setup_cs_ns,hold_cs_ns,setup_we_ns,hold_we_ns,setup_d_ns,hold_d_ns,recovery_rst_n_ns,removal_rst_n_ns
+TIMING_FIGURES := setup_a_ns,hold_a_ns,setup_cs_ns,hold_cs_ns,setup_we_ns,hold_we_ns,setup_d_ns,hold_d_ns,recovery_rst_n_ns,removal_rst_n_ns,recovery_rdone_ns
 
 build/datasheet/timing/%.log: scripts/timing_search.py benches/datasheet.toml build/ctrl/sram_ctrl.sp
 	@mkdir -p build/datasheet/timing

@@ -137,11 +137,13 @@ xreplica_load12 0 0 0 rwl_other rrbl vdd 0 replica_load
 xreplica_load13 0 0 0 rwl_other rrbl vdd 0 replica_load
 xreplica_load14 0 0 0 rwl_other rrbl vdd 0 replica_load
 xreplica_load15 0 0 0 rwl_other rrbl vdd 0 replica_load
-xsense rrbl pre_n rd_en rdone sae saeb vdd 0 replica_sense
+xsense rrbl pre_n rd_en rdone rdone_bus sae saeb vdd 0 replica_sense
 crrbl rrbl 0 7f
 
-* controller input on rdone
-xrdone_load rdone 0 0 vdd vdd rdone_next sky130_fd_sc_hd__buf_2
+* the decoder's input inverter on rdone_bus, and the column bus
+xrdone_p vdd rdone_bus vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xrdone_n 0 rdone_bus 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+crdone_bus rdone_bus 0 14f
 
 * the other 15 latches on sae, with a bitline that stays high
 xidle1 rbl_idle pre_n sae saeb q_idle1 vdd 0 read_column

@@ -61,6 +61,15 @@ x15 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.7
 cwire wl vss 25f
 .ends
 
+* read enable load: the precharge driver's and the sae gate's inputs, and the column bus
+.subckt enable_load en vss vdd
+xpre_p vdd en vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre_n vss en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgate_p vdd en vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgate_n vss en vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwire en vss 14f
+.ends
+
 * supplies
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -71,17 +80,25 @@ vclk clk_in 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 xbclk clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4
 vwr wr_in 0 pulse(0 {vdd} 10n 100p 100p 9.9n 40n)
 xbwr wr_in 0 0 vbench vbench wr_en sky130_fd_sc_hd__buf_2
-vrd rd_in 0 pwl(
-+ 0 0 30.2n 0 30.3n {vdd} 36n {vdd} 36.1n 0 70.2n 0 70.3n {vdd} 76n {vdd}
-+ 76.1n 0 110.2n 0 110.3n {vdd} 116n {vdd} 116.1n 0 150.2n 0 150.3n {vdd} 156n {vdd}
-+ 156.1n 0 190.2n 0 190.3n {vdd} 196n {vdd} 196.1n 0 230.2n 0 230.3n {vdd} 236n {vdd}
-+ 236.1n 0 270.2n 0 270.3n {vdd} 276n {vdd} 276.1n 0 310.2n 0 310.3n {vdd} 316n {vdd}
-+ 316.1n 0 350.2n 0 350.3n {vdd} 359.9n {vdd} 360n 0 390.2n 0 390.3n {vdd} 399.9n {vdd}
-+ 400n 0 430.2n 0 430.3n {vdd} 439.9n {vdd} 440n 0 470.2n 0 470.3n {vdd} 479.9n {vdd}
-+ 480n 0 510.2n 0 510.3n {vdd} 519.9n {vdd} 520n 0 550.2n 0 550.3n {vdd} 559.9n {vdd}
-+ 560n 0 590.2n 0 590.3n {vdd} 599.9n {vdd} 600n 0 630.2n 0 630.3n {vdd} 639.9n {vdd}
-+ 640n 0 670.2n 0 670.3n {vdd} 679.9n {vdd} 680n 0)
-xbrd rd_in 0 0 vbench vbench rd_en sky130_fd_sc_hd__buf_2
+* cs high throughout, we high on the write edges (10 ns, 50 ns, ...), and rdone pulsed
+* where the read ends, short reads first, then reads held to CLK falling
+vcs cs_in 0 {vdd}
+xbcs cs_in 0 0 vbench vbench cs sky130_fd_sc_hd__buf_2
+vwe we_in 0 pulse({vdd} 0 20n 100p 100p 19.9n 40n)
+xbwe we_in 0 0 vbench vbench we sky130_fd_sc_hd__buf_2
+* rst_ok also falls 1 ns into the last write, at 690 ns
+vrst rst_in 0 pwl(0 0 2n 0 2.1n {vdd} 690.9n {vdd} 691n 0)
+xbrst rst_in 0 0 vbench vbench rst_ok sky130_fd_sc_hd__buf_2
+vrdone rdone_in 0 pwl(0 0 35.7n 0 35.8n {vdd} 37.7n {vdd} 37.8n 0 
++ 75.7n 0 75.8n {vdd} 77.7n {vdd} 77.8n 0 115.7n 0 115.8n {vdd} 117.7n {vdd} 117.8n 0 
++ 155.7n 0 155.8n {vdd} 157.7n {vdd} 157.8n 0 195.7n 0 195.8n {vdd} 197.7n {vdd} 197.8n 0 
++ 235.7n 0 235.8n {vdd} 237.7n {vdd} 237.8n 0 275.7n 0 275.8n {vdd} 277.7n {vdd} 277.8n 0 
++ 315.7n 0 315.8n {vdd} 317.7n {vdd} 317.8n 0 359.6n 0 359.7n {vdd} 361.6n {vdd} 361.7n 0 
++ 399.6n 0 399.7n {vdd} 401.6n {vdd} 401.7n 0 439.6n 0 439.7n {vdd} 441.6n {vdd} 441.7n 0 
++ 479.6n 0 479.7n {vdd} 481.6n {vdd} 481.7n 0 519.6n 0 519.7n {vdd} 521.6n {vdd} 521.7n 0 
++ 559.6n 0 559.7n {vdd} 561.6n {vdd} 561.7n 0 599.6n 0 599.7n {vdd} 601.6n {vdd} 601.7n 0 
++ 639.6n 0 639.7n {vdd} 641.6n {vdd} 641.7n 0 679.6n 0 679.7n {vdd} 681.6n {vdd} 681.7n 0)
+xbrdone rdone_in 0 0 vbench vbench rdone sky130_fd_sc_hd__buf_2
 va0 a0_in 0 pwl(
 + 0n 0 22n 0 22.1n {vdd} 42n {vdd} 42.1n 0 62n 0 62.1n {vdd} 82n {vdd}
 + 82.1n 0 122n 0 122.1n {vdd} 162n {vdd} 162.1n 0 202n 0 202.1n {vdd} 242n {vdd}
@@ -120,7 +137,7 @@ va3 a3_in 0 pwl(
 + 602.1n 0 622n 0 622.1n {vdd} 642n {vdd} 642.1n 0 662n 0 662.1n {vdd})
 xba3 a3_in 0 0 vbench vbench a3 sky130_fd_sc_hd__buf_2
 
-xdut clk a0 a1 a2 a3 rd_en wr_en
+xdut clk a0 a1 a2 a3 cs we rdone rst_ok wr_en rd_en
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwlr vdd 0 row_decoder
@@ -158,8 +175,9 @@ xlr13 rwl13 0 rwl_load
 xlr14 rwl14 0 rwl_load
 xlr15 rwl15 0 rwl_load
 xlrr rwlr 0 rwl_load
+xlen rd_en 0 vdd enable_load
 
-.save v(vref) v(clk) v(rwlr)
+.save v(vref) v(clk) v(rwlr) v(rd_en) v(xdut.valid) v(xdut.valid_w)
 + v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
 + v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 
@@ -182,6 +200,9 @@ let rwl_delay = 0
 let rwl_ok = 1
 let wwl_delay = 0
 let wwl_ok = 1
+let enable_lead = 1
+let enable_delay = 0
+let enable_ok = 1
 
 * cycle -1 is the idle start, writes fall on even cycles and reads on odd ones
 let c = -1
@@ -256,6 +277,20 @@ foreach a -1 0 15 0 1 14 2 13 3 12 4 11 5 10 6 9 7 8 0 15 0 1 14 2 13 3 12 4 11 
           let rwl_delay = delay
         end
       end
+      let tenable = -1
+      let tvalid = -1
+      meas tran tenable when v(rd_en)=$&half rise=1 from=$&t1 to=$&t2 > /dev/null
+      meas tran tvalid when v(xdut.valid)=$&half rise=1 from=$&t1 to=$&t2 > /dev/null
+      if (tenable lt t1) or (tvalid lt t1) or (tclk lt t1)
+        let enable_ok = 0
+      else
+        if tvalid - tenable lt enable_lead
+          let enable_lead = tvalid - tenable
+        end
+        if tenable - tclk gt enable_delay
+          let enable_delay = tenable - tclk
+        end
+      end
       if (trep lt t1) or (tline lt t1)
         let lead_ok = 0
       else
@@ -267,6 +302,21 @@ foreach a -1 0 15 0 1 14 2 13 3 12 4 11 5 10 6 9 7 8 0 15 0 1 14 2 13 3 12 4 11 
     end
   end
   let c = c + 1
+end
+
+* reset in the last write's clock-high phase: every write word line low from 1.5 ns
+* after rst_ok falls until CLK falls
+let reset_peak = 0
+let reset_ok = 1
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let peak = -1
+  meas tran peak max v(wwl$r) from=692.5n to=699.9n > /dev/null
+  if peak lt -0.5
+    let reset_ok = 0
+  end
+  if peak gt reset_peak
+    let reset_peak = peak
+  end
 end
 
 * figures, each left out when one of its measures failed
@@ -285,6 +335,16 @@ end
 if wwl_ok eq 1
   let wwl_ns = wwl_delay*1e9
   echo "t_clk_wwl_ns = $&wwl_ns"
+end
+if enable_ok eq 1
+  let enable_lead_ps = enable_lead*1e12
+  let enable_ns = enable_delay*1e9
+  echo "enable_lead_ps = $&enable_lead_ps"
+  echo "t_clk_rd_en_ns = $&enable_ns"
+end
+if reset_ok eq 1
+  let reset_mv = reset_peak*1000
+  echo "reset_wwl_max_mv = $&reset_mv"
 end
 if missing_ok eq 1
   echo "wl_missing = $&missing"

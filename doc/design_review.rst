@@ -147,3 +147,55 @@ A reading of the first cut as built, with its netlists and waveforms, and of the
      - minor
      - The cell pull-up is 0.5 um long, which gave 376 mV there.
      - ``write_margin`` at every corner.
+
+Fourth review
+-------------
+
+The read enable moved from the controller into the row decoder (read_flop), a write delay was placed before the write word-line enable, and the replica's rdone reached the decoder through a bus buffer, to meet the controller's setup row (doc/design_notes.md, "Controller setup slack at ss, -40 C, 1.35 V"). That change was read by a reviewer who had no part in it, with the netlists as changed, the decoder bench at ss, -40 C, 1.35 V and its own block decks at ss, -40 C, 1.35 V and ff, -40 C, 1.98 V. It found seven cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - A write at ss, -40 C, 1.35 V with CLK high for the datasheet's 3.80 ns: WWL now rises 4.81 ns after CLK, so it is a runt after CLK has fallen, and at 3.61 ns the write is lost without error. The datasheet's figure predated the write delay.
+     - serious
+     - The minimum clock high of a write is searched again on the changed netlists.
+     - ``make timing-table`` (doc/clock_high.csv).
+   * - F2
+     - Back-to-back reads at ss, -40 C, 1.35 V with a 12.5 ns period, legal by the datasheet's 12.30 ns: rdone now falls up to 13.24 ns after CLK, and the read flip-flop's clear must also be released about 0.6 ns before the next edge, or the next read gets no enable and Q keeps the old word.
+     - serious
+     - The timing search gains the recovery of rdone before CLK, through the replica's bus buffer, and the datasheet gives the minimum cycle as CLK to rdone falling plus that recovery.
+     - ``make timing-table`` (recovery_rdone_ns) and ``make access-table`` (CLK to rdone falling).
+   * - F3
+     - CS falling 0.35 ns before CLK at ss, -40 C, 1.35 V, the datasheet's hold, gives rd_en 0.86 ns late, and 0.45 ns drops the read. The hold came from the controller's kit flip-flop.
+     - minor
+     - The timing search already watches rd_en on read_flop; its table is run again.
+     - ``make timing-table`` (doc/timing.csv).
+   * - F4
+     - The model stored a write a read decoder delay after CLK and cleared rd_en on rdone at once, so it accepted short writes and fast reads that the macro drops.
+     - minor
+     - The model's decoder deck adds a write and measures CLK to WWL and rdone to rd_en falling, and the model uses both (t_clk_wwl_ns, t_read_end_ns).
+     - The model bench at every corner in CI, and the fit's tests.
+   * - F5
+     - Comments and the datasheet still described rd_en as coming from the controller.
+     - minor
+     - The text is corrected.
+     - Not a test.
+   * - F6
+     - A write to row 0 and then to row 15 with CLK low for 1.0 ns at ss, -40 C, 1.35 V: WWL0 is still high when din changes, and row 0 takes row 15's data. It is clean at 1.6 ns and above, with or without the write delay. The datasheet gives no minimum clock low time.
+     - minor
+     - A search of the minimum CLK low time between two writes to different rows.
+     - Not built; listed in signoff/pending.
+   * - F7
+     - RST_N asserted 1.0 ns into a write at ss, -40 C, 1.35 V: wde clears, but the write latch is closed while CLK is high, so WWL0 still rises and stays high until CLK falls, against the datasheet's promise that reset turns every word line off.
+     - minor
+     - rst_ok is the third input of the write word-line enable gate (NAND3).
+     - ``row_decoder_reset_wwl`` at every corner: no write word line above 200 mV from 1.5 ns after rst_ok falls in a write's clock-high phase.
+
+The review also worked through, and found sound: the read flip-flop's logic and its clear in both clock phases, with no floating node or charge sharing; reads ignored on the first two edges after RST_N rises at ss, -40 C, 1.35 V and ff, -40 C, 1.98 V; a sae pulse of 1.95 ns at ss, -40 C, 1.35 V and 0.70 ns at tt, 1.8 V; the lead of rd_en over valid and of precharge over RWL; channel lengths of the new pFETs that are off in standby; and the port lists of every bench, script and model deck. It noted that the 0.3 ns hold requirement on rst_ok in the flow's constraints fits the fast corner only, and that the real requirement at ss, -40 C, 1.35 V (about 1.2 ns) is met by the path's own delay without a check in the flow.

@@ -15,6 +15,8 @@ module sram16x16_model (
     real t_sae_ns;
     real t_latch_out_ns;
     real t_rdone_reset_ns;
+    real t_clk_wwl_ns;
+    real t_read_end_ns;
     real vdd_v;
 
     real t_rrbl_ns;
@@ -33,7 +35,7 @@ module sram16x16_model (
         logic [8*80-1:0] name, rest;
         real value;
         int fd, fields, line_number;
-        logic [7:0] seen;
+        logic [9:0] seen;
 
         if (!$value$plusargs("model_params=%s", path))
             $fatal(1, "sram16x16_model: no +model_params=FILE");
@@ -59,6 +61,8 @@ module sram16x16_model (
             else if (name == "t_latch_out_ns")   begin t_latch_out_ns   = value; seen[5] = 1; end
             else if (name == "t_rdone_reset_ns") begin t_rdone_reset_ns = value; seen[6] = 1; end
             else if (name == "vdd_v")            begin vdd_v            = value; seen[7] = 1; end
+            else if (name == "t_clk_wwl_ns")     begin t_clk_wwl_ns     = value; seen[8] = 1; end
+            else if (name == "t_read_end_ns")    begin t_read_end_ns    = value; seen[9] = 1; end
             else $fatal(1, "sram16x16_model: %0s line %0d: unknown name %0s", path, line_number, name);
         end
         $fclose(fd);
@@ -71,8 +75,11 @@ module sram16x16_model (
         if (!seen[5]) $fatal(1, "sram16x16_model: %0s lacks t_latch_out_ns", path);
         if (!seen[6]) $fatal(1, "sram16x16_model: %0s lacks t_rdone_reset_ns", path);
         if (!seen[7]) $fatal(1, "sram16x16_model: %0s lacks vdd_v", path);
+        if (!seen[8]) $fatal(1, "sram16x16_model: %0s lacks t_clk_wwl_ns", path);
+        if (!seen[9]) $fatal(1, "sram16x16_model: %0s lacks t_read_end_ns", path);
         if (t_clk_rwl_ns <= 0 || c_rrbl_ff <= 0 || i_replica_ua <= 0 || t_sae_ns <= 0
-            || t_latch_out_ns <= 0 || t_rdone_reset_ns <= 0 || v_trip_replica_v <= 0 || vdd_v <= v_trip_replica_v)
+            || t_latch_out_ns <= 0 || t_rdone_reset_ns <= 0 || t_clk_wwl_ns <= 0 || t_read_end_ns <= 0
+            || v_trip_replica_v <= 0 || vdd_v <= v_trip_replica_v)
             $fatal(1, "sram16x16_model: %0s holds a value out of range", path);
 
         // access time
@@ -83,13 +90,12 @@ module sram16x16_model (
     end
 
     // controller
-    logic        rdone;
-    logic        rd_en, wr_en, wde;
+    logic        rst_ok, wr_en, wde;
     logic [15:0] din;
 
     sram_ctrl controller (
-        .clk(CLK), .rst_n(RST_N), .cs(CS), .we(WE), .d(D), .rdone(rdone),
-        .rd_en(rd_en), .wr_en(wr_en), .wde(wde), .din(din)
+        .clk(CLK), .rst_n(RST_N), .cs(CS), .we(WE), .d(D),
+        .rst_ok(rst_ok), .wr_en(wr_en), .wde(wde), .din(din)
     );
 
     // row decoder address flip-flops
@@ -97,12 +103,25 @@ module sram16x16_model (
     always_ff @(posedge CLK)
         address <= A;
 
+    // row decoder read-enable flip-flop
+    // rdone clears it, through the replica's bus buffer and the clear gates, to end the
+    // read, and holds it clear until that delay after rdone has fallen.
+    logic rdone, rdone_at_flop;
+    logic rd_en;
+    always @(rdone)
+        rdone_at_flop <= #(t_read_end_ns) rdone;
+    wire  read_clear = rdone_at_flop | ~rst_ok;
+    always_ff @(posedge CLK or posedge read_clear)
+        if (read_clear) rd_en <= 1'b0;
+        else            rd_en <= CS & ~WE;
+
     // array
     logic [15:0] word [0:15];
 
-    // The word line rises a decoder delay after CLK, once address and din have settled.
+    // The word is stored when WWL rises, behind the decoder's write delay. A write whose CLK
+    // falls earlier gets no word line.
     always @(posedge wr_en) begin
-        #(t_clk_rwl_ns);
+        #(t_clk_wwl_ns);
         if (wr_en === 1'b1 && !$isunknown(address))
             word[address] = din;
     end
@@ -112,7 +131,7 @@ module sram16x16_model (
     // written, or every word for an unknown address, is made unknown along with Q.
     logic command_unknown, address_unknown;
     always @(posedge CLK)
-        if (controller.rst_ok !== 1'b0) begin
+        if (rst_ok !== 1'b0) begin
             command_unknown = $isunknown(RST_N) || $isunknown(CS) || (CS === 1'b1 && $isunknown(WE));
             address_unknown = $isunknown(A);
             if (command_unknown || (CS === 1'b1 && WE === 1'b1 && address_unknown))

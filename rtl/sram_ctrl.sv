@@ -4,8 +4,7 @@ module sram_ctrl (
     input  logic        cs,
     input  logic        we,
     input  logic [15:0] d,
-    input  logic        rdone,
-    output logic        rd_en,
+    output logic        rst_ok,
     output logic        wr_en,
     output logic        wde,
     output logic [15:0] din
@@ -16,21 +15,17 @@ module sram_ctrl (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) rst_sync <= 2'b00;
         else        rst_sync <= {rst_sync[0], 1'b1};
-    wire rst_ok = rst_sync[1];
+    assign rst_ok = rst_sync[1];
 
-    // command registers
+    // The read enable is a custom flip-flop in the row decoder, on the address flip-flops'
+    // clock buffer, because a kit flip-flop behind the clock tree reaches the word-line gates
+    // after the dummy row. rst_ok holds it clear.
+
+    // command register
     // wde holds the write bitlines until the next edge, long after the word line has fallen
     always_ff @(posedge clk or negedge rst_ok)
         if (!rst_ok) wde <= 1'b0;
         else         wde <= cs & we;
-
-    // rd_en comes straight from its flop, with no gate after CLK. rdone clears it to end
-    // the read and holds it clear while high, so a read whose edge comes before rdone has
-    // fallen gets no enable.
-    wire read_clear = rdone | ~rst_ok;
-    always_ff @(posedge clk or posedge read_clear)
-        if (read_clear) rd_en <= 1'b0;
-        else            rd_en <= cs & ~we;
 
     // data register
     always_ff @(posedge clk or negedge rst_ok)

@@ -23,11 +23,11 @@ import numpy as np
 from timing_search import EDGE, SearchError, crossings, pwl, read_table
 
 CYCLE = 15e-9
-RESTORE_HIGH = 7e-9
+RESTORE_HIGH = 9e-9
 FIRST_WRITE = 3
 WIDTHS_A_RUN = 5
 RUNS = 3
-BRACKET = (0.6e-9, 6e-9)
+BRACKET = (0.6e-9, 8e-9)
 CHECK_AFTER_FALL = 3e-9
 RAIL_FRACTION = 0.2
 BITS = 16
@@ -93,8 +93,8 @@ def deck(widths, header, netlist, vdd, data_file):
         "",
         "* controller and decoder, address 0, CS and WE high",
         "xctrl clk rst_n high high " + " ".join("d_even" if bit % 2 == 0 else "d_odd" for bit in range(BITS))
-        + " low rd_en wr_en wde " + " ".join(f"din{bit}" for bit in range(BITS)) + " vdd 0 sram_ctrl",
-        "xdec clk low low low low rd_en wr_en " + " ".join(f"wwl{row}" for row in range(16)) + " "
+        + " rst_ok wr_en wde " + " ".join(f"din{bit}" for bit in range(BITS)) + " vdd 0 sram_ctrl",
+        "xdec clk low low low low high high low rst_ok wr_en rd_en " + " ".join(f"wwl{row}" for row in range(16)) + " "
         + " ".join(f"rwl{row}" for row in range(16)) + " rwlr vdd 0 row_decoder",
         "xpre rd_en rwlr pre_n vdd 0 precharge_driver",
         "xwire_gap wwl0 0 decoder_gap_wire",

@@ -16,7 +16,8 @@ def pwl(name, node, changes, end_ns):
     for time, level in changes[1:]:
         if level != points[-1][1]:
             points += [(time, points[-1][1]), (time + pat.EDGE_NS, level)]
-    points.append((end_ns, points[-1][1]))
+    if end_ns > points[-1][0]:
+        points.append((end_ns, points[-1][1]))
     text = " ".join(f"{time:g}n {'{vdd}' if level else '0'}" for time, level in points)
     return f"v{name} {node} 0 pwl({text})"
 
@@ -93,18 +94,18 @@ def power():
     return "\n".join(deck) + "\n"
 
 
-def standby():
+def standby(settle_ns=100.0, window_ns=100.0, max_step_ns=None):
     clock_cycles = pat.RESET_CYCLES + 2
-    settle_ns = clock_cycles * pat.PERIOD_NS + 100.0
-    middle_ns = settle_ns + 100.0
-    end_ns = middle_ns + 200.0
+    settle_ns += clock_cycles * pat.PERIOD_NS
+    middle_ns = settle_ns + window_ns
+    end_ns = middle_ns + 2 * window_ns
     deck = ["sram16x16 standby: checkerboard held, CS low, CLK stopped", HEADER, ".include benches/harness.sp"]
     deck += stimulus([], clock_cycles, end_ns)
     # the array is simulated from its flat extraction, where xr0c0's q is the net xr0c0_q;
     # signoff renames a probe only when the extracted cell is instantiated in the deck itself
     deck += pat.checkerboard_ic("xsram.xarr.xr{row}c{col}_{side}")
     deck.append(".save i(vmacro)")
-    deck.append(f".tran 1n {end_ns:g}n")
+    deck.append(f".tran 1n {end_ns:g}n" + (f" 0 {max_step_ns:g}n" if max_step_ns else ""))
     # the current counts as settled only when the later, longer window agrees with the first within 5 %
     deck += control([
         "run",
@@ -136,6 +137,8 @@ def main():
     (folder / "march8.sp").write_text(march(pat.SHORT_MARCH_ROWS, "march8.dat"))
     (folder / "power.sp").write_text(power())
     (folder / "standby.sp").write_text(standby())
+    # the datasheet's cold points leak a few nanoamperes and settle over microseconds
+    (folder / "standby_settled.sp").write_text(standby(settle_ns=2000.0, window_ns=1000.0, max_step_ns=10.0))
 
 
 if __name__ == "__main__":

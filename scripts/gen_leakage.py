@@ -63,25 +63,25 @@ def bench():
     lines.append(f"xarr {wwl} {rwl} low {bitlines} vdd_array vdd_array 0 sram_array")
     lines += pat.checkerboard_ic("xarr.xr{row}c{col}.{side}")
 
-    lines += ["", "* row decoder, address 0, enables low, clock stopped low and high"]
-    address = "low low low low low low"
+    lines += ["", "* row decoder, address 0, CS low, reset released, clock stopped low and high"]
     wordlines = " ".join(f"wl_{{side}}{index}" for index in range(2 * pat.ROWS + 1))
     for side in ("low", "high"):
-        lines.append(f"xdec_{side} clk_{side} {address} {wordlines.format(side=side)} "
-                     f"vdd_decoder_clk_{side} 0 row_decoder")
+        supply = f"vdd_decoder_clk_{side}"
+        lines.append(f"xdec_{side} clk_{side} low low low low low low low {supply} low rd_en_{side} "
+                     f"{wordlines.format(side=side)} {supply} 0 row_decoder")
 
     lines += ["", "* one write driver, wde low, so both write bitlines are held high",
               "xwd low low wbl wblb vdd_write_driver 0 write_driver",
               "", "* one read column, precharge on, latch loaded once by an sae pulse",
               "xrc rbl low sae saeb q vdd_read_column 0 read_column",
               "", "* replica sense, precharge on, read enable low",
-              "xrs rrbl low low rdone rs_sae rs_saeb vdd_replica_sense 0 replica_sense",
+              "xrs rrbl low low rdone rs_rdone_bus rs_sae rs_saeb vdd_replica_sense 0 replica_sense",
               "", "* precharge driver, read enable and RWLR low, so precharge is on",
               "xpd low low pre_idle vdd_precharge_driver 0 precharge_driver",
               "", "* controller, reset released at 20 ns, CS low, clock stopped low"]
     data = " ".join("low" for _ in range(pat.WORD_BITS))
     outputs = " ".join(f"din{bit}" for bit in range(pat.WORD_BITS))
-    lines.append(f"xctrl clk_low rst_n low low {data} low rd_en wr_en wde {outputs} "
+    lines.append(f"xctrl clk_low rst_n low low {data} rst_ok wr_en wde {outputs} "
                  f"vdd_controller 0 sram_ctrl")
 
     lines += ["", ".save " + " ".join(f"i(v{block})" for block in BLOCKS), ""]

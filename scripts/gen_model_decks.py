@@ -21,12 +21,12 @@ vbench vbench 0 {vdd}
 
 * stimulus, 100 ps edges into kit buffers
 * Two short clock pulses release the reset synchroniser, then row 15 is read at 10 ns
-* and row 0 at 30 ns, so every address bit changes before each read. rdone stands in for
-* the replica late in each cycle, only to end the read.
-vclk in_clk 0 pwl(0 0 2n 0 2.1n {vdd} 4n {vdd} 4.1n 0 6n 0 6.1n {vdd} 8n {vdd} 8.1n 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0)
+* and row 0 at 30 ns, so every address bit changes before each read, and row 0 is
+* written at 50 ns. rdone stands in for the replica late in each read, only to end it.
+vclk in_clk 0 pwl(0 0 2n 0 2.1n {vdd} 4n {vdd} 4.1n 0 6n 0 6.1n {vdd} 8n {vdd} 8.1n 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0)
 vrst_n in_rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
-vcs in_cs 0 pwl(0 0 8n 0 8.1n {vdd} 40n {vdd} 40.1n 0)
-vwe in_we 0 0
+vcs in_cs 0 pwl(0 0 8n 0 8.1n {vdd} 60n {vdd} 60.1n 0)
+vwe in_we 0 pwl(0 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0)
 va in_a 0 pwl(0 0 8n 0 8.1n {vdd} 20n {vdd} 20.1n 0)
 vrdone in_rdone 0 pwl(0 0 16n 0 16.1n {vdd} 18n {vdd} 18.1n 0 36n 0 36.1n {vdd} 38n {vdd} 38.1n 0)
 xbclk in_clk 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4
@@ -35,8 +35,8 @@ xbcs in_cs 0 0 vbench vbench cs sky130_fd_sc_hd__buf_2
 xbwe in_we 0 0 vbench vbench we sky130_fd_sc_hd__buf_2"""
 
 DECODER_CONTROL = """\
-.save v(vdd) v(clk) v(rwl0) v(rwl15) v(rwlr) v(pre_n) v(rd_en)
-.tran 0.1n 40n
+.save v(vdd) v(clk) v(rwl0) v(rwl15) v(rwlr) v(pre_n) v(rd_en) v(rdone) v(wwl0)
+.tran 0.1n 60n
 .control
 run
 let supply = v(vdd)[0]
@@ -50,6 +50,12 @@ let pre1 = -1
 let pre2 = -1
 let rwlr1 = -1
 let rwlr2 = -1
+let clk3 = -1
+let wwl3 = -1
+let done1 = -1
+let done2 = -1
+let end1 = -1
+let end2 = -1
 meas tran clk1 when v(clk)=half rise=1 from=9n to=12n
 meas tran clk2 when v(clk)=half rise=1 from=29n to=32n
 meas tran rwl1 when v(rwl15)=half rise=1 from=10n to=20n
@@ -58,21 +64,37 @@ meas tran rwlr1 when v(rwlr)=half rise=1 from=10n to=20n
 meas tran rwlr2 when v(rwlr)=half rise=1 from=30n to=40n
 meas tran pre1 when v(pre_n)=high rise=1 from=10n to=20n
 meas tran pre2 when v(pre_n)=high rise=1 from=30n to=40n
+meas tran clk3 when v(clk)=half rise=1 from=49n to=52n
+meas tran wwl3 when v(wwl0)=half rise=1 from=50n to=60n
+meas tran done1 when v(rdone)=half rise=1 from=10n to=20n
+meas tran done2 when v(rdone)=half rise=1 from=30n to=40n
+meas tran end1 when v(rd_en)=half fall=1 from=10n to=20n
+meas tran end2 when v(rd_en)=half fall=1 from=30n to=40n
 if clk1 lt 0 or clk2 lt 0 or rwl1 lt 0 or rwl2 lt 0 or rwlr1 lt 0 or rwlr2 lt 0 or pre1 lt 0 or pre2 lt 0
   echo "error: a read word line, RWLR or the precharge release is missing"
 else
-  let t_clk_rwl_read1 = (rwl1 - clk1)*1e9
-  let t_clk_rwl_read2 = (rwl2 - clk2)*1e9
-  let t_rwlr_lag_read1 = (rwlr1 - rwl1)*1e9
-  let t_rwlr_lag_read2 = (rwlr2 - rwl2)*1e9
-  let t_pre_lead_read1 = (rwl1 - pre1)*1e9
-  let t_pre_lead_read2 = (rwl2 - pre2)*1e9
-  echo "t_clk_rwl_read1_ns = $&t_clk_rwl_read1"
-  echo "t_clk_rwl_read2_ns = $&t_clk_rwl_read2"
-  echo "t_rwlr_lag_read1_ns = $&t_rwlr_lag_read1"
-  echo "t_rwlr_lag_read2_ns = $&t_rwlr_lag_read2"
-  echo "t_pre_lead_read1_ns = $&t_pre_lead_read1"
-  echo "t_pre_lead_read2_ns = $&t_pre_lead_read2"
+  if clk3 lt 0 or wwl3 lt 0 or done1 lt 0 or done2 lt 0 or end1 lt 0 or end2 lt 0
+    echo "error: the write word line or a read's end is missing"
+  else
+    let t_clk_rwl_read1 = (rwl1 - clk1)*1e9
+    let t_clk_rwl_read2 = (rwl2 - clk2)*1e9
+    let t_rwlr_lag_read1 = (rwlr1 - rwl1)*1e9
+    let t_rwlr_lag_read2 = (rwlr2 - rwl2)*1e9
+    let t_pre_lead_read1 = (rwl1 - pre1)*1e9
+    let t_pre_lead_read2 = (rwl2 - pre2)*1e9
+    let t_clk_wwl = (wwl3 - clk3)*1e9
+    let t_read_end_read1 = (end1 - done1)*1e9
+    let t_read_end_read2 = (end2 - done2)*1e9
+    echo "t_clk_rwl_read1_ns = $&t_clk_rwl_read1"
+    echo "t_clk_rwl_read2_ns = $&t_clk_rwl_read2"
+    echo "t_rwlr_lag_read1_ns = $&t_rwlr_lag_read1"
+    echo "t_rwlr_lag_read2_ns = $&t_rwlr_lag_read2"
+    echo "t_pre_lead_read1_ns = $&t_pre_lead_read1"
+    echo "t_pre_lead_read2_ns = $&t_pre_lead_read2"
+    echo "t_clk_wwl_ns = $&t_clk_wwl"
+    echo "t_read_end_read1_ns = $&t_read_end_read1"
+    echo "t_read_end_read2_ns = $&t_read_end_read2"
+  end
 end
 .endc
 .end"""
@@ -110,9 +132,10 @@ crwlr rwlr 0 {c_rwlr_wire}
 xpre rd_en rwlr pre_n vdd 0 precharge_driver"""
 
 COLUMN_SENSE = """\
-xsense rrbl pre_n rd_en rdone sae saeb vdd 0 replica_sense
-* controller input on rdone
-xrdone_load rdone 0 0 vdd vdd rdone_next sky130_fd_sc_hd__buf_2
+xsense rrbl pre_n rd_en rdone rdone_bus sae saeb vdd 0 replica_sense
+* the decoder's input inverter on rdone_bus
+xrdone_p vdd rdone_bus vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xrdone_n 0 rdone_bus 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * probe for the replica bitline capacitance, open in the transient
 iprobe 0 rrbl dc 0 ac 1"""
 
@@ -198,7 +221,7 @@ def read_gates(count):
 
 def decoder():
     rows = range(pat.ROWS)
-    lines = ["model block: row decoder with the controller's read enable and the precharge release", HEADER, ""]
+    lines = ["model block: row decoder with its read enable and the precharge release", HEADER, ""]
 
     lines += [f"* read-stack gates of {pat.WORD_BITS} cells on one read word line, and the drawn wire",
               ".subckt read_line_load wl vss"]
@@ -217,12 +240,14 @@ def decoder():
     data = " ".join("0" for _ in range(pat.WORD_BITS))
     outputs = " ".join(f"din{bit}" for bit in range(pat.WORD_BITS))
     lines += ["* controller, decoder and precharge driver as in the macro",
-              f"xctrl clk rst_n cs we {data} rdone rd_en wr_en wde {outputs} vdd 0 sram_ctrl",
-              "xdec clk a0 a1 a2 a3 rd_en wr_en",
+              f"xctrl clk rst_n cs we {data} rst_ok wr_en wde {outputs} vdd 0 sram_ctrl",
+              "xdec clk a0 a1 a2 a3 cs we rdone_bus rst_ok wr_en rd_en",
               "+ " + " ".join(f"wwl{row}" for row in rows),
               "+ " + " ".join(f"rwl{row}" for row in rows),
               "+ rwlr vdd 0 row_decoder",
-              "xpre rd_en rwlr pre_n vdd 0 precharge_driver", ""]
+              "xpre rd_en rwlr pre_n vdd 0 precharge_driver",
+              "* the replica's buffer from rdone onto the bus to the decoder",
+              "xrbuf rdone rdone_bus vdd 0 rdone_buffer", ""]
 
     lines += ["* loads",
               "* The two read rows and RWLR carry their 16 read gates; the other word lines, which stay",
@@ -234,7 +259,8 @@ def decoder():
     lines.append("xgrr rwlr 0 decoder_gap_wire")
     lines += [f"cr{row} rwl{row} 0 40f" for row in rows if row not in DECODER_READ_ROWS]
     lines += [f"cw{row} wwl{row} 0 60f" for row in rows]
-    lines += ["xlpre pre_n vdd precharge_load", "xwpre pre_n 0 column_bus_wire", "xwwde wde 0 column_bus_wire"]
+    lines += ["xlpre pre_n vdd precharge_load"]
+    lines += [f"xw{net} {net} 0 column_bus_wire" for net in ("pre_n", "wde", "rd_en", "rdone_bus")]
     lines += [f"xwd{bit} din{bit} 0 data_wire" for bit in range(pat.WORD_BITS)]
     lines += ["* the sae gate of replica_sense on rd_en",
               f"xrd_p vdd rd_en vdd vdd {PRECHARGE_GATE}",
@@ -276,7 +302,7 @@ def column():
 
     lines.append(f"* the other {pat.WORD_BITS - 1} columns on pre_n, sae and saeb, with bitlines that stay high")
     lines += [f"xidle{col} rbl_idle pre_n sae saeb q_idle{col} vdd 0 read_column" for col in range(1, pat.WORD_BITS)]
-    lines += ["xwpre pre_n 0 column_bus_wire", "xwsae sae 0 column_bus_wire", "xwsaeb saeb 0 column_bus_wire", ""]
+    lines += [f"xw{net} {net} 0 column_bus_wire" for net in ("pre_n", "sae", "saeb", "rd_en", "rdone_bus")] + [""]
 
     lines += COLUMN_CONTROL_START.splitlines()
     for read, start, stop, q_edge in COLUMN_READS:

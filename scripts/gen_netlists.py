@@ -48,15 +48,16 @@ def top():
     pins = " ".join(["CLK CS WE RST_N", names("A", 4), names("D", COLS), names("Q", COLS), "VDD VSS"])
     lines = [HEADER, f".subckt sram16x16 {pins}"]
 
-    lines.append(f"xdec CLK {names('A', 4)} rd_en wr_en {names('wwl', ROWS)} {names('rwl', ROWS)} rwlr VDD VSS row_decoder")
-    lines.append(f"xctrl CLK RST_N CS WE {names('D', COLS)} rdone rd_en wr_en wde {names('din', COLS)} VDD VSS sram_ctrl")
+    lines.append(f"xdec CLK {names('A', 4)} CS WE rdone_bus rst_ok wr_en rd_en {names('wwl', ROWS)} {names('rwl', ROWS)} rwlr "
+                 "VDD VSS row_decoder")
+    lines.append(f"xctrl CLK RST_N CS WE {names('D', COLS)} rst_ok wr_en wde {names('din', COLS)} VDD VSS sram_ctrl")
     lines.append(f"xarr {names('wwl', ROWS)} {names('rwl', ROWS)} rwlr {names('wbl', COLS)} {names('wblb', COLS)} "
                  f"{names('rbl', COLS)} rrbl VDD VSS sram_array")
     for col in range(COLS):
         lines.append(f"xwd{col} din{col} wde wbl{col} wblb{col} VDD VSS write_driver")
     for col in range(COLS):
         lines.append(f"xrc{col} rbl{col} pre_n sae saeb Q{col} VDD VSS read_column")
-    lines.append("xrs rrbl pre_n rd_en rdone sae saeb VDD VSS replica_sense")
+    lines.append("xrs rrbl pre_n rd_en rdone rdone_bus sae saeb VDD VSS replica_sense")
     lines.append("xpre rd_en rwlr pre_n VDD VSS precharge_driver")
 
     lines.append("* estimated wire loads outside the drawn array")
@@ -66,7 +67,7 @@ def top():
     lines.append("xwrwlr rwlr VSS decoder_gap_wire")
     for col in range(COLS):
         lines.append(f"xwdin{col} din{col} VSS data_wire")
-    for net in ("pre_n", "sae", "saeb", "wde"):
+    for net in ("pre_n", "sae", "saeb", "wde", "rd_en", "rdone_bus"):
         lines.append(f"xw{net} {net} VSS column_bus_wire")
 
     lines.append(".ends sram16x16")

@@ -7,9 +7,10 @@ import sys
 from pathlib import Path
 
 PARAMETERS = ["t_clk_rwl_ns", "c_rrbl_ff", "v_trip_replica_v", "i_replica_ua",
-              "t_sae_ns", "t_latch_out_ns", "t_rdone_reset_ns", "vdd_v"]
+              "t_sae_ns", "t_latch_out_ns", "t_rdone_reset_ns", "t_clk_wwl_ns", "t_read_end_ns", "vdd_v"]
 
-DECODER_FIGURES = ["t_clk_rwl_read1_ns", "t_clk_rwl_read2_ns"]
+DECODER_FIGURES = ["t_clk_rwl_read1_ns", "t_clk_rwl_read2_ns", "t_clk_wwl_ns",
+                   "t_read_end_read1_ns", "t_read_end_read2_ns"]
 COLUMN_FIGURES = ["c_rrbl_ff"] + [f"{name}_read{read}_{unit}" for read in (1, 2) for name, unit in [
     ("v_trip", "v"), ("i_replica", "ua"), ("t_rrbl", "ns"), ("t_sae", "ns"),
     ("t_latch_out", "ns"), ("t_rdone_reset", "ns")]]
@@ -109,6 +110,8 @@ def fit(decoder, column, vdd):
         "t_sae_ns": slower("t_sae"),
         "t_latch_out_ns": slower("t_latch_out"),
         "t_rdone_reset_ns": slower("t_rdone_reset"),
+        "t_clk_wwl_ns": decoder["t_clk_wwl_ns"],
+        "t_read_end_ns": max(decoder["t_read_end_read1_ns"], decoder["t_read_end_read2_ns"]),
         "vdd_v": vdd,
     }
     for name, value in params.items():

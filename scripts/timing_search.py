@@ -2,8 +2,9 @@
 """Setup, hold, recovery and removal of the macro's inputs, by bisection on a block-level bench.
 
 The bench holds the controller (sram_ctrl, at transistor level from the kit's cell
-netlists) and one address flip-flop of the row decoder with its clock buffer, both on
-one CLK pin, each input fed from a kit buffer and each output loaded with its next
+netlists) and, from the row decoder, one address flip-flop and the read-enable
+flip-flop with their clock buffer, all on one CLK pin, each input fed from a kit
+buffer (rdone through the replica's bus buffer) and each output loaded with its next
 stage. Every search has its own slot of three clock cycles: an init edge that writes
 a known din0, a prep edge that sets the state, and the test edge, around which the
 input under test moves by an offset. All searches run in one transient, and each
@@ -20,6 +21,8 @@ CLK high phase less 0.5 ns:
   old value at the offset after CLK; the same test on the outputs.
 - removal: RST_N is released at the offset after CLK, and the first synchroniser
   flip-flop must not take the release on this edge (its output never crosses 50 %).
+- recovery of rdone: rdone of the previous read falls at the offset before CLK, with
+  a read on the edge, and rd_en must rise as in setup.
 Setup and recovery are the smallest lead that passes, hold and removal the smallest
 lag that passes; a negative figure means the input may move on the other side of CLK.
 """
@@ -43,7 +46,7 @@ STEPS = 9
 SETUP_RANGE = (-4.5e-9, 2.5e-9)
 HOLD_RANGE = (-4.5e-9, 2.5e-9)
 
-PINS = ["cs", "we", "d0", "a0", "rst_n"]
+PINS = ["cs", "we", "d0", "a0", "rst_n", "rdone"]
 OUTPUTS = {
     "rd_en": "v(rd_en)",
     "wr_en": "v(wr_en)",
@@ -116,6 +119,9 @@ def command_searches():
                            dict(rst_n=0), dict(rst_n=1), dict(sync=1)))
     searches.append(Search("removal_rst_n", "removal_rst_n_ns", "rst_n", "removal",
                            dict(rst_n=0), dict(rst_n=1), dict(sync=0)))
+    # the replica's rdone of the previous read must have fallen before a read's edge
+    searches.append(Search("recovery_rdone", "recovery_rdone_ns", "rdone", "setup",
+                           dict(rdone=1), dict(rdone=0, cs=1, we=0), dict(rd_en=1, wde=0, wr_en=0)))
     return searches
 
 
@@ -127,7 +133,7 @@ def edge_time(slot, cycle):
 def stimulus(searches, offsets):
     """Piecewise-linear levels (0 or 1) of each input pin over the whole run."""
     levels = {pin: [(0.0, 0)] for pin in PINS}
-    idle = dict(cs=0, we=0, d0=0, a0=0, rst_n=1)
+    idle = dict(cs=0, we=0, d0=0, a0=0, rst_n=1, rdone=0)
     levels["rst_n"] = [(0.0, 0), (PERIOD / 2, 1)]
     for slot, search in enumerate(searches):
         init = dict(idle, cs=1, we=1, d0=search.din0)
@@ -174,7 +180,7 @@ def deck(searches, offsets, header, netlist, vdd, data_file, sync):
     edges = FIRST_SLOT + len(searches) * SLOT_CYCLES
     stop = edge_time(len(searches) - 1, 2) + PERIOD / 2
     lines = [
-        "controller and address flip-flop timing",
+        "controller, address and read-enable flip-flop timing",
         f".include {header}",
         f".include {netlist}",
         "",
@@ -195,8 +201,8 @@ def deck(searches, offsets, header, netlist, vdd, data_file, sync):
         "xblow low_in 0 0 vbench vbench low sky130_fd_sc_hd__buf_2",
         "xbhigh high_in 0 0 vbench vbench high sky130_fd_sc_hd__buf_2",
         "",
-        "* controller, rdone held low",
-        "xctrl clk rst_n cs we d0 " + " ".join(["low"] * 15) + " low rd_en wr_en wde "
+        "* controller",
+        "xctrl clk rst_n cs we d0 " + " ".join(["low"] * 15) + " rst_ok wr_en wde "
         + " ".join(f"din{bit}" for bit in range(16)) + " vdd 0 sram_ctrl",
         "",
         "* controller loads: 16 write drivers, the enable gates and the precharge driver",
@@ -204,13 +210,22 @@ def deck(searches, offsets, header, netlist, vdd, data_file, sync):
     lines += [f"xwd{bit} din{bit} wde wbl{bit} wblb{bit} vdd 0 write_driver" for bit in range(16)]
     lines += [
         "xren high rd_en ren_n vdd 0 nand2 wn=3.0 wp=3.0",
-        "xwen high wr_en wen_n vdd 0 nand2 wn=3.0 wp=3.0",
+        "xwen high wr_en high wen_n vdd 0 nand3 wn=4.5 wp=3.0",
         "xpre rd_en low pre_n vdd 0 precharge_driver",
         "",
         "* address flip-flop with the decoder's clock buffer and its two predecoder loads a side",
         "xck1 clk ck_n vdd 0 inv wn=1.5 wp=3.0",
         "xck2 ck_n ck vdd 0 inv wn=1.5 wp=3.0",
         "xaddr a0 address_q address_qn ck ck_n vdd 0 address_flop",
+        "",
+        "* the decoder's read-enable flip-flop, with rdone through the replica's bus buffer",
+        "xrbuf rdone rdone_bus vdd 0 rdone_buffer",
+        "cwire_rdone_bus rdone_bus 0 14f",
+        "xrdn rdone_bus rdone_n vdd 0 inv wn=0.84 wp=1.7",
+        "xclr rdone_n rst_ok clr vdd 0 nand2 wn=1.0 wp=2.0",
+        "xrd cs we rd_en ck ck_n clr vdd 0 read_flop",
+        "* its column bus to the replica column, as in spice/wires.sp",
+        "cwire_rd_en rd_en 0 14f",
         "xlq1 address_q high lq1 vdd 0 nand2 wn=0.84 wp=1.0",
         "xlq2 high address_q lq2 vdd 0 nand2 wn=0.84 wp=1.0",
         "xlqn1 address_qn high lqn1 vdd 0 nand2 wn=0.84 wp=1.0",

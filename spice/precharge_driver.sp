@@ -1,7 +1,7 @@
 .subckt precharge_driver rd_en rwlr pre_n vdd vss
 
 * pre is high, precharge on, until a read is enabled, and stays low until its word line is back down
-* rd_en also drives the word-line enables from a weak kit gate, so this input is kept small
+* rd_en also drives the read word-line enable gate and the sae gate, so this input is kept small
 * series pFETs are on in standby, so they keep minimum length
 xp1 pmid rd_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2 pre rwlr pmid vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

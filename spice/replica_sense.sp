@@ -1,4 +1,4 @@
-.subckt replica_sense rrbl pre_n rd_en rdone sae saeb vdd vss
+.subckt replica_sense rrbl pre_n rd_en rdone rdone_bus sae saeb vdd vss
 
 * precharge and keeper
 * precharge twice a data column's, for the delay capacitor; on in standby, so short
@@ -31,4 +31,17 @@ xearly_n early gate vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xsaeb_p saeb early vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsaeb_n saeb early vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* rdone to the decoder's read-enable flip-flop, across the array
+* A buffer drives the 93 um bus, so the sae gate's rdone stays light and its trip point
+* is set by the replica inverter alone.
+xbus rdone rdone_bus vdd vss rdone_buffer
+
+.ends
+
+* the output pFET is off in standby, so 0.25 um long
+.subckt rdone_buffer rdone rdone_bus vdd vss
+xbus1_p done_n rdone vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbus1_n done_n rdone vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbus2_p rdone_bus done_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbus2_n rdone_bus done_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends

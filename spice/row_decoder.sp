@@ -1,5 +1,5 @@
 * row decoder of sram16x16
-* Every pfet_01v8 here is 0.25 um long. Which pFETs are off in standby depends on
+* Every pfet_01v8 here is at least 0.25 um long. Which pFETs are off in standby depends on
 * the level the clock stops at and on the last address, so none is left short.
 
 * primitives
@@ -20,6 +20,24 @@ xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
+* a next to the output, c next to vss
+.subckt nand3 a b c y vdd vss wn=1.26 wp=1.0
+xna y a mid1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
+* a next to vdd, b next to the output
+.subckt nor2 a b y vdd vss wn=0.42 wp=1.0
+xpa n1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y b n1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends
 
 * a next to vdd, c next to the output
@@ -52,6 +70,37 @@ xq qn q vdd vss inv wn=1.0 wp=2.0
 x1 d q qn ck ck_n fb fb vdd vss flop_core
 .ends
 
+* read-enable flip-flop
+* A NAND2 of cs and we_n stands in for the input inverter. clr clears the master while
+* the clock is high and the slave while it is low, so q stays low after clr has fallen
+* until the next rising edge.
+.subckt read_flop cs we q ck ck_n clr vdd vss
+xwe we we_n vdd vss inv wn=0.42 wp=0.84
+xin cs we_n d_n vdd vss nand2 wn=0.84 wp=1.0
+xt1 d_n m ck_n ck vdd vss tgate wn=0.42 wp=0.84
+* two pFETs in series, so twice the master inverter's width; clr is static through the edge
+xm clr m mb vdd vss nor2 wn=0.84 wp=3.4
+xmk mb mk vdd vss inv wn=0.42 wp=0.42
+xt2 mk m ck ck_n vdd vss tgate wn=0.42 wp=0.42
+xt3 mb s ck ck_n vdd vss tgate wn=0.84 wp=1.7
+xs s qn vdd vss inv wn=1.0 wp=2.0
+xsk clr qn fb vdd vss nor2 wn=0.42 wp=0.84
+xt4 fb s ck_n ck vdd vss tgate wn=0.42 wp=0.42
+* rd_en: the enable NAND2, the precharge driver, the sae gate and the wire to the replica column
+xq qn q vdd vss inv wn=2.0 wp=4.0
+.ends
+
+* write delay
+* Half-micrometre channels make each stage slow, so the write word line trails the dummy
+* row by 1.6 ns at ss, -40 C, 1.35 V and the controller's data registers, clocked through
+* its own clock tree, settle first.
+.subckt write_delay a y vdd vss
+xn1 mid a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn2 y mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends
+
 * q is low while the clock is low and rises one clock-to-q after each rising edge
 .subckt dummy_flop q ck ck_n vdd vss
 x1 vdd q qn ck ck_n vss fb vdd vss flop_core
@@ -80,7 +129,7 @@ xrs pa_n pb_n ren_n rsel vdd vss nor3 wn=0.42 wp=1.5
 xrd rsel rwl vdd vss rwl_driver
 .ends
 
-.subckt row_decoder clk a0 a1 a2 a3 rd_en wr_en
+.subckt row_decoder clk a0 a1 a2 a3 cs we rdone rst_ok wr_en rd_en
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + rwlr vdd vss
@@ -94,6 +143,12 @@ xf0 a0 q0 q0_n ck ck_n vdd vss address_flop
 xf1 a1 q1 q1_n ck ck_n vdd vss address_flop
 xf2 a2 q2 q2_n ck ck_n vdd vss address_flop
 xf3 a3 q3 q3_n ck ck_n vdd vss address_flop
+
+* read enable
+* rdone ends the read and the controller's reset holds it off
+xrdn rdone rdone_n vdd vss inv wn=0.84 wp=1.7
+xclr rdone_n rst_ok clr vdd vss nand2 wn=1.0 wp=2.0
+xfr cs we rd_en ck ck_n clr vdd vss read_flop
 
 * predecoders
 xpa0 q1_n q0_n pa_n0 vdd vss nand2 wn=0.84 wp=1.0
@@ -120,7 +175,10 @@ xdn7 vdd pd_n vdd dn7 vdd vss nor3 wn=0.42 wp=1.5
 xvalid pd_n valid vdd vss inv wn=1.0 wp=2.0
 
 * word-line enables
-xwen valid wr_en wen_n vdd vss nand2 wn=3.0 wp=3.0
+xwd valid valid_w vdd vss write_delay
+* rst_ok ends a write at once when RST_N falls in the clock-high phase, where the
+* controller's write latch is closed; three nFETs in series, so half as wide again
+xwen valid_w wr_en rst_ok wen_n vdd vss nand3 wn=4.5 wp=3.0
 xren valid rd_en ren_n vdd vss nand2 wn=3.0 wp=3.0
 
 * replica read word line

@@ -12,7 +12,7 @@ c1 line vss 0.75f
 c1 line vss 6f
 .ends data_wire
 
-* column bus (pre_n, sae, saeb, wde) across the 17 drawn columns, about 93 um
+* column bus (pre_n, sae, saeb, wde, and rd_en and rdone_bus between the decoder and the replica column) across the 17 drawn columns, about 93 um
 .subckt column_bus_wire line vss
 c1 line vss 14f
 .ends column_bus_wire

@@ -10,11 +10,13 @@ import model_bench  # noqa: E402
 import model_fit  # noqa: E402
 
 PARAMS = {"t_clk_rwl_ns": 1.5, "c_rrbl_ff": 200.0, "v_trip_replica_v": 0.6, "i_replica_ua": 150.0,
-          "t_sae_ns": 0.3, "t_latch_out_ns": 0.35, "t_rdone_reset_ns": 0.8, "vdd_v": 1.8}
+          "t_sae_ns": 0.3, "t_latch_out_ns": 0.35, "t_rdone_reset_ns": 0.8, "t_clk_wwl_ns": 2.1,
+          "t_read_end_ns": 0.5, "vdd_v": 1.8}
 
 
-def decoder_figures(read1=1.1, read2=1.3):
-    return {"t_clk_rwl_read1_ns": read1, "t_clk_rwl_read2_ns": read2}
+def decoder_figures(read1=1.1, read2=1.3, end1=0.4, end2=0.5):
+    return {"t_clk_rwl_read1_ns": read1, "t_clk_rwl_read2_ns": read2, "t_clk_wwl_ns": 2.1,
+            "t_read_end_read1_ns": end1, "t_read_end_read2_ns": end2}
 
 
 def column_figures(**changes):
@@ -67,6 +69,13 @@ def test_fit_takes_the_slower_read_in_either_order():
         assert params["t_clk_rwl_ns"] == pytest.approx(1.3)
         assert params["t_latch_out_ns"] == pytest.approx(0.65)
         assert params["t_sae_ns"] == pytest.approx(0.325)
+
+
+def test_fit_takes_the_later_read_end_in_either_order():
+    for end1, end2 in [(0.4, 0.9), (0.9, 0.4)]:
+        params = model_fit.fit(decoder_figures(end1=end1, end2=end2), column_figures(), 1.8)
+        assert params["t_read_end_ns"] == pytest.approx(0.9)
+        assert params["t_clk_wwl_ns"] == pytest.approx(2.1)
 
 
 def test_fit_averages_replica_current_and_trip():

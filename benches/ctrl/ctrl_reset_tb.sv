@@ -7,19 +7,18 @@ module ctrl_reset_tb;
     logic        cs = 1'b0;
     logic        we = 1'b0;
     logic [15:0] d = 'x;
-    logic        rdone = 1'b0;
-    logic        rd_en, wr_en, wde;
+    logic        rst_ok, wr_en, wde;
     logic [15:0] din;
 
     sram_ctrl dut (
-        .clk, .rst_n, .cs, .we, .d, .rdone,
-        .rd_en, .wr_en, .wde, .din
+        .clk, .rst_n, .cs, .we, .d,
+        .rst_ok, .wr_en, .wde, .din
     );
 
     always #10 clk = ~clk;
 
     // unknown output bits
-    wire  [18:0] outputs = {rd_en, wr_en, wde, din};
+    wire  [18:0] outputs = {rst_ok, wr_en, wde, din};
     logic [18:0] unknown = '0;
     logic        checking = 1'b0;
     int          samples = 0;
@@ -46,10 +45,6 @@ module ctrl_reset_tb;
         we = write;
         d  = data;
         @(posedge clk);
-        if (select && !write) begin
-            #3 rdone = 1'b1;
-            #2 rdone = 1'b0;
-        end
     endtask
 
     initial begin
@@ -80,7 +75,7 @@ module ctrl_reset_tb;
         $display("unknown_outputs = %0d", $countones(unknown));
         for (int i = 0; i < 19; i++)
             if (unknown[i])
-                $display("unknown output bit %0d (18 rd_en, 17 wr_en, 16 wde, 15..0 din)", i);
+                $display("unknown output bit %0d (18 rst_ok, 17 wr_en, 16 wde, 15..0 din)", i);
         $finish;
     end
 

@@ -21,7 +21,7 @@ export PLACE_DENSITY = 0.5
 
 export NUM_CORES ?= 2
 
-# 22 flip-flops need only the two H-tree levels that TritonCTS always builds, in clkbuf_16,
+# 19 flip-flops and a latch need only the two H-tree levels that TritonCTS always builds, in clkbuf_16,
 # and no separate branch for the wr_en gate
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
     -root_buf sky130_fd_sc_hd__clkbuf_16 -buf_list sky130_fd_sc_hd__clkbuf_16

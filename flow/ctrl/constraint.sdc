@@ -9,19 +9,26 @@ set_timing_derate -late 1.05
 
 # pins of the macro, fed by buf_2 (clock by buf_4) in the macro benches
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n cs we d[*] rdone}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n cs we d[*]}]
 set_load 0.02 [all_outputs]
 
 set_input_delay -clock clk -max 4.0 [get_ports {cs we d[*]}]
 set_input_delay -clock clk -min 0.0 [get_ports {cs we d[*]}]
 
-# the enable levels must have settled when the dummy row's valid starts the word lines,
-# 2.2 ns after CLK at ss, -40 C, 1.35 V
-set_output_delay -clock clk -max [expr {$period - 2.2}] [get_ports {rd_en wr_en}]
+# wr_en must have settled when the dummy row's valid rises, 2.2 ns after CLK at ss, -40 C,
+# 1.35 V, ahead of the write delay
+set_output_delay -clock clk -max [expr {$period - 2.2}] [get_ports wr_en]
 
-# the write data and wde must lead WWL, 3.1 ns after CLK, by the write driver's 0.45 ns
-set_output_delay -clock clk -max [expr {$period - 2.6}] [get_ports {wde din[*]}]
+# the write data and wde must lead WWL, 4.8 ns after CLK behind the decoder's write delay,
+# by the write driver's 0.45 ns
+set_output_delay -clock clk -max [expr {$period - 4.3}] [get_ports {wde din[*]}]
 set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# rst_ok holds the decoder's read-enable flip-flop clear. Its release must settle within
+# the cycle, and must not reach that flip-flop before the edge that launched it has
+# closed the master, about 0.3 ns after CLK at the fast corner.
+set_output_delay -clock clk -max [expr {$period - 10.0}] [get_ports rst_ok]
+set_output_delay -clock clk -min -0.3 [get_ports rst_ok]
 
 # rst_n asserts at any time and is released through the two-flop synchroniser, so it
 # keeps a bound on its recovery path and has no hold check
@@ -39,10 +46,3 @@ set_false_path -from [get_cells wr_gate*] -to [get_ports wr_en]
 
 # wr_en falls with CLK falling by design, and only its rise races the word line
 set_false_path -fall_from [get_clocks clk] -to [get_ports wr_en]
-
-# rdone comes from the replica column at any time in the cycle and clears the rd_en flop.
-# OpenSTA leaves set and clear arcs untimed, so the read end from rdone to rd_en is held
-# by the march's precharge restart rows, not here.
-set_input_delay -clock clk 0.0 [get_ports rdone]
-set_max_delay 5.0 -ignore_clock_latency -from [get_ports rdone]
-set_false_path -hold -from [get_ports rdone]

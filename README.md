@@ -4,27 +4,29 @@ sram16x16 is a synchronous SRAM hard macro of 16 words by 16 bits with one read/
 
 The datasheet is doc/datasheet.md.
 
-Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8. The controller is SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells and simulated at transistor level from the kit's cell netlists; it is also placed and routed by the kit's stock OpenROAD flow (scripts/ctrl_flow.sh, flow/ctrl/) and tested in Icarus by a cocotb bench around the real-number model rtl/sram16x16_model.sv, whose delays are fitted at each corner from block simulations by the model bench (scripts/model_bench.py). The array with its replica column is drawn by a klayout.db script, checked in Magic, KLayout and netgen, and every whole-macro bench simulates it from its extraction. The other blocks are not drawn yet and carry estimated wire loads (spice/wires.sp). Precharge is released by precharge_driver, a NOR of the controller's read enable (rd_en) and the decoder's RWLR with a sized bus driver, so that it is off before any read word line rises.
+Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8. The controller is SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells and simulated at transistor level from the kit's cell netlists; it is also placed and routed by the kit's stock OpenROAD flow (scripts/ctrl_flow.sh, flow/ctrl/) and tested in Icarus by a cocotb bench around the real-number model rtl/sram16x16_model.sv, whose delays are fitted at each corner from block simulations by the model bench (scripts/model_bench.py). The array with its replica column is drawn by a klayout.db script, checked in Magic, KLayout and netgen, and every whole-macro bench simulates it from its extraction. The other blocks are not drawn yet and carry estimated wire loads (spice/wires.sp). The read enable (rd_en) comes from a custom flip-flop in the row decoder, on the address flip-flops' clock buffer, and the replica's rdone clears it to end the read. Precharge is released by precharge_driver, a NOR of rd_en and RWLR with a sized bus driver, so that it is off before any read word line rises.
 
 ```
- CLK  A[3:0]           CS WE RST_N D[15:0]
-  |     |                 |
-  |  +--v-----------------+-----+            +------------------------------+
-  +->| row_decoder              | WWL[15:0]  | sram_array                   |
-  |  | clock buffer, address    |----------->| 16 x 16 bitcells             |
-  |  | flip-flops, predecode,   | RWL[15:0]  | + replica column (RRBL)      |
-  |  | NOR rows, dummy row,     |----------->|                              |
-  |  | WL drivers, RWLR driver  | RWLR       +--+---------------+--------+--+
-  |  +------^-----------^-------+               |WBL/WBLB[15:0] |RBL     |RRBL
-  |         |rd_en,wr_en|                       |               |        |
-  |  +------+-----------+-------+  din_q, wde +-+-------------+ +-v------+ +-v-------------+
-  +->| sram_ctrl (SV, hd cells) |------------>| write_driver | |read_col| | replica_sense |
-     | CS/WE/D registers, reset |             | x16          | |x16     | | precharge,    |
-     | synchroniser, sequencer  |-rd_en,RWLR->precharge_driver->|        | | keeper, inv,  |
-     +------------^-------------+                               |latch<--+-| sae buffer    |
-                  | rdone, sae                                  +--+-----+ +------+--------+
-                  +------------------------------------------------|--------------+
-                                                                   v Q[15:0]
+ CLK  A[3:0] CS WE          RST_N D[15:0]
+  |     |     |                |
+  |  +--v-----v-----------------+            +-------------------------------+
+  +->| row_decoder              | WWL[15:0]  | sram_array                    |
+  |  | clock buffer, address    |----------->| 16 x 16 bitcells              |
+  |  | and read-enable flip-    | RWL[15:0]  | + replica column (RRBL)       |
+  |  | flops, predecode, rows,  |----------->|                               |
+  |  | dummy row, write delay,  | RWLR       +--+---------------+----------+-+
+  |  | WL and RWLR drivers      |               |WBL/WBLB[15:0] |RBL       |RRBL
+  |  +---^-------^---------^----+               |               |          |
+  |      |wr_en  |rst_ok   |rdone               |               |          |
+  |  +---+-------+----+    |                 +--v-----------+ +-v------+ +-v-------------+
+  +->| sram_ctrl      |-din_q, wde---------->| write_driver | |read_col| | replica_sense |
+     | (SV, hd cells) |    |                 | x16          | | x16    | | precharge,    |
+     | CS/WE/D regs,  |    |                 +--------------+ |        | | keeper, inv,  |
+     | reset sync,    |    |  rd_en, RWLR -> precharge_driver -pre_n-> | | sae buffer    |
+     | write gate     |    |                                  | latch<-+-+ sae, saeb     |
+     +----------------+    |                                  +---+----+ +-------+-------+
+                           +--------------------------------------|--------------+ rdone
+                                                                  v Q[15:0]
 ```
 
 ## Results

@@ -7,27 +7,29 @@ Each bit is a read-decoupled 10T cell. The 6T core holds the data and is written
 ## Block diagram
 
 ```
- CLK  A[3:0]           CS WE RST_N D[15:0]
-  |     |                 |
-  |  +--v-----------------+-----+            +------------------------------+
-  +->| row_decoder              | WWL[15:0]  | sram_array                   |
-  |  | clock buffer, address    |----------->| 16 x 16 bitcells             |
-  |  | flip-flops, predecode,   | RWL[15:0]  | + replica column (RRBL)      |
-  |  | NOR rows, dummy row,     |----------->|                              |
-  |  | WL drivers, RWLR driver  | RWLR       +--+---------------+--------+--+
-  |  +------^-----------^-------+               |WBL/WBLB[15:0] |RBL     |RRBL
-  |         |rd_en,wr_en|                       |               |        |
-  |  +------+-----------+-------+  din_q, wde +-+-------------+ +-v------+ +-v-------------+
-  +->| sram_ctrl (SV, hd cells) |------------>| write_driver | |read_col| | replica_sense |
-     | CS/WE/D registers, reset |             | x16          | |x16     | | precharge,    |
-     | synchroniser, sequencer  |-rd_en,RWLR->precharge_driver->|        | | keeper, inv,  |
-     +------------^-------------+                               |latch<--+-| sae buffer    |
-                  | rdone, sae                                  +--+-----+ +------+--------+
-                  +------------------------------------------------|--------------+
-                                                                   v Q[15:0]
+ CLK  A[3:0] CS WE          RST_N D[15:0]
+  |     |     |                |
+  |  +--v-----v-----------------+            +-------------------------------+
+  +->| row_decoder              | WWL[15:0]  | sram_array                    |
+  |  | clock buffer, address    |----------->| 16 x 16 bitcells              |
+  |  | and read-enable flip-    | RWL[15:0]  | + replica column (RRBL)       |
+  |  | flops, predecode, rows,  |----------->|                               |
+  |  | dummy row, write delay,  | RWLR       +--+---------------+----------+-+
+  |  | WL and RWLR drivers      |               |WBL/WBLB[15:0] |RBL       |RRBL
+  |  +---^-------^---------^----+               |               |          |
+  |      |wr_en  |rst_ok   |rdone               |               |          |
+  |  +---+-------+----+    |                 +--v-----------+ +-v------+ +-v-------------+
+  +->| sram_ctrl      |-din_q, wde---------->| write_driver | |read_col| | replica_sense |
+     | (SV, hd cells) |    |                 | x16          | | x16    | | precharge,    |
+     | CS/WE/D regs,  |    |                 +--------------+ |        | | keeper, inv,  |
+     | reset sync,    |    |  rd_en, RWLR -> precharge_driver -pre_n-> | | sae buffer    |
+     | write gate     |    |                                  | latch<-+-+ sae, saeb     |
+     +----------------+    |                                  +---+----+ +-------+-------+
+                           +--------------------------------------|--------------+ rdone
+                                                                  v Q[15:0]
 ```
 
-The row decoder holds the address flip-flops, a dummy row that times the word-line enables, and the drivers of the write word lines (WWL), the read word lines (RWL) and the replica read word line (RWLR). The controller, sram_ctrl, is synthesised to sky130_fd_sc_hd cells and holds the command and data registers, the reset synchroniser and the read and write enables. Each of the 16 columns has a write driver and a read column (precharge, keeper, skewed sense inverter, latch and output inverter). The replica column discharges its bitline (RRBL) through four strapped cells into a 162 fF MIM capacitor, and replica_sense turns its fall into rdone and the sense enable (sae).
+The row decoder holds the address flip-flops, the read-enable flip-flop, a dummy row that times the word-line enables, a write delay, and the drivers of the write word lines (WWL), the read word lines (RWL) and the replica read word line (RWLR). The controller, sram_ctrl, is synthesised to sky130_fd_sc_hd cells and holds the write command and data registers, the reset synchroniser and the write enable. Each of the 16 columns has a write driver and a read column (precharge, keeper, skewed sense inverter, latch and output inverter). The replica column discharges its bitline (RRBL) through four strapped cells into a 162 fF MIM capacitor, and replica_sense turns its fall into rdone and the sense enable (sae).
 
 ## Pins
 
@@ -56,7 +58,7 @@ The SPICE view is the subcircuit `sram16x16 CLK CS WE RST_N A0 A1 A2 A3 D0 .. D1
 
 **Read.** A and the command are captured on CLK rising. Precharge is released, the dummy row starts the addressed RWL and RWLR, and every cell that stores 0 discharges its read bitline. When the replica bitline has fallen past the replica inverter's trip point, rdone rises, sae opens the 16 output latches, and Q takes the word. rdone then ends the read enable, the word line falls and precharge resumes. The read must reach sae before CLK falls, because the word-line enables last only while CLK is high (minimum clock high time, below).
 
-**Write.** A and D are captured on CLK rising, and the write drivers drive the write bitlines before any word line rises. The addressed WWL is high for the CLK-high phase and falls with CLK. The write bitlines are held until the next CLK rising edge, so they never release while WWL is high. A write leaves Q unchanged.
+**Write.** A and D are captured on CLK rising, and the write drivers drive the write bitlines before any word line rises. The addressed WWL rises a write delay after the dummy row, stays high for the rest of the CLK-high phase and falls with CLK. The write bitlines are held until the next CLK rising edge, so they never release while WWL is high. A write leaves Q unchanged.
 
 **Deselect.** With CS low at CLK rising no node of the array moves, Q holds its word, and the macro draws only leakage when CLK stops.
 
@@ -84,21 +86,21 @@ All times are from CLK rising at half supply. The access time tACC is to Q at ha
 
 ### Access time
 
-tACC in ns, extracted array, from the marches of `make access-table` (doc/access_time.csv) and, at 1.8 V, from CI. The specification's limits are 5 ns at 1.62 V and 12 ns at 1.35 V at ss, -40 C.
+tACC in ns, extracted array, from the marches of `make access-table` (doc/access_time.csv) and, at 1.8 V, from CI. The specification's limits are 5 ns at 1.62 V and 12 ns at 1.35 V at ss, -40 C. The 15 marches of `make access-table` ran before the write word-line enable gate took its rst_ok input, a gate that no read passes through; every other netlist is as released.
 
 | Corner | 1.35 V | 1.62 V | 1.8 V | 1.98 V |
 |---|---|---|---|---|
-| tt, 27 C | 5.19 | 3.07 | 2.45 | 2.06 |
-| ss, -40 C | 7.84 | 3.83 |  | 2.34 |
-| ff, 125 C | 3.68 | 2.50 |  | 1.83 |
-| sf, -40 C | 6.86 | 3.16 |  | 1.93 |
-| fs, 125 C | 4.97 | 3.23 |  | 2.30 |
+| tt, 27 C | 5.15 | 3.06 | 2.45 | 2.05 |
+| ss, -40 C | 7.76 | 3.81 |  | 2.33 |
+| ff, 125 C | 3.65 | 2.49 |  | 1.82 |
+| sf, -40 C | 6.79 | 3.13 |  | 1.92 |
+| fs, 125 C | 4.95 | 3.21 |  | 2.29 |
 
 ![access time against supply](access_time.png)
 
 ### Clock
 
-The clock must stay high until the read has reached sae, because the word-line enables last only while CLK is high: a read whose sae has not risen when CLK falls loses its word line, and Q keeps the previous word without any error. A write needs CLK high until the addressed cells have flipped. After sae the replica bitline is precharged again, and rdone must be low before the next CLK rising edge. The minimum clock high time is the larger of the CLK-to-sae time and the write's figure, and the minimum cycle is at least the CLK-to-rdone-falling time.
+The clock must stay high until the read has reached sae, because the word-line enables last only while CLK is high: a read whose sae has not risen when CLK falls loses its word line, and Q keeps the previous word without any error. A write needs CLK high until the addressed cells have flipped. After sae the replica bitline is precharged again, and rdone must have fallen at least the rdone recovery time (below, under Setup and hold) before the next CLK rising edge, because it holds the decoder's read-enable flip-flop clear. A read on an edge inside that time starts late or gets no word line at all, and then Q keeps the previous word. The minimum clock high time is the larger of the CLK-to-sae time and the write's figure, and the minimum cycle after a read is the CLK-to-rdone-falling time plus the rdone recovery.
 
 CLK to sae and CLK to rdone falling are the latest over the 32 reads of each march of `make access-table` (doc/clock_times.csv, extracted array, written by scripts/clock_table.py). They were taken from the 50 MHz marches, not searched by shortening the clock, so margin must be added. The minimum clock high of a write is a bisection of the CLK high time, to about 40 ps, on the controller, the row decoder and one row of cells with their write drivers, from `make timing-table` (doc/clock_high.csv, scripts/clock_high_search.py, schematic); a write passes when every cell of the row has flipped before CLK falls at the pin and still holds 3 ns later.
 
@@ -124,7 +126,7 @@ At 50 MHz with a 50 % duty cycle the clock is high for 10 ns, so the slowest rea
 
 ### Setup and hold
 
-Setup and hold of the sampled inputs and the recovery and removal of RST_N, in ns against CLK rising at the pins, from `make timing-table` (doc/timing.csv, written by scripts/timing_search.py through benches/datasheet.toml). Each figure is a bisection, to 14 ps, of a block bench with real edges: the row decoder's own address flip-flops for A, and the controller's sky130_fd_sc_hd flip-flops, simulated from their transistor netlists, for CS, WE, D and RST_N, schematic with estimated wires. A setup or recovery passes when every output that must change crosses half supply within 110 % of its delay with a wide margin and never crosses back, and every other output stays put. A hold or removal passes when the old value is kept. A negative hold allows the input to change that much before CLK rises, and a negative recovery allows RST_N to rise that much after CLK rises. The recovery of RST_N is positive at ff, 125 C, 1.35 V (0.25 ns) and at sf, -40 C, 1.62 V (0.40 ns), against negative figures at every other point; these two searches were not repeated. Hold figures moved by up to 55 ps between repeated runs, so quote them with that guard.
+Setup and hold of the sampled inputs and the recovery and removal of RST_N, in ns against CLK rising at the pins, from `make timing-table` (doc/timing.csv, written by scripts/timing_search.py through benches/datasheet.toml). Each figure is a bisection, to 14 ps, of a block bench with real edges: the row decoder's own address flip-flops for A, its read-enable flip-flop for CS and WE on reads and for rdone, and the controller's sky130_fd_sc_hd flip-flops, simulated from their transistor netlists, for CS, WE and D on writes and for RST_N, schematic with estimated wires. The rdone recovery is the latest that the replica's rdone may fall before CLK rises, through the replica's bus buffer and 93 um of bus, for a read on that edge to start on time. A setup or recovery passes when every output that must change crosses half supply within 110 % of its delay with a wide margin and never crosses back, and every other output stays put. A hold or removal passes when the old value is kept. A negative hold allows the input to change that much before CLK rises, and a negative recovery allows RST_N to rise that much after CLK rises. The recovery of RST_N is positive at ff, 125 C, 1.35 V (0.25 ns) and at sf, -40 C, 1.62 V (0.40 ns), against negative figures at every other point; these two searches were not repeated. Hold figures moved by up to 55 ps between repeated runs, so quote them with that guard.
 
 | Corner | Supply | A setup | A hold | CS setup | CS hold | WE setup | WE hold | D setup | D hold | RST_N recovery | RST_N removal |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -214,13 +216,13 @@ Only the array is drawn. The decoder, the columns, the replica sense and the con
 
 ## Behavioural model
 
-rtl/sram16x16_model.sv is a real-number SystemVerilog model of the macro with the same pins, for logic simulation in Icarus (`iverilog -g2012`). It contains the controller's own RTL and models the address flip-flops, the 16 words and the read chain. The access time is
+rtl/sram16x16_model.sv is a real-number SystemVerilog model of the macro with the same pins, for logic simulation in Icarus (`iverilog -g2012`). It contains the controller's own RTL and models the address and read-enable flip-flops, the 16 words and the read chain. The access time is
 
     t_access = t_clk_rwl + C_rrbl * (VDD - V_trip_replica) / I_replica + t_sae + t_latch_out
 
-where t_clk_rwl is CLK to the addressed read word line, the middle term is the fall of the replica bitline to the replica inverter's trip point, t_sae is rdone to sae and t_latch_out is sae to Q. A write stores D one t_clk_rwl after the write enable rises. The parameters are read from the file named by the plusarg `+model_params=FILE`, one name and value a line, and a missing or unknown name stops the simulation. scripts/sram16x16_model_tt.params holds the set for tt, 27 C, 1.8 V.
+where t_clk_rwl is CLK to the addressed read word line, the middle term is the fall of the replica bitline to the replica inverter's trip point, t_sae is rdone to sae and t_latch_out is sae to Q. A write stores D when its word line rises, t_clk_wwl after CLK, and is lost if CLK falls first. rdone clears the read enable t_read_end after it rises, and holds it clear until t_read_end after it falls, so the model drops a read whose edge comes earlier. The macro needs the rdone recovery of the timing table on top of that. The parameters are read from the file named by the plusarg `+model_params=FILE`, one name and value a line, and a missing or unknown name stops the simulation. scripts/sram16x16_model_tt.params holds the set for tt, 27 C, 1.8 V.
 
-The model bench (`signoff sim signoff/sram.toml model --corner CORNER`, and CI at every corner) simulates the decoder with the controller's read enable and the precharge release, and the replica column with one data column, its latch and its output, at the corner, fits the parameters, runs the model in Icarus, and compares it with two reads of the whole macro with the extracted array (both Q directions). Each corner runs at its own supply.
+The model bench (`signoff sim signoff/sram.toml model --corner CORNER`, and CI at every corner) simulates the decoder with its read-enable flip-flop, the controller and the precharge release, and the replica column with one data column, its latch and its output, at the corner, fits the parameters, runs the model in Icarus, and compares it with two reads of the whole macro with the extracted array (both Q directions). Each corner runs at its own supply.
 
 | Corner | Model access (ns) | Transistor access (ns) | Difference |
 |---|---|---|---|

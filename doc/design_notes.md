@@ -94,6 +94,20 @@ Three more options were tried on the same two 8-cycle marches, with the precharg
 
 Gear integration is slower at both corners. A wider vntol saves nothing. reltol=3e-3 moves the access at ss, -40 C by 99 ps and fails the 20 ps bar. reltol=2e-3 passes it, with the access 17 ps later and the RWL lead 18 ps smaller at ss, -40 C, for 10 % to 14 % less CPU. It is not adopted: the saving is about seven minutes of a whole CI run, not enough to bring it within 60 minutes (see CI time), and it spends nearly all of the 20 ps bar at the corner where the access rows are judged.
 
+A third round tried the charge and current tolerances and a wider step cap on the same two 8-cycle marches, on commit 40c0536, with every printed edge compared against the present settings run in the same batch. Iteration counts are given beside CPU time, because three repeats of the present settings spread over 230 s to 253 s at tt under load:
+
+| Settings | Iterations, tt | Iterations, ss, -40 C | Largest shift, tt | Largest shift, ss, -40 C |
+|---|---|---|---|---|
+| present | 10,528 | 10,599 | | |
+| reltol=2e-3 | 8,641 | 8,265 | 6.7 ps | 21.8 ps (CLK to RWLR) |
+| chgtol=1e-13 | 5,608 | 5,418 | 95 ps | 266 ps (access) |
+| chgtol=3e-14 | 7,863 | 7,237 | 8.1 ps | 36.8 ps (CLK fall slack) |
+| chgtol=2e-14 | 8,775 | 8,498 | 7.8 ps | 34.0 ps (precharge lead) |
+| abstol=1e-11 | 10,365 | 10,671 | 2.2 ps | 1.2 ps |
+| maximum step 10 ns in place of 0.5 ns | 9,736 | 10,255 | 0.2 ps | 0.9 ps |
+
+The charge tolerance is where the time goes: 1e-13 halves the iterations at both corners. No tolerance that saves a useful share stays within the 20 ps bar at ss, -40 C, 1.35 V, where the edges move by tens of picoseconds as soon as time points are removed, and reltol=2e-3 no longer passes on this netlist either. The two options that pass save 3 % to 8 % of the iterations, which CPU times under load cannot tell apart from noise, so none is adopted. Idle stretches of a cycle still hold about 50 time points in 10 ns, set by the 100 ps input and clock edges, and most points lie in the read windows.
+
 The step argument of the block benches caps their time step. At 0.2 ns in place of 20 ps, the column bench ran 2.6 times faster, but its sense margin at fs, 125 C, 1.35 V came out 286 ps against 250 ps (mean minus 3 sigma, 30 samples). At 0.2 ns in place of 50 ps the row decoder bench at ff, 125 C, 1.98 V put the read word line 20 ps later. Both benches keep their steps; they run beside the marches and do not set the CI's length.
 
 ## Write end at sf, -40 C
@@ -136,20 +150,25 @@ The replica term of the model, C_rrbl (VDD - V_trip) / I_replica, assumes a cons
 
 The routed controller first missed its setup row by 2.42 ns. The stock flow built a three-level clock tree for 22 flip-flops (1.72 ns of latency), and rd_en passed the read flip-flop and a gate that combined it with the read-end flip-flop, so it reached the port 4.52 ns after CLK against the 2.2 ns budget of the enable levels. The whole-macro benches had not shown it, because they simulate the synthesised netlist without a clock tree.
 
-Three changes were made, each run through the flow:
+Each change was run through the flow:
 
 | Change | Worst setup slack | Worst path |
 |---|---|---|
 | first cut, every output held to 2.2 ns | -2.42 ns | rd_en at 4.52 ns |
 | clock tree of clkbuf_16 with no separate branch for the wr_en gate (1.12 ns of latency) | -1.66 ns | rd_en at 3.76 ns |
 | budgets by output: rd_en and wr_en 2.2 ns, wde and din 2.6 ns (WWL at 3.1 ns less 0.45 ns of write driver) | -1.66 ns | rd_en at 3.76 ns |
-| rd_en from its own flip-flop, cleared by rdone, with no gate after it | -1.05 ns | rd_en at 3.15 ns |
+| rd_en from its own flip-flop, cleared by rdone, with no gate after it | -1.05 ns | rd_en at 3.15 ns, din at 3.26 ns |
+| rd_en from a custom flip-flop in the row decoder, and a write delay of two long-channel inverters before the write word-line enable | +0.26 ns | wr_en at 1.84 ns |
 
-TritonCTS always builds the first level of its H-tree, so a root buffer and leaf buffers are the shallowest tree that its arguments give. Hold slack stayed at 0.11 ns and the routed layout has no violation.
+TritonCTS always builds the first level of its H-tree, so a root buffer and leaf buffers are the shallowest tree that its arguments give. At ss_n40C_1v35 the kit's Liberty gives a dfrtp clock-to-Q of 1.80 ns to 1.99 ns into 21 fF, so behind 1.12 ns of clock tree no kit flip-flop can meet the 2.2 ns budget of the read enable, and the data registers missed their own 2.6 ns budget by 0.76 ns as well.
 
-The new read-enable flip-flop also made the macro faster. In the march at ss, -40 C, rd_en now leads the dummy row's valid by 668 ps at 1.35 V (it trailed by 147 ps) and by 375 ps at 1.62 V, and the access time fell from 8.41 ns to 7.84 ns and from 3.96 ns to 3.83 ns (single `signoff sim` marches). The old gate of read_q and done could also glitch when a read was followed by a write, which the flip-flop cannot.
+The read enable now comes from read_flop in the row decoder, clocked by the address flip-flops' buffer. A NAND2 of CS and the inverted WE takes the place of the master's input inverter, and clr (rdone, or rst_ok low) clears the master through a NOR2 while CLK is high and the slave through its keeper while CLK is low, so that rd_en stays low after rdone has fallen until the next rising edge. In the decoder bench at ss, -40 C, 1.35 V rd_en rises 1.12 ns after CLK and leads the dummy row's valid by 495 ps. The write word-line enable now waits for valid through write_delay, two inverters with 0.5 um channels, which puts WWL at 4.81 ns after CLK against 3.24 ns before, so the data registers and wde have until 4.3 ns. The data registers stay in the controller, where the flow puts din at 3.24 ns. The cost is a longer minimum clock-high time of a write, which the datasheet gives. The controller's rst_ok output holds the read flip-flop clear, with a 0.3 ns hold requirement so that its release cannot reach the decoder before the launching edge has closed the master. Hold slack is 0.11 ns and the routed layout has no violation.
 
-The row is still missed. At ss_n40C_1v35 the kit's Liberty gives a dfrtp clock-to-Q of 1.80 ns to 1.99 ns into 21 fF, so with the 5 % derate and 0.1 ns of clock uncertainty the flip-flop alone uses up the 2.2 ns budget, and a run without any clock tree still put rd_en at 2.98 ns, because the CLK pin's buffer drives 22 clock pins with a 0.8 ns slew. Meeting the budget needs rd_en launched off the standard cells, from a custom flip-flop on the row decoder's clock buffer as the address flip-flops already are.
+## Reset in a write, and the read cycle, after the read-enable move
+
+RST_N asserted 1 ns into a write at ss, -40 C, 1.35 V cleared wde, but the controller's write latch is closed while CLK is high, so wr_en stayed high and WWL rose behind the write delay and stayed up until CLK fell. The write word-line enable is now a NAND3 of valid_w, wr_en and rst_ok, which the decoder already receives for the read flip-flop. The row decoder bench asserts reset 1 ns into its last write and prints the highest write word line from 1.5 ns later (row row_decoder_reset_wwl); at ff, 125 C it is 0.2 uV.
+
+The read flip-flop's clear also sets the shortest read cycle. rdone reaches the decoder through the replica's bus buffer and 93 um of bus, and the clear must be released before the next edge closes the master, so a read on an edge less than about 0.6 ns after rdone falls at ss, -40 C, 1.35 V starts late or not at all. The timing search now finds this recovery of rdone (0.82 ns there), and the datasheet gives the minimum cycle after a read as CLK to rdone falling plus that recovery.
 
 ## Write word line after CLK falls at ss, -40 C, 1.35 V
 
