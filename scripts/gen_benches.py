@@ -138,7 +138,7 @@ def main():
     (folder / "power.sp").write_text(power())
     (folder / "standby.sp").write_text(standby())
     # the datasheet's cold points leak a few nanoamperes and settle over microseconds
-    (folder / "standby_settled.sp").write_text(standby(settle_ns=2000.0, window_ns=1000.0, max_step_ns=10.0))
+    (folder / "standby_settled.sp").write_text(standby(settle_ns=20000.0, window_ns=10000.0, max_step_ns=50.0))
 
 
 if __name__ == "__main__":

@@ -233,11 +233,12 @@ TIMING_PAIRS = [
     ("D", "setup_d_ns", "hold_d_ns"),
     ("RST_N", "recovery_rst_n_ns", "removal_rst_n_ns"),
 ]
+TIMING_EXTRA = ["recovery_rdone_ns"]
 
 
 def plot_timing(doc):
     names = [name for _, early, late in TIMING_PAIRS for name in (early, late)]
-    rows, target = read_table(doc / "timing.csv", ["corner", "temp_c", "vdd_v", "sample", *names])
+    rows, target = read_table(doc / "timing.csv", ["corner", "temp_c", "vdd_v", "sample", *names, *TIMING_EXTRA])
     figure, panels = plt.subplots(2, 3, figsize=(7.2, 5.0), sharex=True)
     for axes, (pin, early, late) in zip(panels.flat, TIMING_PAIRS):
         for corner in CORNERS:
@@ -249,7 +250,7 @@ def plot_timing(doc):
             axes.plot(vdd, column(mine, early), marker="o", markersize=3, color=color, label=CORNER_NAMES[corner])
             axes.plot(vdd, column(mine, late), marker="s", markersize=3, linestyle="--", color=color)
         words = ("recovery", "removal") if pin == "RST_N" else ("setup", "hold")
-        axes.set_title(f"{pin}: {words[0]} solid, {words[1]} dashed", fontsize=8)
+        axes.set_title(f"{pin}: {words[0]} solid, {words[1]} dashed", fontsize=7)
         axes.axhline(0, color="0.5", linewidth=0.5)
         axes.tick_params(labelsize=7)
         axes.grid(alpha=0.3)
@@ -261,7 +262,12 @@ def plot_timing(doc):
             if mine:
                 last.plot(column(mine, "vdd_v"), column(mine, "clock_high_min_ns"), marker="o", markersize=3,
                           color=CORNER_COLORS[corner], label=CORNER_NAMES[corner])
-        last.set_title("minimum CLK high, write", fontsize=8)
+        for corner in CORNERS:
+            mine = sorted((row for row in rows if row["corner"] == corner), key=lambda row: row["vdd_v"])
+            if mine:
+                last.plot(column(mine, "vdd_v"), column(mine, "recovery_rdone_ns"), marker="^", markersize=3,
+                          linestyle=":", color=CORNER_COLORS[corner])
+        last.set_title("write CLK high, rdone recovery dotted", fontsize=7)
         last.tick_params(labelsize=7)
         last.grid(alpha=0.3)
     else:

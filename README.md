@@ -33,50 +33,51 @@ Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8
 
 Each figure names the run that made it and says where it comes from. "Extracted" means the array from its drawn layout (capacitance extracted by Magic) with the other blocks as schematics and estimated wires; "schematic" means block netlists alone; "model" means rtl/sram16x16_model.sv with the parameters that the model bench fitted at that corner. signoff's table says "met on the schematic" for the whole-macro rows as well, because most of their blocks are schematics; each of those runs' cell netlists opens with "sram_array, extracted by Magic". The controller's flow figures come from its routed layout, timed with the kit's Liberty. The full list of what is not met or not built is signoff/pending.
 
-"CI" is the whole .ci/run on a clean clone of commit 4c7f55d on 8 cores, with an empty HOME: it passed (exit 0) in 1 h 6 min. Its three configurations ended SIGNOFF PASS (signoff/array.toml, with the layout fault caught by LVS), SIGNOFF PASS (signoff/blocks.toml, with the planted read-stack fault caught at all five corners) and SIGNOFF OPEN (signoff/sram.toml, with the model's and the controller's planted faults caught, and open only on ctrl_setup_slack, which is missed and listed in signoff/pending). "blocks" below is that CI run's signoff/blocks.toml. The commits after 4c7f55d change only documents and signoff/pending.
+"CI" is the whole .ci/run on a clean clone of commit 1d7cf86 on 8 cores, with an empty HOME: it passed (exit 0) in 1 h 19 min. Its three configurations all ended SIGNOFF PASS: signoff/array.toml (with the layout fault caught by LVS), signoff/sram.toml (with the model's and the controller's planted faults caught) and signoff/blocks.toml (with the planted read-stack fault caught at all five corners). "blocks" below is that CI run's signoff/blocks.toml. The commits after 1d7cf86 change only documents, the datasheet's recorded tables and plots, the plot script and its test for the timing table's new rdone column (pytest, which CI runs, passes its 152 tests on them), and the settling time of the datasheet's own standby deck (benches/standby_settled.sp and its line in scripts/gen_benches.py), which CI does not run.
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
 | march bits read back, every corner, 1.35 V and 1.98 V, and tt at 1.8 V | 512 of 512 | 512 in each of the 12 runs | extracted | CI, rows march_tt and march_all |
-| access time, ss, -40 C, 1.62 V | 5.0 ns or less | 3.83 ns | extracted | CI, row access_1v62 |
-| access time, ss, -40 C, 1.35 V | 12.0 ns or less | 7.84 ns | extracted | CI, row access_1v35 |
-| access time, ss, -40 C, 1.62 V (stretch) | 3.5 ns or less | 3.83 ns, not met | extracted | CI, row access_1v62_stretch |
+| access time, ss, -40 C, 1.62 V | 5.0 ns or less | 3.81 ns | extracted | CI, row access_1v62 |
+| access time, ss, -40 C, 1.35 V | 12.0 ns or less | 7.76 ns | extracted | CI, row access_1v35 |
+| access time, ss, -40 C, 1.62 V (stretch) | 3.5 ns or less | 3.81 ns, not met | extracted | CI, row access_1v62_stretch |
 | read SNM, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 250 mV or more | 397 mV (sf, -40 C) | schematic | CI, row read_snm |
 | write margin, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 300 mV or more | 366 mV (ss, -40 C) | schematic | CI, row write_margin |
 | standby current, ff, 125 C, 1.98 V | 20 uA or less | 0.33 uA | extracted | CI, row standby_current |
 | standby current, 125 C, 1.98 V, worst of five corners (stretch) | 5 uA or less | 0.33 uA (ff, 125 C) | extracted | CI, row standby_current_stretch |
-| supply current, 50 MHz, tt, 1.8 V | 150 uA or less | 133 uA | extracted | CI, row supply_current |
-| precharge off before the addressed RWL rises, worst read, every corner | 0 ps or more | 302 ps (sf, -40 C, 1.98 V); 557 ps at ss, -40 C, 1.62 V | extracted | CI, rows march_pre_lead and march_pre_lead_1v62 |
-| RWLR rise after the addressed RWL, worst read, every corner | 0 ps or more | 74 ps (fs, 125 C, 1.98 V) | extracted | CI, row march_rwl_lead |
-| precharge restart after sae falls, worst read, every corner | 0 ps or more | 395 ps (ff, 125 C, 1.98 V) | extracted | CI, row march_pre_restart |
-| CLK falling after sae rises, worst read, every corner | 0 ps or more | 3,134 ps (ss, -40 C, 1.35 V) | extracted | CI, row march_clk_fall_slack |
-| replica sense margin, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 0 ps or more | 250 ps (fs, 125 C) | schematic | blocks, row column_sense_margin |
+| supply current, 50 MHz, tt, 1.8 V | 150 uA or less | 140 uA | extracted | CI, row supply_current |
+| precharge off before the addressed RWL rises, worst read, every corner | 0 ps or more | 282 ps (ff, 125 C, 1.98 V); 523 ps at ss, -40 C, 1.62 V | extracted | CI, rows march_pre_lead and march_pre_lead_1v62 |
+| RWLR rise after the addressed RWL, worst read, every corner | 0 ps or more | 72 ps (ff, 125 C, 1.98 V) | extracted | CI, row march_rwl_lead |
+| precharge restart after sae falls, worst read, every corner | 0 ps or more | 368 ps (ff, 125 C, 1.98 V) | extracted | CI, row march_pre_restart |
+| CLK falling after sae rises, worst read, every corner | 0 ps or more | 3,218 ps (ss, -40 C, 1.35 V) | extracted | CI, row march_clk_fall_slack |
+| replica sense margin, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 0 ps or more | 273 ps (fs, 125 C) | schematic | blocks, row column_sense_margin |
 | written bits lost as wde falls 300 ps before to 300 ps after WWL, sf, -40 C, 30 samples | 0 | 0 at 1.35 V and 1.98 V | schematic | blocks, rows write_end_lost and write_end_unwritten |
-| standby leakage by block, ff, 125 C, 1.98 V: array, periphery, controller | 1, 2 and 2 uA or less | 0.20, 0.053 and 0.080 uA | extracted array | CI, rows leakage_array, leakage_periphery, leakage_controller |
-| row decoder glitch on an unaddressed word line, worst of five corners and ff at -40 C | 200 mV or less | 0.22 mV (fs, 125 C) | schematic | CI, rows row_decoder_glitch and row_decoder_glitch_ff_cold |
+| standby leakage by block, ff, 125 C, 1.98 V: array, periphery, controller | 1, 2 and 2 uA or less | 0.20, 0.055 and 0.075 uA | extracted array | CI, rows leakage_array, leakage_periphery, leakage_controller |
+| row decoder glitch on an unaddressed word line, worst of five corners and ff at -40 C | 200 mV or less | 0.26 mV (fs, 125 C) | schematic | CI, rows row_decoder_glitch and row_decoder_glitch_ff_cold |
+| write word line from 1.5 ns after reset is asserted in a write's clock-high phase, worst of five corners | 200 mV or less | 0.0002 mV (ff, 125 C) | schematic | CI, row row_decoder_reset_wwl |
 | array, DRC errors in Magic and KLayout, LVS | 0, 0, match | 0, 0, 2,890 devices and 84 ports match | layout | CI, signoff/array.toml |
 | read through the extracted array and one column, tt, ss, -40 C and ff, 125 C | 4 of 4 | 4 | extracted | CI, row array_reads |
-| model against transistors on access time, every corner at its own supply | 15 % or less | 5.6 % (sf, -40 C, 1.35 V); 1.7 % to 5.0 % elsewhere | model and extracted | CI, row model_agreement |
-| access time of the model, ss, -40 C, 1.62 V | 5 ns or less | 3.63 ns | model | CI, row model_access |
+| model against transistors on access time, every corner at its own supply | 15 % or less | 5.2 % (sf, -40 C, 1.35 V); 3.0 % to 4.8 % elsewhere | model and extracted | CI, row model_agreement |
+| access time of the model, ss, -40 C, 1.62 V | 5 ns or less | 3.62 ns | model | CI, row model_access |
 | failed checks of the cocotb bench around the model | 0 | 0 | model and controller RTL | CI, row ctrl_bench_failures |
 | controller outputs unknown after reset, Icarus | 0 | 0 | controller RTL | CI, row ctrl_reset_unknown |
-| setup slack of the routed controller, ss_n40C_1v35 and ff_n40C_1v95, 5 % derate | 0 ns or more | -1.05 ns, not met | routed layout | CI, row ctrl_setup_slack |
+| setup slack of the routed controller, ss_n40C_1v35 and ff_n40C_1v95, 5 % derate | 0 ns or more | 0.26 ns | routed layout | CI, row ctrl_setup_slack |
 | hold slack of the routed controller, same corners | 0 ns or more | 0.11 ns | routed layout | CI, row ctrl_hold_slack |
 | routing, antenna and electrical violations of the routed controller | 0 | 0 | routed layout | CI, row ctrl_route_violations |
 
-The march at every corner, access time from CLK to data, slowest read of the 64-cycle march, in ns, with the extracted array. Every run read back 512 of 512 bits. At 1.62 V only ss, -40 C is in CI; the other four 1.62 V figures are from `make access-table` on the same netlists, which ran all 15 marches at 1.35 V, 1.62 V and 1.98 V and wrote doc/access_time.csv. Its 11 runs that CI also makes gave the same access times as CI to the last printed digit. The datasheet (doc/datasheet.md) gives the clock, setup and hold tables and the currents at every corner. At 1.8 V only tt is run (CI).
+The march at every corner, access time from CLK to data, slowest read of the 64-cycle march, in ns, with the extracted array. Every run read back 512 of 512 bits. At 1.62 V only ss, -40 C is in CI; the table is from `make access-table`, which ran all 15 marches at 1.35 V, 1.62 V and 1.98 V and wrote doc/access_time.csv, on the netlists of 1d7cf86 except that the write word-line enable gate did not yet take rst_ok. No read passes through that gate, and its 11 runs that CI also makes agree with CI's access times within 2 ps. The datasheet (doc/datasheet.md) gives the clock, setup and hold tables and the currents at every corner. At 1.8 V only tt is run (CI).
 
 | Corner | 1.35 V | 1.62 V | 1.8 V | 1.98 V |
 |---|---|---|---|---|
-| tt, 27 C | 5.19 | 3.07 | 2.45 | 2.06 |
-| ss, -40 C | 7.84 | 3.83 | not run | 2.34 |
-| ff, 125 C | 3.68 | 2.50 | not run | 1.83 |
-| sf, -40 C | 6.86 | 3.16 | not run | 1.93 |
-| fs, 125 C | 4.97 | 3.23 | not run | 2.30 |
+| tt, 27 C | 5.15 | 3.06 | 2.43 | 2.05 |
+| ss, -40 C | 7.76 | 3.81 | not run | 2.33 |
+| ff, 125 C | 3.65 | 2.49 | not run | 1.82 |
+| sf, -40 C | 6.79 | 3.13 | not run | 1.92 |
+| fs, 125 C | 4.95 | 3.21 | not run | 2.29 |
 
-The march also prints the read enable's lead over the dummy row's valid (enable_lead_ps). Since rd_en comes from its own flip-flop in the controller, it leads the valid at every corner of CI, by 668 ps at ss, -40 C, 1.35 V, where it trailed by 147 ps with the earlier gate of read_q and done (doc/design_notes.md, "Controller setup slack").
+The march also prints the read enable's lead over the dummy row's valid (enable_lead_ps). The read enable comes from the row decoder's own flip-flop on the address flip-flops' clock buffer, and it leads the valid at every corner of CI, by 175 ps at the least (sf, -40 C, 1.98 V) and by 503 ps at ss, -40 C, 1.35 V (doc/design_notes.md, "Controller setup slack").
 
-The stretch access row is not met: 3.83 ns against 3.5 ns at ss, -40 C, 1.62 V. About 1.5 ns of it is the replica bitline's fall from RWLR to rdone, which the MIM capacitor slows for the sense margin against mismatch (doc/design_notes.md).
+The stretch access row is not met: 3.81 ns against 3.5 ns at ss, -40 C, 1.62 V. About 1.5 ns of it is the replica bitline's fall from RWLR to rdone, which the MIM capacitor slows for the sense margin against mismatch (doc/design_notes.md).
 
 The supply current is not split by block, because the macro has one VDD net and the controller's kit cells share it. The leakage bench splits standby current by block, each on its own supply. The kit's standard-cell netlists carry no junction areas (ad, as, pd, ps), so the controller's junction capacitance is left out. Every device of the analog blocks has them.
 
@@ -108,7 +109,7 @@ The tests, which .ci/run calls after installing what they use (the pytest tests 
 
     make check
 
-Other targets: `make layout` builds build/gds/sram_array.gds, `make access-table` runs the march at every corner at 1.35 V, 1.62 V and 1.98 V (15 marches, 77 minutes with five jobs on 8 cores) and writes doc/access_time.csv and doc/clock_times.csv (CLK to sae and to the replica's recovery, for the datasheet's clock table), `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the locked corners leave out (results in benches/crossings.txt), `make timing` prints the CPU time and peak memory of the 8-cycle and 64-cycle march at tt, and `make timing-table`, `make cell-curves` and `make standby-temperature` write the datasheet's setup and hold, cell curves and standby CSVs in doc/ (benches/datasheet.toml), from which `make plots` draws its PNGs.
+Other targets: `make layout` builds build/gds/sram_array.gds, `make access-table` runs the march at every corner at 1.35 V, 1.62 V and 1.98 V (15 marches, 71 minutes with five jobs on 8 cores) and writes doc/access_time.csv and doc/clock_times.csv (CLK to sae and to the replica's recovery, for the datasheet's clock table), `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the locked corners leave out (results in benches/crossings.txt), `make timing` prints the CPU time and peak memory of the 8-cycle and 64-cycle march at tt, and `make timing-table`, `make cell-curves` and `make standby-temperature` write the datasheet's setup and hold, cell curves and standby CSVs in doc/ (benches/datasheet.toml), from which `make plots` draws its PNGs.
 
 ## Run time
 
@@ -116,22 +117,22 @@ CPU time and peak memory of one run of each bench, and the runs that one CI make
 
 | Bench | Time a run | Peak memory | Runs in one CI | Time in one CI |
 |---|---|---|---|---|
-| march, 64 cycles, extracted array | 1,031 s to 1,313 s | 3.94 GB | 12 | 14,180 s |
-| march8, 8 cycles, extracted array | 235 s | 3.94 GB | 1 | 235 s |
-| standby, extracted array | 97 s to 112 s | 3.94 GB | 5 | 521 s |
-| power, extracted array | 335 s | 3.75 GB | 1 | 335 s |
-| leakage, extracted array | 217 s | 3.98 GB | 1 | 217 s |
-| model: block benches, fit, Icarus and two reads of the macro with the extracted array | 122 s to 221 s | 3.92 GB | 5, and 1 for the planted fault | 808 s, and about 200 s |
+| march, 64 cycles, extracted array | 1,284 s to 1,605 s | 3.94 GB | 12 | 16,929 s |
+| march8, 8 cycles, extracted array | 236 s | 3.94 GB | 1 | 236 s |
+| standby, extracted array | 112 s to 137 s | 3.94 GB | 5 | 623 s |
+| power, extracted array | 401 s | 3.75 GB | 1 | 401 s |
+| leakage, extracted array | 237 s | 3.98 GB | 1 | 237 s |
+| model: block benches, fit, Icarus and two reads of the macro with the extracted array | 170 s to 241 s | 3.92 GB | 5, and 1 for the planted fault | 992 s, and about 300 s |
 | ctrl_bench: cocotb bench and reset test in Icarus | 1 s | 0.10 GB | 1, and 1 for the planted fault | 1 s |
-| ctrl_flow: the stock OpenROAD flow and its timing at two corners | 55 s | 0.60 GB | 1 | 55 s |
-| row_decoder | 146 s to 173 s | 1.2 GB | 6 | 958 s |
-| column, nominal and mismatch samples | 22 s to 33 s | 0.6 GB | 155, and 5 for the planted fault | 3,949 s, and 70 s |
-| write_end, one mismatch sample | 19 s to 24 s | 0.51 GB | 60 | 1,291 s |
-| snm, one mismatch sample | 1 s to 2 s | 0.11 GB | 150 | 274 s |
-| wm, one mismatch sample | under 1 s | 0.11 GB | 150 | 52 s |
+| ctrl_flow: the stock OpenROAD flow and its timing at two corners | 62 s | 0.60 GB | 1 | 62 s |
+| row_decoder | 166 s to 204 s | 1.2 GB | 6 | 1,085 s |
+| column, nominal and mismatch samples | 22 s to 34 s | 0.6 GB | 155, and 5 for the planted fault | 4,047 s, and 79 s |
+| write_end, one mismatch sample | 20 s to 34 s | 0.51 GB | 60 | 1,406 s |
+| snm, one mismatch sample | 2 s | 0.11 GB | 150 | 287 s |
+| wm, one mismatch sample | under 1 s | 0.11 GB | 150 | 54 s |
 | signoff/array.toml: DRC, LVS, extraction, three array_read runs and the layout fault | about 180 s in all | 2.33 GB | 1 | about 180 s |
 
-The whole CI run on a clean clone of 4c7f55d took 1 h 6 min of wall time (3,958 s) and 23,445 s of CPU (23,167 s user, 277 s system), 3,924 s of it in signoff. signoff/array.toml ran first, alone; then signoff/sram.toml ran with five jobs and signoff/blocks.toml beside it with two. The 60-minute aim is not met. The 26 whole-macro runs of one CI (12 marches, march8, five standby runs, power, leakage, five model runs and the model's planted fault) hold 3.9 GB each, so no more than five run at once in 24 GB, and their 16,500 s of CPU alone take 55 minutes on five cores. The whole CPU time, spread over all 8 cores, would still take 49 minutes. The simulator options tried to cut a march's CPU time are in doc/design_notes.md ("Simulator options for the marches"). On a machine with 2 cores the 23,445 s of CPU would take about 3 h 15 min, past the 120 minutes that CI allows.
+The whole CI run on a clean clone of 1d7cf86 took 1 h 19 min of wall time (4,751 s) and 26,969 s of CPU (26,698 s user, 271 s system), 4,718 s of it in signoff. signoff/array.toml ran first, alone; then signoff/sram.toml ran with five jobs and signoff/blocks.toml beside it with two. The 60-minute aim is not met. The 26 whole-macro runs of one CI (12 marches, march8, five standby runs, power, leakage, five model runs and the model's planted fault) hold 3.9 GB each, so no more than five run at once in 24 GB, and their 19,700 s of CPU alone take 66 minutes on five cores. The 12 marches took 16,929 s, against 14,180 s in the CI run of 4c7f55d, since the read enable moved into the row decoder; `make access-table` on the same netlists gave 1,181 s to 1,623 s a march. Why each march now takes about a fifth longer was not measured. The simulator options tried to cut a march's CPU time are in doc/design_notes.md ("Simulator options for the marches"). On a machine with 2 cores the 26,969 s of CPU would take about 3 h 45 min, past the 120 minutes that CI allows.
 
 Each whole-macro run (march, standby, power) and the leakage bench hold about 3.9 GB, because every kit MOSFET instance keeps its own copy of its binned model card, so signoff runs the main configuration with 5 jobs (`make JOBS=N check` changes it) and the block configuration beside it with 2 (`BLOCK_JOBS=N`), whose runs hold 0.6 GB each. signoff/array.toml runs first and alone, in about two minutes, because its reads hold 2.3 GB each. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each).
 

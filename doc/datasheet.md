@@ -90,7 +90,7 @@ tACC in ns, extracted array, from the marches of `make access-table` (doc/access
 
 | Corner | 1.35 V | 1.62 V | 1.8 V | 1.98 V |
 |---|---|---|---|---|
-| tt, 27 C | 5.15 | 3.06 | 2.45 | 2.05 |
+| tt, 27 C | 5.15 | 3.06 | 2.43 | 2.05 |
 | ss, -40 C | 7.76 | 3.81 |  | 2.33 |
 | ff, 125 C | 3.65 | 2.49 |  | 1.82 |
 | sf, -40 C | 6.79 | 3.13 |  | 1.92 |
@@ -102,51 +102,51 @@ tACC in ns, extracted array, from the marches of `make access-table` (doc/access
 
 The clock must stay high until the read has reached sae, because the word-line enables last only while CLK is high: a read whose sae has not risen when CLK falls loses its word line, and Q keeps the previous word without any error. A write needs CLK high until the addressed cells have flipped. After sae the replica bitline is precharged again, and rdone must have fallen at least the rdone recovery time (below, under Setup and hold) before the next CLK rising edge, because it holds the decoder's read-enable flip-flop clear. A read on an edge inside that time starts late or gets no word line at all, and then Q keeps the previous word. The minimum clock high time is the larger of the CLK-to-sae time and the write's figure, and the minimum cycle after a read is the CLK-to-rdone-falling time plus the rdone recovery.
 
-CLK to sae and CLK to rdone falling are the latest over the 32 reads of each march of `make access-table` (doc/clock_times.csv, extracted array, written by scripts/clock_table.py). They were taken from the 50 MHz marches, not searched by shortening the clock, so margin must be added. The minimum clock high of a write is a bisection of the CLK high time, to about 40 ps, on the controller, the row decoder and one row of cells with their write drivers, from `make timing-table` (doc/clock_high.csv, scripts/clock_high_search.py, schematic); a write passes when every cell of the row has flipped before CLK falls at the pin and still holds 3 ns later.
+CLK to sae and CLK to rdone falling are the latest over the 32 reads of each march of `make access-table` (doc/clock_times.csv, extracted array, written by scripts/clock_table.py), and the rdone recovery is from the timing table below. They were taken from the 50 MHz marches, not searched by shortening the clock, so margin must be added. The minimum clock high of a write is a bisection of the CLK high time, to about 40 ps, on the controller, the row decoder and one row of cells with their write drivers, from `make timing-table` (doc/clock_high.csv, scripts/clock_high_search.py, schematic); a write passes when every cell of the row has flipped before CLK falls at the pin and still holds 3 ns later.
 
-| Corner | Supply | CLK to sae (ns) | Minimum clock high of a write (ns) | CLK to rdone falling (ns) |
-|---|---|---|---|---|
-| tt, 27 C | 1.35 V | 4.58 | 2.63 | 7.74 |
-| tt, 27 C | 1.62 V | 2.71 | 1.52 | 4.62 |
-| tt, 27 C | 1.98 V | 1.81 | 0.99 | 3.10 |
-| ss, -40 C | 1.35 V | 6.97 | 3.80 | 12.30 |
-| ss, -40 C | 1.62 V | 3.40 | 1.79 | 5.98 |
-| ss, -40 C | 1.98 V | 2.07 | 1.07 | 3.62 |
-| ff, 125 C | 1.35 V | 3.23 | 1.90 | 5.34 |
-| ff, 125 C | 1.62 V | 2.19 | 1.29 | 3.68 |
-| ff, 125 C | 1.98 V | 1.60 | 0.95 | 2.71 |
-| sf, -40 C | 1.35 V | 5.98 | 3.89 | 10.92 |
-| sf, -40 C | 1.62 V | 2.76 | 1.63 | 5.03 |
-| sf, -40 C | 1.98 V | 1.68 | 0.95 | 3.05 |
-| fs, 125 C | 1.35 V | 4.45 | 2.20 | 7.01 |
-| fs, 125 C | 1.62 V | 2.87 | 1.48 | 4.64 |
-| fs, 125 C | 1.98 V | 2.03 | 1.06 | 3.32 |
+| Corner | Supply | CLK to sae (ns) | Minimum clock high of a write (ns) | CLK to rdone falling (ns) | rdone recovery (ns) | Minimum cycle after a read (ns) |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 1.35 V | 4.54 | 3.83 | 8.45 | 0.59 | 9.04 |
+| tt, 27 C | 1.62 V | 2.69 | 2.16 | 5.03 | 0.48 | 5.52 |
+| tt, 27 C | 1.98 V | 1.80 | 1.38 | 3.38 | 0.31 | 3.69 |
+| ss, -40 C | 1.35 V | 6.89 | 5.58 | 13.24 | 0.82 | 14.06 |
+| ss, -40 C | 1.62 V | 3.37 | 2.58 | 6.44 | 0.52 | 6.96 |
+| ss, -40 C | 1.98 V | 2.05 | 1.49 | 3.90 | 0.28 | 4.18 |
+| ff, 125 C | 1.35 V | 3.20 | 2.74 | 5.90 | 0.53 | 6.43 |
+| ff, 125 C | 1.62 V | 2.17 | 1.85 | 4.06 | 0.32 | 4.37 |
+| ff, 125 C | 1.98 V | 1.59 | 1.28 | 2.99 | 0.24 | 3.22 |
+| sf, -40 C | 1.35 V | 5.90 | 5.97 | 11.86 | 0.80 | 12.66 |
+| sf, -40 C | 1.62 V | 2.73 | 2.37 | 5.44 | 0.41 | 5.86 |
+| sf, -40 C | 1.98 V | 1.67 | 1.33 | 3.30 | 0.27 | 3.56 |
+| fs, 125 C | 1.35 V | 4.42 | 3.09 | 7.66 | 0.68 | 8.34 |
+| fs, 125 C | 1.62 V | 2.85 | 2.06 | 5.07 | 0.40 | 5.47 |
+| fs, 125 C | 1.98 V | 2.02 | 1.48 | 3.64 | 0.30 | 3.94 |
 
-At 50 MHz with a 50 % duty cycle the clock is high for 10 ns, so the slowest read, at ss, -40 C, 1.35 V, leaves 3.03 ns between sae and CLK falling.
+At 50 MHz with a 50 % duty cycle the clock is high for 10 ns, so the slowest read, at ss, -40 C, 1.35 V, leaves 3.11 ns between sae and CLK falling.
 
 ### Setup and hold
 
-Setup and hold of the sampled inputs and the recovery and removal of RST_N, in ns against CLK rising at the pins, from `make timing-table` (doc/timing.csv, written by scripts/timing_search.py through benches/datasheet.toml). Each figure is a bisection, to 14 ps, of a block bench with real edges: the row decoder's own address flip-flops for A, its read-enable flip-flop for CS and WE on reads and for rdone, and the controller's sky130_fd_sc_hd flip-flops, simulated from their transistor netlists, for CS, WE and D on writes and for RST_N, schematic with estimated wires. The rdone recovery is the latest that the replica's rdone may fall before CLK rises, through the replica's bus buffer and 93 um of bus, for a read on that edge to start on time. A setup or recovery passes when every output that must change crosses half supply within 110 % of its delay with a wide margin and never crosses back, and every other output stays put. A hold or removal passes when the old value is kept. A negative hold allows the input to change that much before CLK rises, and a negative recovery allows RST_N to rise that much after CLK rises. The recovery of RST_N is positive at ff, 125 C, 1.35 V (0.25 ns) and at sf, -40 C, 1.62 V (0.40 ns), against negative figures at every other point; these two searches were not repeated. Hold figures moved by up to 55 ps between repeated runs, so quote them with that guard.
+Setup and hold of the sampled inputs and the recovery and removal of RST_N, in ns against CLK rising at the pins, from `make timing-table` (doc/timing.csv, written by scripts/timing_search.py through benches/datasheet.toml). Each figure is a bisection, to 14 ps, of a block bench with real edges: the row decoder's own address flip-flops for A, its read-enable flip-flop for CS and WE on reads and for rdone, and the controller's sky130_fd_sc_hd flip-flops, simulated from their transistor netlists, for CS, WE and D on writes and for RST_N, schematic with estimated wires. The rdone recovery is the latest that the replica's rdone may fall before CLK rises, through the replica's bus buffer and 93 um of bus, for a read on that edge to start on time. A setup or recovery passes when every output that must change crosses half supply within 110 % of its delay with a wide margin and never crosses back, and every other output stays put. A hold or removal passes when the old value is kept. A negative hold allows the input to change that much before CLK rises, and a negative recovery allows RST_N to rise that much after CLK rises. The recovery of RST_N is positive at sf, -40 C, 1.62 V (0.40 ns, as in the run before the read enable moved), against negative figures at every other point; at ff, 125 C, 1.35 V the earlier run's 0.25 ns came out -0.15 ns this time. Hold figures moved by up to 55 ps between repeated runs, so quote them with that guard.
 
-| Corner | Supply | A setup | A hold | CS setup | CS hold | WE setup | WE hold | D setup | D hold | RST_N recovery | RST_N removal |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C | 1.35 V | 0.34 | -0.02 | 1.01 | -0.18 | 1.28 | -0.09 | 0.56 | -0.19 | -0.22 | 0.35 |
-| tt, 27 C | 1.62 V | 0.21 | -0.02 | 0.59 | -0.12 | 0.74 | -0.05 | 0.33 | -0.11 | -0.14 | 0.21 |
-| tt, 27 C | 1.98 V | 0.14 | -0.04 | 0.40 | -0.08 | 0.48 | -0.07 | 0.22 | -0.08 | -0.09 | 0.14 |
-| ss, -40 C | 1.35 V | 0.42 | -0.03 | 1.95 | -0.35 | 2.60 | -0.08 | 1.05 | -0.19 | -0.36 | 0.77 |
-| ss, -40 C | 1.62 V | 0.29 | -0.03 | 0.85 | -0.14 | 1.07 | -0.04 | 0.47 | -0.15 | -0.12 | 0.30 |
-| ss, -40 C | 1.98 V | 0.15 | -0.04 | 0.51 | -0.10 | 0.60 | -0.04 | 0.26 | -0.09 | -0.10 | 0.16 |
-| ff, 125 C | 1.35 V | 0.23 | -0.01 | 0.70 | -0.08 | 0.83 | -0.04 | 0.34 | -0.09 | 0.25 | 0.22 |
-| ff, 125 C | 1.62 V | 0.13 | -0.03 | 0.50 | -0.10 | 0.59 | -0.07 | 0.23 | -0.07 | -0.11 | 0.15 |
-| ff, 125 C | 1.98 V | 0.11 | -0.03 | 0.40 | -0.08 | 0.45 | -0.04 | 0.17 | -0.07 | -0.09 | 0.12 |
-| sf, -40 C | 1.35 V | 0.46 | 0.03 | 2.06 | -0.30 | 2.77 | -0.32 | 1.36 | -0.17 | -0.30 | 0.72 |
-| sf, -40 C | 1.62 V | 0.25 | -0.01 | 0.76 | -0.11 | 1.10 | -0.12 | 0.56 | -0.08 | 0.40 | 0.26 |
-| sf, -40 C | 1.98 V | 0.15 | -0.02 | 0.45 | -0.09 | 0.58 | -0.08 | 0.30 | -0.08 | -0.08 | 0.14 |
-| fs, 125 C | 1.35 V | 0.28 | -0.01 | 0.95 | -0.14 | 0.97 | -0.07 | 0.34 | -0.19 | -0.22 | 0.28 |
-| fs, 125 C | 1.62 V | 0.18 | -0.04 | 0.65 | -0.09 | 0.66 | -0.04 | 0.25 | -0.13 | -0.11 | 0.19 |
-| fs, 125 C | 1.98 V | 0.13 | -0.03 | 0.47 | -0.08 | 0.47 | -0.04 | 0.17 | -0.09 | -0.09 | 0.13 |
+| Corner | Supply | A setup | A hold | CS setup | CS hold | WE setup | WE hold | D setup | D hold | RST_N recovery | RST_N removal | rdone recovery |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C | 1.35 V | 0.34 | -0.02 | 1.01 | -0.08 | 1.27 | -0.21 | 0.55 | -0.19 | -0.27 | 0.35 | 0.59 |
+| tt, 27 C | 1.62 V | 0.20 | -0.02 | 0.59 | -0.05 | 0.75 | -0.15 | 0.32 | -0.11 | -0.14 | 0.19 | 0.48 |
+| tt, 27 C | 1.98 V | 0.12 | -0.02 | 0.40 | -0.03 | 0.48 | -0.09 | 0.22 | -0.08 | -0.10 | 0.14 | 0.31 |
+| ss, -40 C | 1.35 V | 0.49 | -0.03 | 1.95 | -0.11 | 2.59 | -0.28 | 1.05 | -0.19 | -0.37 | 0.77 | 0.82 |
+| ss, -40 C | 1.62 V | 0.28 | -0.03 | 0.85 | -0.03 | 1.03 | -0.19 | 0.42 | -0.15 | -0.15 | 0.29 | 0.52 |
+| ss, -40 C | 1.98 V | 0.15 | -0.02 | 0.50 | -0.04 | 0.63 | -0.12 | 0.26 | -0.10 | -0.11 | 0.16 | 0.28 |
+| ff, 125 C | 1.35 V | 0.21 | 0.00 | 0.71 | -0.03 | 0.83 | -0.11 | 0.33 | -0.12 | -0.15 | 0.22 | 0.53 |
+| ff, 125 C | 1.62 V | 0.12 | -0.01 | 0.51 | -0.05 | 0.59 | -0.11 | 0.23 | -0.08 | -0.11 | 0.15 | 0.32 |
+| ff, 125 C | 1.98 V | 0.09 | -0.02 | 0.40 | -0.04 | 0.45 | -0.10 | 0.17 | -0.07 | -0.08 | 0.11 | 0.24 |
+| sf, -40 C | 1.35 V | 0.46 | 0.03 | 2.76 | -0.04 | 2.76 | -0.34 | 2.79 | -0.16 | -0.32 | 0.70 | 0.80 |
+| sf, -40 C | 1.62 V | 0.31 | 0.00 | 0.77 | -0.03 | 1.17 | -0.13 | 0.56 | -0.08 | 0.40 | 0.25 | 0.41 |
+| sf, -40 C | 1.98 V | 0.11 | -0.02 | 0.47 | -0.04 | 0.61 | -0.11 | 0.30 | -0.08 | -0.09 | 0.14 | 0.27 |
+| fs, 125 C | 1.35 V | 0.28 | 0.03 | 0.96 | -0.07 | 0.97 | -0.20 | 0.34 | -0.19 | -0.24 | 0.28 | 0.68 |
+| fs, 125 C | 1.62 V | 0.15 | -0.01 | 0.65 | -0.06 | 0.65 | -0.16 | 0.25 | -0.13 | -0.12 | 0.19 | 0.40 |
+| fs, 125 C | 1.98 V | 0.11 | -0.03 | 0.46 | -0.05 | 0.47 | -0.12 | 0.17 | -0.08 | -0.09 | 0.13 | 0.30 |
 
-The setup of WE and CS is long at low supply because one unbuffered kit NAND of CS and WE drives the select inputs of all 16 data-register multiplexers.
+The setup of WE and CS is long at low supply because one unbuffered kit NAND of CS and WE drives the select inputs of all 16 data-register multiplexers. At sf, -40 C, 1.35 V the setup of CS and D came out 2.76 ns and 2.79 ns, against 2.06 ns and 1.36 ns in the run before the read enable moved out of the controller, whose synthesised netlist changed with it; the cause was not traced.
 
 ![setup, hold and minimum clock high](timing.png)
 
@@ -158,23 +158,23 @@ RST_N low takes effect without CLK. RST_N must rise at least the removal time af
 
 | Figure | Condition | Value | Source and run |
 |---|---|---|---|
-| supply current, reads and writes alternating | 50 MHz, tt, 27 C, 1.8 V | 133 uA (limit 150 uA) | extracted array, CI (row supply_current) |
+| supply current, reads and writes alternating | 50 MHz, tt, 27 C, 1.8 V | 140 uA (limit 150 uA) | extracted array, CI (row supply_current) |
 | standby current, CS low, CLK stopped, data held | ff, 125 C, 1.98 V | 0.33 uA (limit 20 uA) | extracted array, CI (row standby_current) |
 
 Standby current at 125 C and 1.98 V at every corner, extracted array, from CI (row standby_current_stretch, whose stretch limit is 5 uA):
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| standby (uA) | 0.101 | 0.053 | 0.334 | 0.196 | 0.251 |
+| standby (uA) | 0.102 | 0.054 | 0.331 | 0.195 | 0.249 |
 
-Standby current at 1.98 V against temperature, extracted array, from `make standby-temperature` (doc/standby_temperature.csv):
+Standby current at 1.98 V against temperature, extracted array, from the runs of `make standby-temperature` (doc/standby_temperature.csv, benches/standby_settled.sp), on the netlists of 1d7cf86:
 
 | Corner | -40 C | 27 C | 85 C | 125 C |
 |---|---|---|---|---|
-| tt | not settled | 0.0106 uA | 0.0198 uA | 0.101 uA |
-| ff | 0.0087 uA | not settled | 0.055 uA | 0.334 uA |
+| tt | 0.0080 uA | 0.0083 uA | 0.0181 uA | 0.101 uA |
+| ff | 0.0076 uA | 0.0094 uA | 0.055 uA | 0.331 uA |
 
-The standby bench gives a figure only when two successive averaging windows agree within 5 %. At a few nanoamperes the two runs marked "not settled" drifted by more than that (8.8 nA then 8.3 nA at tt, -40 C, and 12.5 nA then 10.1 nA at ff, 27 C), so they have no figure. The tt points and the ff points below 125 C were run on the controller as it was before rd_en got its own flip-flop; the ff, 125 C point was run on the present one and equals CI's figure, and at tt, 125 C the earlier controller gave 0.1006 uA against CI's 0.1010 uA.
+The bench gives a figure only when two successive averaging windows agree within 5 %. Below 100 nA the current still drifts for microseconds after CLK stops, so this deck averages from 20 us to 30 us and from 30 us to 50 us, where CI's standby bench, at 125 C, averages from 200 ns to 500 ns. Below 27 C the current levels off at about 8 nA.
 
 ![standby current against temperature](standby_temperature.png)
 
@@ -226,11 +226,11 @@ The model bench (`signoff sim signoff/sram.toml model --corner CORNER`, and CI a
 
 | Corner | Model access (ns) | Transistor access (ns) | Difference |
 |---|---|---|---|
-| tt, 27 C, 1.8 V | 2.345 | 2.437 | 3.8 % |
-| ss, -40 C, 1.62 V | 3.633 | 3.825 | 5.0 % |
-| ff, 125 C, 1.98 V | 1.797 | 1.828 | 1.7 % |
-| sf, -40 C, 1.35 V | 6.436 | 6.815 | 5.6 % |
-| fs, 125 C, 1.98 V | 2.189 | 2.291 | 4.4 % |
+| tt, 27 C, 1.8 V | 2.318 | 2.421 | 4.3 % |
+| ss, -40 C, 1.62 V | 3.618 | 3.799 | 4.8 % |
+| ff, 125 C, 1.98 V | 1.762 | 1.817 | 3.0 % |
+| sf, -40 C, 1.35 V | 6.412 | 6.763 | 5.2 % |
+| fs, 125 C, 1.98 V | 2.189 | 2.276 | 3.8 % |
 
 The specification allows 15 %. The model reads slightly fast at every corner, because its replica term takes a constant current from the rise of RWL, while RWLR rises later and the keeper opposes the read stacks until rdone. The transistor access of two reads is shorter than the march's, which is the slowest of 32 reads.
 
@@ -255,7 +255,7 @@ Four faults are planted as patches on a copy, and each must make a check fail:
 | replica_capacitor_oversized | the replica bitline's MIM capacitor drawn 18 um square instead of 9 um | the model's access time at ss, -40 C, 1.62 V |
 | reset_sync_one_stage | the controller released from the first stage of its reset synchroniser | the cocotb bench's reset-release case |
 
-The design review (doc/design_review.rst) found 21 failing cases in the plan and the first cut. The ones that shape the use of the macro are these.
+The design reviews (doc/design_review.rst) found 28 failing cases in the plan, the first cut and the move of the read enable into the row decoder. The ones that shape the use of the macro are these.
 
 | Case | Consequence for the user | Covered by |
 |---|---|---|
@@ -264,7 +264,9 @@ The design review (doc/design_review.rst) found 21 failing cases in the plan and
 | T1: precharge still on as the read word line rose | a custom driver releases precharge before any read word line | the march at every corner |
 | T5: latch closing against the precharge restart | precharge restarts only after sae falls | the march at every corner |
 | T6: a read cut short by CLK falling | the minimum clock high time above | the march at every corner and the clock table |
+| F2: a read too soon after the previous read's rdone | the minimum cycle after a read includes the rdone recovery | the clock and timing tables |
+| F7: a write word line still rising after reset | rst_ok gates the write word-line enable | the row decoder bench at every corner |
 
 ## Sources of the figures
 
-"Extracted" means the drawn array, its capacitance extracted by Magic, simulated with the other blocks as schematics and estimated wires. "Schematic" means block netlists alone. "Model" means rtl/sram16x16_model.sv with its parameters fitted at the corner. "CI" is the whole `.ci/run` on a clean clone of commit 4c7f55d, and `make access-table` ran the 15 marches of the access table on the same netlists. The model table, the currents, the cell margins and the area are CI's figures.
+"Extracted" means the drawn array, its capacitance extracted by Magic, simulated with the other blocks as schematics and estimated wires. "Schematic" means block netlists alone. "Model" means rtl/sram16x16_model.sv with its parameters fitted at the corner. "CI" is the whole `.ci/run` on a clean clone of commit 1d7cf86, and `make access-table` ran the 15 marches of the access table on its netlists before the write word-line enable gate took rst_ok. The model table, the currents, the cell margins and the area are CI's figures.

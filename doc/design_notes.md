@@ -138,6 +138,8 @@ The whole CI run on a clean clone of 5560a07 took 1 h 14 min, with 27,899 s of C
 
 The whole CI run on a clean clone of 4c7f55d, with the model bench, the controller's bench and flow and their planted faults added, took 1 h 6 min, with 23,445 s of CPU. The 12 marches took 14,180 s against 17,013 s before, 17 % less. The new read-enable flip-flop shortened the access time at every corner and supply of the access table, but no march was timed alone on both controllers, so how much of the saving it accounts for is not known. The 26 whole-macro runs (12 marches, march8, five standby runs, power, leakage, five model runs and the model's planted fault) took about 16,500 s and need about 55 minutes on five jobs, and the whole run's CPU time would fill 49 minutes of all 8 cores. The 60-minute aim is still missed by 6 minutes.
 
+The whole CI run on a clean clone of 1d7cf86, after the read enable moved into the row decoder, took 1 h 19 min, with 26,969 s of CPU. The 12 marches took 16,929 s, a fifth more than on 4c7f55d, and the 26 whole-macro runs about 19,700 s, which need 66 minutes on five jobs. The 15 marches of `make access-table` on the same netlists took 1,181 s to 1,623 s each, so the march itself is slower, not the CI machine. The cause was not measured; the new circuits add about 60 transistors to some 4,700, so the extra time points, not the devices, are the likely cost. A third round of simulator options (above) found no tolerance that cuts the marches within the 20 ps bar.
+
 ## Model writes at the clock edge
 
 The first cut of the real-number model wrote the array while wr_en was high. wr_en rises in the same simulation time step as CLK, before the address and data registers take their new values, so every write also stored the old data at the old address. In Icarus this showed as a stale word surviving a write with an unknown address. The model now writes one decoder delay (t_clk_rwl) after wr_en rises, as the macro's WWL does.
@@ -162,17 +164,17 @@ Each change was run through the flow:
 
 TritonCTS always builds the first level of its H-tree, so a root buffer and leaf buffers are the shallowest tree that its arguments give. At ss_n40C_1v35 the kit's Liberty gives a dfrtp clock-to-Q of 1.80 ns to 1.99 ns into 21 fF, so behind 1.12 ns of clock tree no kit flip-flop can meet the 2.2 ns budget of the read enable, and the data registers missed their own 2.6 ns budget by 0.76 ns as well.
 
-The read enable now comes from read_flop in the row decoder, clocked by the address flip-flops' buffer. A NAND2 of CS and the inverted WE takes the place of the master's input inverter, and clr (rdone, or rst_ok low) clears the master through a NOR2 while CLK is high and the slave through its keeper while CLK is low, so that rd_en stays low after rdone has fallen until the next rising edge. In the decoder bench at ss, -40 C, 1.35 V rd_en rises 1.12 ns after CLK and leads the dummy row's valid by 495 ps. The write word-line enable now waits for valid through write_delay, two inverters with 0.5 um channels, which puts WWL at 4.81 ns after CLK against 3.24 ns before, so the data registers and wde have until 4.3 ns. The data registers stay in the controller, where the flow puts din at 3.24 ns. The cost is a longer minimum clock-high time of a write, which the datasheet gives. The controller's rst_ok output holds the read flip-flop clear, with a 0.3 ns hold requirement so that its release cannot reach the decoder before the launching edge has closed the master. Hold slack is 0.11 ns and the routed layout has no violation.
+The read enable now comes from read_flop in the row decoder, clocked by the address flip-flops' buffer. A NAND2 of CS and the inverted WE takes the place of the master's input inverter, and clr (rdone, or rst_ok low) clears the master through a NOR2 while CLK is high and the slave through its keeper while CLK is low, so that rd_en stays low after rdone has fallen until the next rising edge. In the decoder bench at ss, -40 C, 1.35 V rd_en rises 1.12 ns after CLK and leads the dummy row's valid by 495 ps. The write word-line enable now waits for valid through write_delay, two inverters with 0.5 um channels, which puts WWL at 4.81 ns after CLK against 3.24 ns before, so the data registers and wde have until 4.3 ns. The data registers stay in the controller, where the flow puts din at 3.24 ns. The cost is a longer minimum clock-high time of a write, 5.58 ns against 3.80 ns at ss, -40 C, 1.35 V (`make timing-table`), which the datasheet gives. The controller's rst_ok output holds the read flip-flop clear, with a 0.3 ns hold requirement so that its release cannot reach the decoder before the launching edge has closed the master. Hold slack is 0.11 ns and the routed layout has no violation.
 
 ## Reset in a write, and the read cycle, after the read-enable move
 
 RST_N asserted 1 ns into a write at ss, -40 C, 1.35 V cleared wde, but the controller's write latch is closed while CLK is high, so wr_en stayed high and WWL rose behind the write delay and stayed up until CLK fell. The write word-line enable is now a NAND3 of valid_w, wr_en and rst_ok, which the decoder already receives for the read flip-flop. The row decoder bench asserts reset 1 ns into its last write and prints the highest write word line from 1.5 ns later (row row_decoder_reset_wwl); at ff, 125 C it is 0.2 uV.
 
-The read flip-flop's clear also sets the shortest read cycle. rdone reaches the decoder through the replica's bus buffer and 93 um of bus, and the clear must be released before the next edge closes the master, so a read on an edge less than about 0.6 ns after rdone falls at ss, -40 C, 1.35 V starts late or not at all. The timing search now finds this recovery of rdone (0.82 ns there), and the datasheet gives the minimum cycle after a read as CLK to rdone falling plus that recovery.
+The read flip-flop's clear also sets the shortest read cycle. rdone reaches the decoder through the replica's bus buffer and 93 um of bus, and the clear must be released before the next edge closes the master, so at ss, -40 C, 1.35 V a read whose edge comes less than about 0.6 ns after rdone falls starts late or not at all. The timing search now finds this recovery of rdone (0.82 ns there), and the datasheet gives the minimum cycle after a read as CLK to rdone falling plus that recovery.
 
 ## Write word line after CLK falls at ss, -40 C, 1.35 V
 
-At ss, -40 C, 1.35 V the write word line rises 3.4 ns after CLK rising. In the search for the minimum CLK high time, a 3.2 ns high phase still gave a 2 ns WWL pulse after CLK had fallen, and the row was written, because wr_en's fall reaches the enable gate after the dummy row's valid. As the high phase shrinks further the word line becomes a runt. The datasheet's minimum CLK high time of a write therefore counts only cells that have flipped before CLK falls at the pin (3.80 ns there), not a write that completes on the runt.
+At ss, -40 C, 1.35 V the write word line rises 3.4 ns after CLK rising. In the search for the minimum CLK high time, a 3.2 ns high phase still gave a 2 ns WWL pulse after CLK had fallen, and the row was written, because wr_en's fall reaches the enable gate after the dummy row's valid. As the high phase shrinks further the word line becomes a runt. The datasheet's minimum CLK high time of a write therefore counts only cells that have flipped before CLK falls at the pin (3.80 ns there), not a write that completes on the runt. Since the write delay was added, WWL rises 4.8 ns after CLK there, and the same search gives 5.58 ns.
 
 ## Long setup of WE and CS at low supply
 
@@ -180,4 +182,4 @@ The setup of WE is 2.60 ns at ss, -40 C, 1.35 V against 1.28 ns at tt, and CS fo
 
 ## Standby bench at a few nanoamperes
 
-The standby bench gives no figure when its two averaging windows differ by more than 5 %. At 1.98 V the runs at tt, -40 C (8.82 nA, then 8.30 nA) and at ff, 27 C (12.5 nA, then 10.1 nA) drifted by more than that within the 500 ns transient, so the datasheet's standby curve has no point there. The rows of the specification are at 125 C, where the windows agree.
+The standby bench gives no figure when its two averaging windows differ by more than 5 %. At 1.98 V the runs at tt, -40 C (8.82 nA, then 8.30 nA) and at ff, 27 C (12.5 nA, then 10.1 nA) drifted by more than that within the 500 ns transient, so the datasheet's standby curve has no point there. The rows of the specification are at 125 C, where the windows agree. The datasheet's standby points now come from their own deck, benches/standby_settled.sp, which averages from 20 us to 30 us and from 30 us to 50 us with a 50 ns step cap. An intermediate deck with windows from 2 us to 5 us still drifted at ff, 27 C (9.93 nA then 9.43 nA); at 20 us every point of the curve settled within 5 %.
