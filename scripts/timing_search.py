@@ -36,6 +36,8 @@ from pathlib import Path
 
 import numpy as np
 
+WIRES = Path(__file__).resolve().parents[1] / "spice" / "wires.sp"
+
 PERIOD = 10e-9
 EDGE = 100e-12
 FIRST_SLOT = 3
@@ -183,6 +185,7 @@ def deck(searches, offsets, header, netlist, vdd, data_file, sync):
         "controller, address and read-enable flip-flop timing",
         f".include {header}",
         f".include {netlist}",
+        f".include {WIRES}",
         "",
         "* supplies",
         "vdd vdd 0 {vdd}",
@@ -217,19 +220,19 @@ def deck(searches, offsets, header, netlist, vdd, data_file, sync):
         "xck1 clk ck_n vdd 0 inv wn=1.5 wp=3.0",
         "xck2 ck_n ck vdd 0 inv wn=1.5 wp=3.0",
         "xaddr a0 address_q address_qn ck ck_n vdd 0 address_flop",
-        "",
-        "* the decoder's read-enable flip-flop, with rdone through the replica's bus buffer",
-        "xrbuf rdone rdone_bus vdd 0 rdone_buffer",
-        "cwire_rdone_bus rdone_bus 0 14f",
-        "xrdn rdone_bus rdone_n vdd 0 inv wn=0.84 wp=1.7",
-        "xclr rdone_n rst_ok clr vdd 0 nand2 wn=1.0 wp=2.0",
-        "xrd cs we rd_en ck ck_n clr vdd 0 read_flop",
-        "* its column bus to the replica column, as in spice/wires.sp",
-        "cwire_rd_en rd_en 0 14f",
         "xlq1 address_q high lq1 vdd 0 nand2 wn=0.84 wp=1.0",
         "xlq2 high address_q lq2 vdd 0 nand2 wn=0.84 wp=1.0",
         "xlqn1 address_qn high lqn1 vdd 0 nand2 wn=0.84 wp=1.0",
         "xlqn2 high address_qn lqn2 vdd 0 nand2 wn=0.84 wp=1.0",
+        "",
+        "* the decoder's read-enable flip-flop, with rdone through the replica's bus buffer,",
+        "* and rd_en on its column bus",
+        "xrbuf rdone rdone_bus vdd 0 rdone_buffer",
+        "xwire_rdone_bus rdone_bus 0 column_bus_wire",
+        "xrdn rdone_bus rdone_n vdd 0 inv wn=0.84 wp=1.7",
+        "xclr rdone_n rst_ok clr vdd 0 nand2 wn=1.0 wp=2.0",
+        "xrd cs we rd_en ck ck_n clr vdd 0 read_flop",
+        "xwire_rd_en rd_en 0 column_bus_wire",
         "",
         ".save v(clk) " + " ".join(f"v({pin})" for pin in PINS) + " " + nodes,
         ".control",

@@ -166,6 +166,10 @@ TritonCTS always builds the first level of its H-tree, so a root buffer and leaf
 
 The read enable now comes from read_flop in the row decoder, clocked by the address flip-flops' buffer. A NAND2 of CS and the inverted WE takes the place of the master's input inverter, and clr (rdone, or rst_ok low) clears the master through a NOR2 while CLK is high and the slave through its keeper while CLK is low, so that rd_en stays low after rdone has fallen until the next rising edge. In the decoder bench at ss, -40 C, 1.35 V rd_en rises 1.12 ns after CLK and leads the dummy row's valid by 495 ps. The write word-line enable now waits for valid through write_delay, two inverters with 0.5 um channels, which puts WWL at 4.81 ns after CLK against 3.24 ns before, so the data registers and wde have until 4.3 ns. The data registers stay in the controller, where the flow puts din at 3.24 ns. The cost is a longer minimum clock-high time of a write, 5.58 ns against 3.80 ns at ss, -40 C, 1.35 V (`make timing-table`), which the datasheet gives. The controller's rst_ok output holds the read flip-flop clear, with a 0.3 ns hold requirement so that its release cannot reach the decoder before the launching edge has closed the master. Hold slack is 0.11 ns and the routed layout has no violation.
 
+## rdone on the bus, and the first write delay
+
+The first cut of the read-enable move ran rdone from the replica inverter straight onto the 93 um bus to the decoder. Its 14 fF slowed rdone, and with it sae, so the 8-cycle march at tt, 1.8 V read in 2.6153 ns against 2.4226 ns once a two-inverter buffer (rdone_buffer in replica_sense) drove the bus and left the sae gate's rdone light, with the replica inverter's trip point unchanged. The first write delay, four inverters with 0.6 um channels, put WWL at 6.65 ns after CLK at ss, -40 C, 1.35 V in the decoder bench, far more than the controller's data registers need; two inverters with 0.5 um channels give 4.81 ns.
+
 ## Reset in a write, and the read cycle, after the read-enable move
 
 RST_N asserted 1 ns into a write at ss, -40 C, 1.35 V cleared wde, but the controller's write latch is closed while CLK is high, so wr_en stayed high and WWL rose behind the write delay and stayed up until CLK fell. The write word-line enable is now a NAND3 of valid_w, wr_en and rst_ok, which the decoder already receives for the read flip-flop. The row decoder bench asserts reset 1 ns into its last write and prints the highest write word line from 1.5 ns later (row row_decoder_reset_wwl); at ff, 125 C it is 0.2 uV.
