@@ -33,7 +33,7 @@ Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8
 
 Each figure names the run that made it and says where it comes from. "Extracted" means the array from its drawn layout (capacitance extracted by Magic) with the other blocks as schematics and estimated wires; "schematic" means block netlists alone; "model" means rtl/sram16x16_model.sv with the parameters that the model bench fitted at that corner. signoff's table says "met on the schematic" for the whole-macro rows as well, because most of their blocks are schematics; each of those runs' cell netlists opens with "sram_array, extracted by Magic". The controller's flow figures come from its routed layout, timed with the kit's Liberty. The full list of what is not met or not built is signoff/pending.
 
-"CI" is the whole .ci/run on a clean clone of commit 1d7cf86 on 8 cores, with an empty HOME: it passed (exit 0) in 1 h 19 min. Its three configurations all ended SIGNOFF PASS: signoff/array.toml (with the layout fault caught by LVS), signoff/sram.toml (with the model's and the controller's planted faults caught) and signoff/blocks.toml (with the planted read-stack fault caught at all five corners). "blocks" below is that CI run's signoff/blocks.toml. The commits after 1d7cf86 change only documents, the datasheet's recorded tables and plots, the plot script and its test for the timing table's new rdone column (pytest, which CI runs, passes its 152 tests on them), and the settling time of the datasheet's own standby deck (benches/standby_settled.sp and its line in scripts/gen_benches.py), which CI does not run.
+"CI" is the whole .ci/run on a clean clone of commit 1d7cf86 on 8 cores, with an empty HOME: it passed (exit 0) in 1 h 19 min. Its three configurations all ended SIGNOFF PASS: signoff/array.toml (with the layout fault caught by LVS), signoff/sram.toml (with the model's and the controller's planted faults caught) and signoff/blocks.toml (with the planted read-stack fault caught at all five corners). "blocks" below is that CI run's signoff/blocks.toml. The commits after 1d7cf86 change only documents, the datasheet's recorded tables and plots, the plot script and its test for the timing table's new rdone column, the timing search's wire include (its tt, 1.98 V search gave the recorded figures again; pytest, which CI runs, passes its 152 tests on these), and the settling time of the datasheet's own standby deck (benches/standby_settled.sp and its line in scripts/gen_benches.py), which CI does not run.
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
