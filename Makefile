@@ -1,37 +1,57 @@
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-# a whole-macro run holds 3.8 GB, so five at once leave room in 24 GB for the small benches
+# a whole-macro run holds 3.9 GB, so five at once leave room in 24 GB for the small benches
 JOBS ?= 5
 export TMPDIR := /tmp
+
+# the project's own Python, built on first use from the system's, so that a clean clone
+# and an empty HOME serve
+VENV := build/venv
+PYTHON_PACKAGES := numpy scipy matplotlib pytest klayout cocotb==2.1.0
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # kit cells that signoff supplies to the benches itself
 BENCH_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_2
 
-.PHONY: all ctrl array layout benches test march access-table crossings timing signoff check clean \
+.PHONY: all venv ctrl array layout benches test march access-table crossings timing signoff check clean \
 	plots cell-curves standby-temperature timing-table
 
-all: ctrl array layout benches
+all: venv ctrl array layout benches
+
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
+	touch $@
+
+# the controller as the stock flow routes it, converted with its wire capacitance; the
+# ctrl_flow bench runs the flow again and counts any difference from this run
+CTRL_FLOW := build/ctrl/flow
+CTRL_RESULTS := $(CTRL_FLOW)/results/sky130hd/sram_ctrl/base
 
 ctrl: build/ctrl/sram_ctrl.sp
 
-build/ctrl/sram_ctrl.json: rtl/sram_ctrl.sv
+build/ctrl/flow.txt: rtl/sram_ctrl.sv flow/ctrl/config.mk flow/ctrl/constraint.sdc flow/ctrl/report.tcl \
+		scripts/ctrl_flow.sh
 	mkdir -p build/ctrl
-	yosys -q -l build/ctrl/synth.log -p "read_verilog -sv $<; synth -top sram_ctrl -flatten; \
-	  dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; abc -liberty $(LIBERTY) -dont_use *lpflow* -dont_use *_0; opt_clean; \
-	  write_json $@; write_verilog -noattr build/ctrl/sram_ctrl.v"
+	bash scripts/ctrl_flow.sh $(CTRL_FLOW) > $@.part
+	mv $@.part $@
 
-build/ctrl/sram_ctrl.sp: build/ctrl/sram_ctrl.json scripts/ctrl_netlist.py
-	python3 scripts/ctrl_netlist.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ --skip $(BENCH_CELLS)
+build/ctrl/sram_ctrl.sp: build/ctrl/flow.txt scripts/ctrl_netlist.py | $(VENV)/installed
+	python3 scripts/ctrl_netlist.py rtl/sram_ctrl.sv $(CTRL_RESULTS)/6_final.v $(CTRL_RESULTS)/6_final.spef \
+	    $(HD)/spice/sky130_fd_sc_hd.spice $@ --skip $(BENCH_CELLS)
 
 array: spice/sram_array.sp spice/sram16x16.sp
 
-spice/sram_array.sp spice/sram16x16.sp: scripts/gen_netlists.py
+spice/sram_array.sp spice/sram16x16.sp: scripts/gen_netlists.py | $(VENV)/installed
 	python3 $< spice
 
 layout: build/gds/sram_array.gds
 
-build/gds/sram_array.gds: scripts/draw_array.py scripts/gen_netlists.py
+build/gds/sram_array.gds: scripts/draw_array.py scripts/gen_netlists.py | $(VENV)/installed
 	python3 $< $@ --cell-gds build/gds/bitcell.gds
 
 BENCHES := benches/march.sp benches/march8.sp benches/power.sp benches/standby.sp benches/standby_settled.sp
@@ -39,13 +59,13 @@ MODEL_DECKS := benches/model_decoder.sp benches/model_column.sp
 
 benches: $(BENCHES) benches/leakage.sp $(MODEL_DECKS)
 
-$(BENCHES): scripts/gen_benches.py scripts/patterns.py
+$(BENCHES): scripts/gen_benches.py scripts/patterns.py | $(VENV)/installed
 	python3 scripts/gen_benches.py benches
 
-benches/leakage.sp: scripts/gen_leakage.py scripts/patterns.py
+benches/leakage.sp: scripts/gen_leakage.py scripts/patterns.py | $(VENV)/installed
 	python3 scripts/gen_leakage.py benches
 
-$(MODEL_DECKS): scripts/gen_model_decks.py scripts/patterns.py
+$(MODEL_DECKS): scripts/gen_model_decks.py scripts/patterns.py | $(VENV)/installed
 	python3 scripts/gen_model_decks.py benches
 
 test: all

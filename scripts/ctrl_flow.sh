@@ -2,7 +2,19 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}/ctrl_flow
+
+# --same-as FOLDER compares the routed netlist and SPEF with an earlier run's, the one that make
+# converted for the benches
+same_as=
+if [ "${1:-}" = --same-as ]; then
+    same_as=$(cd "$root" && realpath -m "${2:?--same-as needs a folder}")
+    shift 2
+fi
+if [ $# -gt 0 ]; then
+    work=$(realpath -m "$1")
+else
+    work=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}/ctrl_flow
+fi
 
 for tool in make openroad yosys klayout; do
     command -v "$tool" > /dev/null || { echo "ctrl_flow: $tool not found" >&2; exit 2; }
@@ -48,6 +60,17 @@ antenna=$(value antenna_violations report.log)
 # the detailed router's count after its last iteration
 route=$(grep -E "Number of violations = [0-9]+" "$logs/5_2_route.log" | tail -n 1 | sed -E 's/.*= ([0-9]+).*/\1/' || true)
 [[ $route =~ ^[0-9]+$ ]] || { echo "ctrl_flow: no violation count in 5_2_route.log" >&2; exit 1; }
+
+if [ -n "$same_as" ]; then
+    earlier=$same_as/results/sky130hd/sram_ctrl/base
+    differences=0
+    for file in 6_final.v 6_final.spef; do
+        [ -f "$earlier/$file" ] || { echo "ctrl_flow: no $file in $earlier" >&2; exit 1; }
+        count=$(diff <(grep -v '^\*DATE' "$earlier/$file") <(grep -v '^\*DATE' "$results/$file") | grep -c '^[<>]' || true)
+        differences=$((differences + count))
+    done
+    echo "netlist_differences = $differences"
+fi
 
 echo "route_violations = $route"
 echo "antenna_violations = $antenna"
