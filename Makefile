@@ -34,7 +34,7 @@ CTRL_RESULTS := $(CTRL_FLOW)/results/sky130hd/sram_ctrl/base
 
 ctrl: build/ctrl/sram_ctrl.sp
 
-build/ctrl/flow.txt: rtl/sram_ctrl.sv flow/ctrl/config.mk flow/ctrl/constraint.sdc flow/ctrl/report.tcl \
+build/ctrl/flow.txt: rtl/sram_ctrl.sv flow/ctrl/config.mk flow/ctrl/constraint.sdc flow/ctrl/clock_tree.tcl flow/ctrl/report.tcl \
 		scripts/ctrl_flow.sh
 	mkdir -p build/ctrl
 	bash scripts/ctrl_flow.sh $(CTRL_FLOW) > $@.part
@@ -54,7 +54,7 @@ layout: build/gds/sram_array.gds
 build/gds/sram_array.gds: scripts/draw_array.py scripts/gen_netlists.py | $(VENV)/installed
 	python3 $< $@ --cell-gds build/gds/bitcell.gds
 
-BENCHES := benches/march.sp benches/march8.sp benches/power.sp benches/standby.sp benches/standby_settled.sp
+BENCHES := benches/harness.sp benches/march.sp benches/march8.sp benches/power.sp benches/standby.sp benches/standby_settled.sp
 MODEL_DECKS := benches/model_decoder.sp benches/model_column.sp
 
 benches: $(BENCHES) benches/leakage.sp $(MODEL_DECKS)

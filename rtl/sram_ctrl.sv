@@ -27,10 +27,18 @@ module sram_ctrl (
         if (!rst_ok) wde <= 1'b0;
         else         wde <= cs & we;
 
-    // data register
-    always_ff @(posedge clk or negedge rst_ok)
-        if (!rst_ok)       din <= '0;
-        else if (cs && we) din <= d;
+    // data register, clocked in write cycles only
+    // Its clock is gated as wr_en is, so that read cycles clock neither the 16 flip-flops
+    // nor an enable multiplexer in front of each.
+    logic data_gate;
+    always_latch
+        if (!clk) data_gate = cs & we;
+    logic data_clk;
+    assign data_clk = clk & data_gate;
+
+    always_ff @(posedge data_clk or negedge rst_ok)
+        if (!rst_ok) din <= '0;
+        else         din <= d;
 
     // write enable is the clock-high phase of a write cycle, gated glitch-free
     logic wr_gate;

@@ -44,21 +44,30 @@ def array():
     return "\n".join(lines) + "\n"
 
 
-def top():
-    pins = " ".join(["CLK CS WE RST_N", names("A", 4), names("D", COLS), names("Q", COLS), "VDD VSS"])
-    lines = [HEADER, f".subckt sram16x16 {pins}"]
+# supply pin of each block in the second top, which the power bench splits by block
+BLOCK_SUPPLIES = {"decoder": "VDD_DECODER", "controller": "VDD_CTRL", "array": "VDD_ARRAY",
+                  "write": "VDD_WRITE", "read": "VDD_READ"}
+
+
+def top(name="sram16x16", split=False):
+    """The macro on one VDD, or with each block on its own supply pin."""
+    supply = {block: pin if split else "VDD" for block, pin in BLOCK_SUPPLIES.items()}
+    supply_pins = " ".join(BLOCK_SUPPLIES.values()) if split else "VDD"
+    pins = " ".join(["CLK CS WE RST_N", names("A", 4), names("D", COLS), names("Q", COLS), supply_pins, "VSS"])
+    lines = [HEADER, f".subckt {name} {pins}"]
 
     lines.append(f"xdec CLK {names('A', 4)} CS WE rdone_bus rst_ok wr_en rd_en {names('wwl', ROWS)} {names('rwl', ROWS)} rwlr "
-                 "VDD VSS row_decoder")
-    lines.append(f"xctrl CLK RST_N CS WE {names('D', COLS)} rst_ok wr_en wde {names('din', COLS)} VDD VSS sram_ctrl")
+                 f"{supply['decoder']} VSS row_decoder")
+    lines.append(f"xctrl CLK RST_N CS WE {names('D', COLS)} rst_ok wr_en wde {names('din', COLS)} "
+                 f"{supply['controller']} VSS sram_ctrl")
     lines.append(f"xarr {names('wwl', ROWS)} {names('rwl', ROWS)} rwlr {names('wbl', COLS)} {names('wblb', COLS)} "
-                 f"{names('rbl', COLS)} rrbl VDD VSS sram_array")
+                 f"{names('rbl', COLS)} rrbl {supply['array']} VSS sram_array")
     for col in range(COLS):
-        lines.append(f"xwd{col} din{col} wde wbl{col} wblb{col} VDD VSS write_driver")
+        lines.append(f"xwd{col} din{col} wde wbl{col} wblb{col} {supply['write']} VSS write_driver")
     for col in range(COLS):
-        lines.append(f"xrc{col} rbl{col} pre_n sae saeb Q{col} VDD VSS read_column")
-    lines.append("xrs rrbl pre_n rd_en rdone rdone_bus sae saeb VDD VSS replica_sense")
-    lines.append("xpre rd_en rwlr pre_n VDD VSS precharge_driver")
+        lines.append(f"xrc{col} rbl{col} pre_n sae saeb Q{col} {supply['read']} VSS read_column")
+    lines.append(f"xrs rrbl pre_n rd_en rdone rdone_bus sae saeb {supply['read']} VSS replica_sense")
+    lines.append(f"xpre rd_en rwlr pre_n {supply['read']} VSS precharge_driver")
 
     lines.append("* estimated wire loads outside the drawn array")
     for row in range(ROWS):
@@ -70,7 +79,7 @@ def top():
     for net in ("pre_n", "sae", "saeb", "wde", "rd_en", "rdone_bus"):
         lines.append(f"xw{net} {net} VSS column_bus_wire")
 
-    lines.append(".ends sram16x16")
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
@@ -79,7 +88,9 @@ def main():
     parser.add_argument("folder", nargs="?", default="spice")
     folder = Path(parser.parse_args().folder)
     (folder / "sram_array.sp").write_text(array())
-    (folder / "sram16x16.sp").write_text(top())
+    # the power bench's top: the same macro with a supply pin a block
+    split = top("sram16x16_blocks", split=True).replace(HEADER, "* one supply a block, for the power bench")
+    (folder / "sram16x16.sp").write_text(top() + split)
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ export SDC_FILE = $(CTRL_FLOW_DIR)constraint.sdc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(CTRL_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v35.lib
 export FAST_LIB_FILES = $(CTRL_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# the input holds in constraint.sdc leave this margin, so hold repair adds no delay cell on an input
 export HOLD_SLACK_MARGIN = 0.1
 
 export DIE_AREA = 0 0 80 80
@@ -21,10 +22,11 @@ export PLACE_DENSITY = 0.5
 
 export NUM_CORES ?= 2
 
-# 19 flip-flops and a latch need only the two H-tree levels that TritonCTS always builds, in clkbuf_16,
-# and no separate branch for the wr_en gate
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
-    -root_buf sky130_fd_sc_hd__clkbuf_16 -buf_list sky130_fd_sc_hd__clkbuf_16
+# TritonCTS always builds a root and a level of leaf buffers, three buffers for the seven sinks of
+# CLK and three more behind the data clock gate, so clock_tree.tcl places one clkbuf_4 before
+# CTS and has TritonCTS skip every clock net
+export PRE_CTS_TCL = $(CTRL_FLOW_DIR)clock_tree.tcl
+export CTS_ARGS = -no_insertion_delay
 
 # the outputs drive blocks a few micrometres away, and a port buffer adds 0.5 ns to the
 # enable levels at the slow corner

@@ -13,7 +13,11 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n cs we
 set_load 0.02 [all_outputs]
 
 set_input_delay -clock clk -max 4.0 [get_ports {cs we d[*]}]
-set_input_delay -clock clk -min 0.0 [get_ports {cs we d[*]}]
+
+# The input holds are the datasheet's. They cover the clock buffer at both corners, and for D
+# also the data clock gate, so that no delay cell is needed on an input.
+set_input_delay -clock clk -min 0.7 [get_ports {cs we}]
+set_input_delay -clock clk -min 2.2 [get_ports {d[*]}]
 
 # wr_en must have settled when the dummy row's valid rises, 2.2 ns after CLK at ss, -40 C,
 # 1.35 V, ahead of the write delay

@@ -187,3 +187,45 @@ The setup of WE is 2.60 ns at ss, -40 C, 1.35 V against 1.28 ns at tt, and CS fo
 ## Standby bench at a few nanoamperes
 
 The standby bench gives no figure when its two averaging windows differ by more than 5 %. At 1.98 V the runs at tt, -40 C (8.82 nA, then 8.30 nA) and at ff, 27 C (12.5 nA, then 10.1 nA) drifted by more than that within the 500 ns transient, so the datasheet's standby curve has no point there. The rows of the specification are at 125 C, where the windows agree. The datasheet's standby points now come from their own deck, benches/standby_settled.sp, which averages from 20 us to 30 us and from 30 us to 50 us with a 50 ns step cap. An intermediate deck with windows from 2 us to 5 us still drifted at ff, 27 C (9.93 nA then 9.43 nA); at 20 us every point of the curve settled within 5 %.
+
+## Supply current of the routed controller
+
+The first routed controller (three clkbuf_16, 36 dlygate4sd3_1 hold buffers, mux2_4 and mux2_2 in front of the data flip-flops) put the macro at 173.4 uA at tt, 1.8 V, 27 C, with the flow's wire capacitance, against the specification's 150 uA. The power bench now simulates sram16x16_blocks, the same macro with one supply pin for each block, each driven by its own source in the deck, and prints every block's average current beside their sum (i_supply_ua). A first attempt with 0 V sources in series with each block's supply inside sram16x16 had stopped the bench with a time step too small.
+
+The controller's share was split further in a trial deck, outside the project, that put each group of its cells on a supply of its own. Figures are the average over the four writes and four reads of the bench, in uA, with the extracted array.
+
+| Supply | First routed controller | Final controller |
+|---|---|---|
+| row decoder | 33.4 | 33.5 |
+| controller | 55.3 | 22.1 |
+| array | 3.9 | 3.9 |
+| write drivers | 34.9 | 34.9 |
+| read columns, replica sense and precharge driver | 46.0 | 45.8 |
+| macro | 173.4 | 140.2 |
+
+| Controller cells | First routed controller | Final controller |
+|---|---|---|
+| clock buffers, and the data clock gate | 18.3 | 4.8 |
+| hold buffers | 8.1 | 0.5 |
+| data multiplexers and the NAND on their selects | 9.3 | none |
+| data flip-flops | 13.3 | 9.5 |
+| the rest (command, reset and write-gate cells) | 6.2 | 7.3 |
+
+The budget of 4.0 pJ a cycle (110 uA) was short by about 30 uA in the periphery, not in the controller. At 1.8 V and 20 ns, 1 uA is 0.036 pJ a cycle. The row decoder takes 1.21 pJ a cycle against 0.5 pJ for decoder, word lines and enables. The write drivers and the array take 1.40 pJ against 0.65 pJ, because each write's bitlines are restored at the next edge, so the drivers draw 28.0 uA in write cycles and 41.8 uA in the read cycles that follow. The read side takes 1.65 pJ against 0.95 pJ for reads and outputs, almost all of it in read cycles (87.5 uA against 4.1 uA). Each of the three is about 0.7 pJ over its line, and the controller, at 0.79 pJ against its 1.9 pJ, hid half of it. With the 118 uA that these runs give for the rest of the macro, the synthesised controller of the CI run (140 uA in all) drew about 22 uA as well.
+
+The routed controller's 33 uA over the synthesised one was its clock tree (18.3 uA), its hold buffers (8.1 uA) and the flow's wire capacitance (an earlier run of the same netlist without it gave 167.3 uA). Each change below was run through the flow and the power bench at tt, 1.8 V.
+
+| Controller | Delay cells | Clock buffers | Setup slack | Hold slack | Macro | Controller |
+|---|---|---|---|---|---|---|
+| first routed | 36 | 3 clkbuf_16 | 0.26 ns | 0.11 ns | 173.4 uA | 55.3 uA |
+| inputs held 1.6 ns in the constraints | 1 | 3 clkbuf_16 | 0.27 ns | 0.11 ns | 165.0 uA | 46.9 uA |
+| the same, TritonCTS in clkbuf_2 | 1 | 2 clkbuf_2, 2 clkbuf_8 | 0.22 ns | 0.11 ns | 159.1 uA | 40.5 uA |
+| data register clocked on writes, one clkbuf_8, wr_en's gate in and2_1 | 2 | 1 clkbuf_8 | 0.42 ns | 0.11 ns | 141.2 uA | 22.5 uA |
+| the same with one clkbuf_4 | 2 | 1 clkbuf_4 | 0.29 ns | 0.11 ns | 139.2 uA | 21.4 uA |
+| final: one clkbuf_4, both clock gates in and2_4 | 2 | 1 clkbuf_4 | 0.28 ns | 0.11 ns | 140.2 uA | 22.1 uA |
+
+TritonCTS builds one level of leaf buffers below its root buffer whatever its arguments, and the gated data clock got a root and two leaves of its own (six clkbuf_16, 2.6 ns of latency at ss_n40C_1v35, din 0.49 ns late). flow/ctrl/clock_tree.tcl therefore runs before CTS: it places one clkbuf_4 on CLK for the seven sinks that remain, sizes the two clock gates, which repair leaves alone as clock nets, and has TritonCTS skip the clock nets. With the data clock gate in and2_1 the data clock came 2.36 ns after CLK at ss_n40C_1v35 and din was 1.16 ns late; in and2_4 it comes at 1.54 ns. The wr_en gate in and2_1 gave wr_en a 0.94 ns edge at that corner, so it is kept in and2_4 as before (0.34 ns).
+
+The inputs are now held in the flow's constraints by the datasheet's own hold: 0.7 ns for CS and WE, which covers the clock buffer (0.57 ns at ss_n40C_1v35), and 2.2 ns for D, which also covers the data clock gate. The hold repair after global routing estimates the data clock slower than the final layout does, and at 2.0 ns for D it still inserted 12 delay cells. In the final layout D's hold slack is 0.52 ns at the slow corner. The two delay cells left are on rst_ok, for its 0.3 ns hold at the decoder, and on the data clock gate's enable, for the gating check at CLK falling.
+
+The cost is in the data timing at the slow corner. At ss_n40C_1v35 din reaches its port 3.89 ns after CLK against 3.24 ns before, within the 4.3 ns that the write driver allows ahead of WWL, and the worst setup slack is 0.28 ns on din. wr_en comes 1.33 ns after CLK against 1.84 ns. The 8-cycle march on this controller at ss, -40 C, 1.35 V read 64 of 64 bits (access 7.61 ns).
