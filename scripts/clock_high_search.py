@@ -20,7 +20,8 @@ from pathlib import Path
 
 import numpy as np
 
-from timing_search import EDGE, SearchError, crossings, pwl, read_table
+from timing_search import (CONTROLLER_PORTS, EDGE, SearchError, check_ports, controller_line, crossings,
+                           pwl, read_table)
 
 CYCLE = 15e-9
 RESTORE_HIGH = 9e-9
@@ -92,8 +93,8 @@ def deck(widths, header, netlist, vdd, data_file):
         "xbidle low_in 0 0 vbench vbench wwl_idle sky130_fd_sc_hd__buf_2",
         "",
         "* controller and decoder, address 0, CS and WE high",
-        "xctrl clk rst_n high high " + " ".join("d_even" if bit % 2 == 0 else "d_odd" for bit in range(BITS))
-        + " rst_ok wr_en wde " + " ".join(f"din{bit}" for bit in range(BITS)) + " vdd 0 sram_ctrl",
+        controller_line({**{port: port for port in CONTROLLER_PORTS}, "cs": "high", "we": "high", "vss": "0",
+                         **{f"d{bit}": "d_even" if bit % 2 == 0 else "d_odd" for bit in range(BITS)}}),
         "xdec clk low low low low high high low rst_ok wr_en rd_en " + " ".join(f"wwl{row}" for row in range(16)) + " "
         + " ".join(f"rwl{row}" for row in range(16)) + " rwlr vdd 0 row_decoder",
         "xpre rd_en rwlr pre_n vdd 0 precharge_driver",
@@ -186,6 +187,7 @@ def main():
         return 1
     root = Path.cwd()
     try:
+        check_ports(netlist)
         failing, passing = BRACKET
         passing_pin = None
         for step in range(RUNS):

@@ -58,7 +58,16 @@ OUTPUTS = {
     "address_qn": "v(address_qn)",
     "sync": "v(xctrl.{sync})",
 }
-SYNC_FLOP = re.compile(r"^x\S+ clk vdd rst_n vss vss vdd vdd (\S+) sky130_fd_sc_hd__dfrtp_1$")
+
+# the controller's ports in the RTL's order, which every positional sram_ctrl instance follows
+CONTROLLER_PORTS = ["clk", "rst_n", "cs", "we", *[f"d{bit}" for bit in range(16)], "rst_ok", "wr_en", "wde",
+                    *[f"din{bit}" for bit in range(16)], "vdd", "vss"]
+
+# kit cells by role, any drive strength
+RESET_FLOP = re.compile(r"sky130_fd_sc_hd__dfrtp_\d+$")
+TIE = re.compile(r"sky130_fd_sc_hd__conb_\d+$")
+PASS_THROUGH = re.compile(r"sky130_fd_sc_hd__(buf|bufbuf|clkbuf|clkdlybuf4s\d+|dlygate4sd\d|dlymetal6s\d+s)_\d+$")
+OUTPUT_PINS = {"x", "y", "q", "q_n", "hi", "lo", "gclk"}
 
 
 class SearchError(Exception):
@@ -205,8 +214,8 @@ def deck(searches, offsets, header, netlist, vdd, data_file, sync):
         "xbhigh high_in 0 0 vbench vbench high sky130_fd_sc_hd__buf_2",
         "",
         "* controller",
-        "xctrl clk rst_n cs we d0 " + " ".join(["low"] * 15) + " rst_ok wr_en wde "
-        + " ".join(f"din{bit}" for bit in range(16)) + " vdd 0 sram_ctrl",
+        controller_line({**{port: port for port in CONTROLLER_PORTS}, "vss": "0",
+                         **{f"d{bit}": "low" for bit in range(1, 16)}}),
         "",
         "* controller loads: 16 write drivers, the enable gates and the precharge driver",
     ]
@@ -246,20 +255,111 @@ def deck(searches, offsets, header, netlist, vdd, data_file, sync):
     return "\n".join(lines) + "\n"
 
 
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    pins: dict
+
+
+def subcircuits(netlist):
+    """Port names and instance lines of every subcircuit in a SPICE file, in lower case."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise SearchError(f"{path}: no such file")
+    lines = []
+    for line in path.read_text().lower().splitlines():
+        line = line.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    cells, name = {}, None
+    for line in lines:
+        # parameters (w=1, wn=0.42) are neither ports nor nodes
+        words = [word for word in line.split() if "=" not in word]
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            name = words[1]
+            # a cell may come twice (the controller's own kit cells and the bench's), alike
+            if name in cells and cells[name][0] != words[2:]:
+                raise SearchError(f"{netlist}: {name} is defined twice with different pins")
+            cells[name] = (words[2:], [])
+        elif words[0] == ".ends":
+            name = None
+        elif name and words[0].startswith("x"):
+            cells[name][1].append(words)
+    return cells
+
+
+def controller_instances(netlist):
+    """Ports of sram_ctrl and its instances, each pin named as in the instance's own subcircuit."""
+    cells = subcircuits(netlist)
+    if "sram_ctrl" not in cells:
+        raise SearchError(f"{netlist}: no subcircuit sram_ctrl")
+    ports, lines = cells["sram_ctrl"]
+    instances = []
+    for words in lines:
+        name, nodes, cell = words[0], words[1:-1], words[-1]
+        if cell not in cells:
+            raise SearchError(f"{netlist}: {name} in sram_ctrl is a {cell}, which the file does not define")
+        pins = cells[cell][0]
+        if len(pins) != len(nodes):
+            raise SearchError(f"{netlist}: {name} has {len(nodes)} nodes, and {cell} has {len(pins)} pins")
+        instances.append(Instance(name, cell, dict(zip(pins, nodes))))
+    return ports, instances
+
+
+def check_ports(netlist):
+    """Fail unless sram_ctrl's ports are in the RTL's order, which the decks' instances follow."""
+    ports, _ = controller_instances(netlist)
+    if ports != CONTROLLER_PORTS:
+        raise SearchError(f"{netlist}: sram_ctrl's ports are {' '.join(ports)}, not the RTL's order")
+
+
+def controller_line(nets):
+    """The sram_ctrl instance, with nets given by port name."""
+    if set(nets) != set(CONTROLLER_PORTS):
+        raise SearchError(f"controller nets given for {sorted(set(nets) ^ set(CONTROLLER_PORTS))}, "
+                          "which are not exactly its ports")
+    return "xctrl " + " ".join(nets[port] for port in CONTROLLER_PORTS) + " sram_ctrl"
+
+
+def from_port(net, port, drivers):
+    """True when net is port, or is driven from it through non-inverting buffers and delay cells."""
+    seen = set()
+    while net != port:
+        driver = drivers.get(net, [])
+        if len(driver) != 1 or net in seen:
+            return False
+        seen.add(net)
+        if not PASS_THROUGH.match(driver[0].cell) or "a" not in driver[0].pins:
+            return False
+        net = driver[0].pins["a"]
+    return True
+
+
 def sync_net(netlist):
-    """Output of the reset synchroniser's first flip-flop (D at vdd, reset by rst_n), named by synthesis."""
-    inside, found = False, []
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", "sram_ctrl"]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            break
-        elif inside and (match := SYNC_FLOP.match(line.strip())):
-            found.append(match[1])
+    """Output of the reset synchroniser's first flip-flop: a dfrtp with D held high and RESET_B from rst_n."""
+    ports, instances = controller_instances(netlist)
+    if "rst_n" not in ports:
+        raise SearchError(f"{netlist}: sram_ctrl has no port rst_n")
+    drivers = {}
+    for instance in instances:
+        for pin, net in instance.pins.items():
+            if pin in OUTPUT_PINS:
+                drivers.setdefault(net, []).append(instance)
+    ties = {instance.pins["hi"] for instance in instances if TIE.match(instance.cell) and "hi" in instance.pins}
+    found = [instance for instance in instances
+             if RESET_FLOP.match(instance.cell)
+             and instance.pins.get("d") in ties | {instance.pins.get("vpwr")}
+             and from_port(instance.pins.get("reset_b"), "rst_n", drivers)]
     if len(found) != 1:
-        raise SearchError(f"{netlist}: {len(found)} flip-flops with D at vdd reset by rst_n in sram_ctrl")
-    return found[0]
+        names = ", ".join(instance.name for instance in found) or "none"
+        raise SearchError(f"{netlist}: {len(found)} dfrtp flip-flops in sram_ctrl have D held high "
+                          f"and RESET_B from rst_n ({names}); exactly one is needed")
+    return found[0].pins["q"]
 
 
 def probes(sync):
@@ -344,6 +444,7 @@ def run(searches, offsets, folder, step):
     vdd = float(os.environ["SIGNOFF_VDD"])
     data = f"timing_{step}.dat"
     path = folder / f"timing_{step}.sp"
+    check_ports(netlist)
     sync = sync_net(netlist)
     path.write_text(deck(searches, offsets, header, netlist, vdd, data, sync))
     with open(folder / f"timing_{step}.log", "w") as log:

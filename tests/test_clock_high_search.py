@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import clock_high_search as ch  # noqa: E402
+import ctrl_netlist  # noqa: E402
 from timing_search import SearchError  # noqa: E402
 
 VDD = 1.35
@@ -74,3 +75,15 @@ def test_garbled_waves_fail(tmp_path):
     path.write_text("time v(clk)\n0 0\n")
     with pytest.raises(SearchError):
         ch.read_waves(path)
+
+
+def test_deck_connects_every_controller_port_by_name():
+    text, _, _ = ch.deck([1 * NS, 2 * NS], "header.spice", "cells.spice", VDD, "clock_high.dat")
+    lines = [line.split() for line in text.splitlines() if line.split()[-1:] == ["sram_ctrl"]]
+    assert len(lines) == 1
+    bits = ctrl_netlist.rtl_ports((ROOT / "rtl" / "sram_ctrl.sv").read_text(), "sram_ctrl")
+    ports = [name if bit is None else f"{name}{bit}" for name, bit, _ in bits] + ["vdd", "vss"]
+    expected = {port: port for port in ports}
+    expected.update({f"d{bit}": "d_even" if bit % 2 == 0 else "d_odd" for bit in range(16)},
+                    cs="high", we="high", vss="0")
+    assert dict(zip(ports, lines[0][1:-1], strict=True)) == expected

@@ -5,6 +5,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import ctrl_netlist  # noqa: E402
+
 SCRIPT = ROOT / "scripts" / "gen_model_decks.py"
 DECKS = ["model_decoder.sp", "model_column.sp"]
 
@@ -28,3 +31,21 @@ def test_missing_folder_fails(tmp_path):
     result = generate(tmp_path / "missing")
     assert result.returncode != 0
     assert not (tmp_path / "missing").exists()
+
+
+def test_controller_instances_follow_the_rtls_port_order():
+    bits = ctrl_netlist.rtl_ports((ROOT / "rtl" / "sram_ctrl.sv").read_text(), "sram_ctrl")
+    ports = [name if bit is None else f"{name}{bit}" for name, bit, _ in bits] + ["vdd", "vss"]
+    found = []
+    for name in DECKS:
+        lines = []
+        for line in (ROOT / "benches" / name).read_text().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += line[1:]
+            else:
+                lines.append(line)
+        found += [line.split() for line in lines if line.split()[-1:] == ["sram_ctrl"]]
+    assert len(found) == 1
+    expected = {port: port for port in ports}
+    expected.update({f"d{bit}": "0" for bit in range(16)}, vss="0")
+    assert dict(zip(ports, found[0][1:-1], strict=True)) == expected

@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+import ctrl_netlist  # noqa: E402
 import timing_search as ts  # noqa: E402
 from timing_search import SearchError  # noqa: E402
 
@@ -176,28 +177,102 @@ def test_garbled_waves_fail(tmp_path):
         ts.read_waves(path, "n67")
 
 
-CONTROLLER = """.subckt sram_ctrl clk rst_n cs we vdd vss
-x40 clk n44 n45 vss vss vdd vdd wde sky130_fd_sc_hd__dfrtp_1
-x41 clk vdd rst_n vss vss vdd vdd n65 sky130_fd_sc_hd__dfrtp_1
-x42 clk n65 rst_n vss vss vdd vdd n45 sky130_fd_sc_hd__dfrtp_1
-.ends sram_ctrl
-.subckt other clk rst_n vdd vss
-x1 clk vdd rst_n vss vss vdd vdd n9 sky130_fd_sc_hd__dfrtp_1
-.ends other
-"""
+CASE = ROOT / "tests" / "cases" / "routed_ctrl.sp"
 
 
-def test_sync_flop_found_by_its_connections(tmp_path):
+def rtl_order():
+    bits = ctrl_netlist.rtl_ports((ROOT / "rtl" / "sram_ctrl.sv").read_text(), "sram_ctrl")
+    return [name if bit is None else f"{name}{bit}" for name, bit, _ in bits] + ["vdd", "vss"]
+
+
+def variant(tmp_path, *changes):
+    text = CASE.read_text()
+    for old, new in zip(changes[0::2], changes[1::2]):
+        assert old in text
+        text = text.replace(old, new)
     path = tmp_path / "cells.spice"
-    path.write_text(CONTROLLER)
-    assert ts.sync_net(path) == "n65"
+    path.write_text(text)
+    return path
 
 
-def test_missing_or_doubled_sync_flop_fails(tmp_path):
+def test_sync_flop_found_by_what_it_connects_to():
+    assert ts.sync_net(CASE) == "first_stage"
+
+
+def test_sync_flop_found_only_with_the_files_pin_order(tmp_path):
+    path = variant(tmp_path, "dfrtp_1 CLK D RESET_B", "dfrtp_1 CLK RESET_B D")
+    with pytest.raises(SearchError, match="0 dfrtp"):
+        ts.sync_net(path)
+
+
+def test_no_sync_flop_fails(tmp_path):
+    path = variant(tmp_path, "XAlpha clk_tree tie_high", "XAlpha clk_tree tie_low")
+    with pytest.raises(SearchError, match="0 dfrtp"):
+        ts.sync_net(path)
+
+
+def test_two_sync_flops_fail(tmp_path):
+    path = variant(tmp_path, "tie_high rst_ok vss", "tie_high rst_n_late vss")
+    with pytest.raises(SearchError, match="2 dfrtp.*xalpha, xgamma"):
+        ts.sync_net(path)
+
+
+def test_inverter_on_the_reset_path_excludes_a_flop(tmp_path):
+    path = variant(tmp_path, "XAlpha clk_tree tie_high", "XAlpha clk_tree tie_low",
+                   "rst_n_low sky130_fd_sc_hd__inv_1", "rst_n_low sky130_fd_sc_hd__buf_2")
+    assert ts.sync_net(path) == "spare_one"
+
+
+@pytest.mark.parametrize("old, new", [
+    (".subckt sky130_fd_sc_hd__dlygate4sd3_1 A VGND VNB VPB VPWR X", ".subckt unused A VGND VNB VPB VPWR X"),
+    ("rst_n_late sky130_fd_sc_hd__dlygate4sd3_1", "sky130_fd_sc_hd__dlygate4sd3_1"),
+    (".subckt sram_ctrl", ".subckt sram_control"),
+    (".ends sky130_fd_sc_hd__inv_1",
+     ".ends sky130_fd_sc_hd__inv_1\n.subckt sky130_fd_sc_hd__inv_1 Y A VGND VNB VPB VPWR\n.ends"),
+])
+def test_garbled_controller_fails(tmp_path, old, new):
+    with pytest.raises(SearchError):
+        ts.sync_net(variant(tmp_path, old, new))
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(SearchError):
+        ts.sync_net(tmp_path / "none.spice")
+
+
+def test_controller_ports_are_the_rtls():
+    assert ts.CONTROLLER_PORTS == rtl_order()
+
+
+def test_netlist_ports_out_of_the_rtls_order_fail(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text(CONTROLLER.replace("x41 clk vdd", "x41 clk n44"))
+    ports = rtl_order()
+    path.write_text(f".subckt sram_ctrl {' '.join(ports)}\n.ends sram_ctrl\n")
+    ts.check_ports(path)
+    # the flow's own order, one-bit ports before the buses
+    flow_order = ports[:4] + ports[20:23] + ports[4:20] + ports[23:]
+    path.write_text(f".subckt sram_ctrl {' '.join(flow_order)}\n.ends sram_ctrl\n")
     with pytest.raises(SearchError):
-        ts.sync_net(path)
-    path.write_text(CONTROLLER.replace("x42 clk n65", "x42 clk vdd"))
+        ts.check_ports(path)
+
+
+def test_deck_connects_every_controller_port_by_name():
+    searches = ts.command_searches()
+    text = ts.deck(searches, [search.low for search in searches], "header.spice", "cells.spice", VDD,
+                   "timing.dat", "first_stage")
+    lines = [line.split() for line in text.splitlines() if line.split()[-1:] == ["sram_ctrl"]]
+    assert len(lines) == 1
+    nets = dict(zip(rtl_order(), lines[0][1:-1], strict=True))
+    expected = {port: port for port in rtl_order()}
+    expected.update({f"d{bit}": "low" for bit in range(1, 16)}, vss="0")
+    assert nets == expected
+
+
+def test_controller_line_needs_every_port_once():
+    nets = {port: port for port in ts.CONTROLLER_PORTS}
+    assert ts.controller_line(nets).split()[1:-1] == ts.CONTROLLER_PORTS
     with pytest.raises(SearchError):
-        ts.sync_net(path)
+        ts.controller_line({**nets, "d16": "low"})
+    del nets["wde"]
+    with pytest.raises(SearchError):
+        ts.controller_line(nets)
