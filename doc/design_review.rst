@@ -199,3 +199,38 @@ The read enable moved from the controller into the row decoder (read_flop), a wr
      - ``row_decoder_reset_wwl`` at every corner: no write word line above 200 mV from 1.5 ns after rst_ok falls in a write's clock-high phase.
 
 The review also worked through, and found sound: the read flip-flop's logic and its clear in both clock phases, with no floating node or charge sharing; reads ignored on the first two edges after RST_N rises at ss, -40 C, 1.35 V and ff, -40 C, 1.98 V; a sae pulse of 1.95 ns at ss, -40 C, 1.35 V and 0.70 ns at tt, 1.8 V; the lead of rd_en over valid and of precharge over RWL; channel lengths of the new pFETs that are off in standby; and the port lists of every bench, script and model deck. It noted that the 0.3 ns hold requirement on rst_ok in the flow's constraints fits the fast corner only, and that the real requirement at ss, -40 C, 1.35 V (about 1.2 ns) is met by the path's own delay without a check in the flow.
+
+Fifth review
+------------
+
+A reading of the landed macro against the macro as it would be built, with the flow's routed controller converted and put in the power bench, and a newcomer's run of the README's two commands on a clean clone. Four cases concern the controller and the way the project is run and are fixed here. The other cases of the same readings (U2 to U4, V2 and V3) are not fixed yet and are not in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - Supply current at tt, 1.8 V, 50 MHz: every whole-macro bench simulated the controller as Yosys synthesised it, with no clock tree and no hold buffers, while the flow signed off a netlist with three clkbuf_16 and 36 dlygate4sd3_1. Put in the power bench, the routed netlist drew 167.3 uA without its wire capacitance and 173.4 uA with it, against 150 uA. The datasheet's setup and hold came from the unrouted netlist.
+     - serious
+     - The controller's SPICE view is the flow's routed netlist with the SPEF's wire capacitance of each net, built by make, and every whole-macro bench, model deck and timing search simulates it. One clkbuf_4 drives CLK, the data register is clocked only in write cycles through a latch clock gate, and the inputs' hold in the flow's constraints is the datasheet's, so no delay cell sits on an input (doc/design_notes.md, "Supply current of the routed controller").
+     - ``supply_current`` on the routed controller, with the power bench printing each block's share; tests/test_ctrl_netlist.py, which checks that the simulated controller holds every instance of the routed netlist; ``ctrl_netlist_same``, which reruns the flow in CI and counts the lines that differ from the netlist the benches simulate; the datasheet's setup and hold tables from ``make timing-table``.
+   * - U5
+     - A newcomer on a clean clone with the system Python: ``make check``, the README's test command, stopped at once with "No module named pytest", because only .ci/run installed the Python packages.
+     - minor
+     - make builds the project's own venv (build/venv) when it is missing and puts it first on the path of every rule, and .ci/run only installs the system packages and calls ``make check``.
+     - .ci/run on a clean clone with an empty HOME, which runs ``make check`` alone.
+   * - V1
+     - The routed netlist dropped into the benches: the flow writes one-bit ports first and buses last, and every sram_ctrl instance is positional, so a copied port order would wire D0 to D15 onto the outputs without an error. The timing search found the synchroniser's flip-flop by its literal pins, which the routed netlist does not have.
+     - serious
+     - scripts/ctrl_netlist.py writes the RTL's port order, read from rtl/sram_ctrl.sv, and refuses a port that the two do not share. The timing searches find the flip-flop by its connections (D held high by the supply or a tie cell, RESET_B from rst_n through buffers) and check the controller's port order before each run.
+     - tests/test_ctrl_netlist.py (port order of a small case and of the built controller, the macro's instance) and tests/test_timing_search.py (the finder on a routed-style netlist with decoys, none and two candidates).
+   * - V5
+     - Supply-current levers against their aim: a routed clock tree charges from VDD what the bench charged before, clocking the data register only on writes saves about 10 uA, and the power bench had one supply, so it could not say where the current went. About 30 uA of the baseline lay beyond the 110 uA budget, unexplained.
+     - serious
+     - The power bench gives each block its own supply. The 30 uA is in the periphery, about 0.7 pJ a cycle over each of the decoder, write and read lines, while the controller's line had been set 1.1 pJ too high. The clock tree is one buffer, and the data clock gate fits the write's data timing with it (din 3.89 ns after CLK at ss_n40C_1v35 against 4.3 ns).
+     - ``supply_current`` with its split printed; ``ctrl_setup_slack`` and ``ctrl_hold_slack``.

@@ -4,7 +4,7 @@ sram16x16 is a synchronous SRAM hard macro of 16 words by 16 bits with one read/
 
 The datasheet is doc/datasheet.md.
 
-Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8. The controller is SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells and simulated at transistor level from the kit's cell netlists; it is also placed and routed by the kit's stock OpenROAD flow (scripts/ctrl_flow.sh, flow/ctrl/) and tested in Icarus by a cocotb bench around the real-number model rtl/sram16x16_model.sv, whose delays are fitted at each corner from block simulations by the model bench (scripts/model_bench.py). The array with its replica column is drawn by a klayout.db script, checked in Magic, KLayout and netgen, and every whole-macro bench simulates it from its extraction. The other blocks are not drawn yet and carry estimated wire loads (spice/wires.sp). The read enable (rd_en) comes from a custom flip-flop in the row decoder, on the address flip-flops' clock buffer, and the replica's rdone clears it to end the read. Precharge is released by precharge_driver, a NOR of rd_en and RWLR with a sized bus driver, so that it is off before any read word line rises.
+Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8. The controller is SystemVerilog, placed and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/ctrl/), and every bench simulates that routed netlist, with the wire capacitance of each net from the flow's SPEF, from the kit's cell netlists. The array with its replica column is drawn by a klayout.db script, checked in Magic, KLayout and netgen, and every whole-macro bench simulates it from its extraction. The other blocks are not drawn yet and carry estimated wire loads (spice/wires.sp). A real-number model (rtl/sram16x16_model.sv), whose delays are fitted at each corner from block simulations, runs the controller's RTL in a cocotb bench.
 
 ```
  CLK  A[3:0] CS WE          RST_N D[15:0]
@@ -23,7 +23,7 @@ Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8
      | (SV, hd cells) |    |                 | x16          | | x16    | | precharge,    |
      | CS/WE/D regs,  |    |                 +--------------+ |        | | keeper, inv,  |
      | reset sync,    |    |  rd_en, RWLR -> precharge_driver -pre_n-> | | sae buffer    |
-     | write gate     |    |                                  | latch<-+-+ sae, saeb     |
+     | clock gates    |    |                                  | latch<-+-+ sae, saeb     |
      +----------------+    |                                  +---+----+ +-------+-------+
                            +--------------------------------------|--------------+ rdone
                                                                   v Q[15:0]
