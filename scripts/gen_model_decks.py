@@ -23,8 +23,10 @@ vbench vbench 0 {vdd}
 * Two short clock pulses release the reset synchroniser, then row 15 is read at 10 ns
 * and row 0 at 30 ns, so every address bit changes before each read, and row 0 is
 * written at 50 ns. rdone stands in for the replica late in each read, only to end it.
-vclk in_clk 0 pwl(0 0 2n 0 2.1n {vdd} 4n {vdd} 4.1n 0 6n 0 6.1n {vdd} 8n {vdd} 8.1n 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0)
-vrst_n in_rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
+* The second pulse comes 6 ns before the first read, because at sf, -40 C, 1.35 V rst_ok
+* rises about 3.8 ns after it and the read flip-flop's clear needs about 1 ns of recovery.
+vclk in_clk 0 pwl(0 0 1n 0 1.1n {vdd} 2.5n {vdd} 2.6n 0 4n 0 4.1n {vdd} 5.5n {vdd} 5.6n 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0)
+vrst_n in_rst_n 0 pwl(0 0 0.5n 0 0.6n {vdd})
 vcs in_cs 0 pwl(0 0 8n 0 8.1n {vdd} 60n {vdd} 60.1n 0)
 vwe in_we 0 pwl(0 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0)
 va in_a 0 pwl(0 0 8n 0 8.1n {vdd} 20n {vdd} 20.1n 0)

@@ -22,7 +22,8 @@ set ngbehavior=hsa
 """
 
 # clock: two short pulses release the reset synchroniser, then reads at 10 ns and 30 ns
-CLOCK_EDGES_NS = [(2, 1), (4, 0), (6, 1), (8, 0), (10, 1), (20, 0), (30, 1), (40, 0)]
+# the synchroniser's second edge 6 ns before the first read, as in the decoder deck
+CLOCK_EDGES_NS = [(1, 1), (2.5, 0), (4, 1), (5.5, 0), (10, 1), (20, 0), (30, 1), (40, 0)]
 READ_EDGES_NS = (10, 30)
 ADDRESS_CHANGE_NS = (8, 20)
 END_NS = 42
@@ -59,7 +60,7 @@ def macro_deck(environment):
     rows = [patterns.checkerboard(row) for row in READ_ROWS]
     clock = [(0.0, 0)] + [(float(time), level) for time, level in CLOCK_EDGES_NS]
     deck.append(pwl("clk", "in_clk", clock, END_NS))
-    deck.append(pwl("rst_n", "in_rst_n", [(0.0, 0), (1.0, 1)], END_NS))
+    deck.append(pwl("rst_n", "in_rst_n", [(0.0, 0), (0.5, 1)], END_NS))
     deck.append(pwl("cs", "in_cs", [(0.0, 0), (float(ADDRESS_CHANGE_NS[0]), 1)], END_NS))
     deck.append("vwe in_we 0 0")
     for bit in range(4):
