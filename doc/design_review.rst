@@ -234,3 +234,35 @@ A reading of the landed macro against the macro as it would be built, with the f
      - serious
      - The power bench gives each block its own supply. The 30 uA is in the periphery, about 0.7 pJ a cycle over each of the decoder, write and read lines, while the controller's line had been set 1.1 pJ too high. The clock tree is one buffer, and the data clock gate fits the write's data timing with it (din 3.89 ns after CLK at ss_n40C_1v35 against 4.3 ns).
      - ``supply_current`` with its split printed; ``ctrl_setup_slack`` and ``ctrl_hold_slack``.
+
+Sixth review
+------------
+
+The routed controller, its clock gates, its flow constraints and the converter were read by a reviewer who had no part in them, with 13 block decks of the routed controller, the row decoder, the 16 write drivers and one bit cell, each case compared with the synthesised controller of the release before. It found three cases. None is fixed yet; each is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - RST_N falling in a write's clock-high phase at ff, 125 C, 1.98 V, 0.71 ns after CLK, with a stored 1 rewritten as 1: rst_ok passes the hold repair's delay cell and a buffer and falls 0.58 ns after RST_N, WWL has already risen, din is cleared before wde falls, and the write driver pulls the bitline low while WWL is still high, so the cell flips to 0. The synthesised controller kept the bit there (rst_ok 0.25 ns after RST_N), but both controllers flip it with RST_N 1.2 ns after CLK. At sf, -40 C, 1.35 V wde fell 1.35 ns before WWL (R1); the nominal cell held. The datasheet had promised that reset keeps the stored words.
+     - serious
+     - Not made. The hold delay belongs on rst_ok's release alone, and WWL must fall before din and wde are cleared, or RST_N must not fall in a write's clock-high phase. The datasheet now says that a word being written when RST_N falls can be lost.
+     - Not built: a deck of the controller, the decoder and one row that rewrites a word while RST_N steps through the clock-high phase, with mismatch at ff_hot, sf_cold and fs_hot. row_decoder_reset_wwl drives rst_ok directly and cannot see it.
+   * - G2
+     - A read followed by a write at sf, -40 C, 1.35 V with CLK low cut short: hold repair put a dlygate4sd3_1 (1.94 ns there) between the data clock gate's latch and its AND gate, so the data clock comes late by as much as the low phase falls short of about 3.2 ns. With CLK low of 1.29 ns (a 20 ns read cycle with 18.5 ns high, which the datasheet allowed) the write stored 0 for 1; 1.79 ns and longer wrote right. The same cell sets the 3.04 ns setup of CS at that corner. The synthesised controller wrote right in all four cases.
+     - moderate
+     - Not made. The delay cell goes (the kit's clock-gate cell, or no repair on that net), and the minimum CLK low of a write after a read and after a deselect is searched and published.
+     - Not built: a timing-search case of a write after a read with CLK low stepped down and D changing at its hold.
+   * - G3
+     - The converter given a routed netlist with an assign statement dropped it without an error and left the port unconnected in the SPICE view. The present routed netlist has none.
+     - minor
+     - Not made. The converter must refuse an assign and a port that no instance connects.
+     - Not built: a case in tests/test_ctrl_netlist.py.
+
+The same decks found sound: a write on the edge where rst_ok rises is ignored and the next is right; no glitch on the data clock or wr_en when a read turns into a write; WWL falls before din and wde move at a 50 % duty cycle; the clock buffer and the data clock come 0.10 to 0.36 ns and 0.26 to 0.97 ns after CLK, inside the 0.7 ns and 2.2 ns holds, which also cover the decoder's flip-flops.

@@ -23,13 +23,13 @@ Each bit is a read-decoupled 10T cell. The 6T core holds the data and is written
      | (SV, hd cells) |    |                 | x16          | | x16    | | precharge,    |
      | CS/WE/D regs,  |    |                 +--------------+ |        | | keeper, inv,  |
      | reset sync,    |    |  rd_en, RWLR -> precharge_driver -pre_n-> | | sae buffer    |
-     | write gate     |    |                                  | latch<-+-+ sae, saeb     |
+     | clock gates    |    |                                  | latch<-+-+ sae, saeb     |
      +----------------+    |                                  +---+----+ +-------+-------+
                            +--------------------------------------|--------------+ rdone
                                                                   v Q[15:0]
 ```
 
-The row decoder holds the address flip-flops, the read-enable flip-flop, a dummy row that times the word-line enables, a write delay, and the drivers of the write word lines (WWL), the read word lines (RWL) and the replica read word line (RWLR). The controller, sram_ctrl, is synthesised to sky130_fd_sc_hd cells and holds the write command and data registers, the reset synchroniser and the write enable. Each of the 16 columns has a write driver and a read column (precharge, keeper, skewed sense inverter, latch and output inverter). The replica column discharges its bitline (RRBL) through four strapped cells into a 162 fF MIM capacitor, and replica_sense turns its fall into rdone and the sense enable (sae).
+The row decoder holds the address flip-flops, the read-enable flip-flop, a dummy row that times the word-line enables, a write delay, and the drivers of the write word lines (WWL), the read word lines (RWL) and the replica read word line (RWLR). The controller, sram_ctrl, holds the write command and data registers, the reset synchroniser and the write enable. It is placed and routed on sky130_fd_sc_hd cells by the kit's stock OpenROAD flow, and every figure below that includes it comes from that routed netlist with its wire capacitance. One clkbuf_4 drives its clock, and the data register is clocked only in write cycles, through a latch clock gate. Each of the 16 columns has a write driver and a read column (precharge, keeper, skewed sense inverter, latch and output inverter). The replica column discharges its bitline (RRBL) through four strapped cells into a 162 fF MIM capacitor, and replica_sense turns its fall into rdone and the sense enable (sae).
 
 ## Pins
 
@@ -62,7 +62,7 @@ The SPICE view is the subcircuit `sram16x16 CLK CS WE RST_N A0 A1 A2 A3 D0 .. D1
 
 **Deselect.** With CS low at CLK rising no node of the array moves, Q holds its word, and the macro draws only leakage when CLK stops.
 
-**Reset.** RST_N low forces precharge on, every word line off, the write drivers idle and the enables low, at once and without CLK. The stored words are kept. After RST_N rises, two CLK rising edges pass through the synchroniser, and the command is first sampled on the third. Q is not reset: it is undefined until the first read after power-up.
+**Reset.** RST_N low forces precharge on, every word line off, the write drivers idle and the enables low, at once and without CLK. The stored words are kept, except the word being written when RST_N falls in a write's clock-high phase, which can be lost (Reset, below). After RST_N rises, two CLK rising edges pass through the synchroniser, and the command is first sampled on the third. Q is not reset: it is undefined until the first read after power-up.
 
 **Unknown inputs.** In the model, an unknown level on any input at a sampled CLK edge makes the affected words and Q unknown.
 
@@ -86,11 +86,11 @@ All times are from CLK rising at half supply. The access time tACC is to Q at ha
 
 ### Access time
 
-tACC in ns, extracted array, from the marches of `make access-table` (doc/access_time.csv) and, at 1.8 V, from CI. The specification's limits are 5 ns at 1.62 V and 12 ns at 1.35 V at ss, -40 C. The 15 marches of `make access-table` ran before the write word-line enable gate took its rst_ok input, a gate that no read passes through; every other netlist is as released.
+tACC in ns, extracted array, from the marches of `make access-table` (doc/access_time.csv) and, at 1.8 V, from CI on the routed controller. The marches of `make access-table` simulated the controller as synthesised, and read up to 160 ps later than CI's on the routed controller (Sources of the figures). The specification's limits are 5 ns at 1.62 V and 12 ns at 1.35 V at ss, -40 C. The 15 marches of `make access-table` ran before the write word-line enable gate took its rst_ok input, a gate that no read passes through; every other netlist is as released.
 
 | Corner | 1.35 V | 1.62 V | 1.8 V | 1.98 V |
 |---|---|---|---|---|
-| tt, 27 C | 5.15 | 3.06 | 2.43 | 2.05 |
+| tt, 27 C | 5.15 | 3.06 | 2.40 | 2.05 |
 | ss, -40 C | 7.76 | 3.81 |  | 2.33 |
 | ff, 125 C | 3.65 | 2.49 |  | 1.82 |
 | sf, -40 C | 6.79 | 3.13 |  | 1.92 |
@@ -102,51 +102,51 @@ tACC in ns, extracted array, from the marches of `make access-table` (doc/access
 
 The clock must stay high until the read has reached sae, because the word-line enables last only while CLK is high: a read whose sae has not risen when CLK falls loses its word line, and Q keeps the previous word without any error. A write needs CLK high until the addressed cells have flipped. After sae the replica bitline is precharged again, and rdone must have fallen at least the rdone recovery time (below, under Setup and hold) before the next CLK rising edge, because it holds the decoder's read-enable flip-flop clear. A read on an edge inside that time starts late or gets no word line at all, and then Q keeps the previous word. The minimum clock high time is the larger of the CLK-to-sae time and the write's figure, and the minimum cycle after a read is the CLK-to-rdone-falling time plus the rdone recovery.
 
-CLK to sae and CLK to rdone falling are the latest over the 32 reads of each march of `make access-table` (doc/clock_times.csv, extracted array, written by scripts/clock_table.py), and the rdone recovery is from the timing table below. They were taken from the 50 MHz marches, not searched by shortening the clock, so margin must be added. The minimum clock high of a write is a bisection of the CLK high time, to about 40 ps, on the controller, the row decoder and one row of cells with their write drivers, from `make timing-table` (doc/clock_high.csv, scripts/clock_high_search.py, schematic); a write passes when every cell of the row has flipped before CLK falls at the pin and still holds 3 ns later.
+CLK to sae and CLK to rdone falling are the latest over the 32 reads of each march of `make access-table` (doc/clock_times.csv, extracted array, written by scripts/clock_table.py), and the rdone recovery is from the timing table below. They were taken from the 50 MHz marches, not searched by shortening the clock, so margin must be added. Those marches simulated the controller as synthesised, before the routed controller took its place. The controller is on neither path, and only the load that it puts on CLK changed; the marches that CI runs on the routed controller are compared with them under Sources of the figures. The minimum clock high of a write is a bisection of the CLK high time, to about 40 ps, on the controller, the row decoder and one row of cells with their write drivers, from `make timing-table` on the routed controller (doc/clock_high.csv, scripts/clock_high_search.py, schematic); a write passes when every cell of the row has flipped before CLK falls at the pin and still holds 3 ns later.
 
 | Corner | Supply | CLK to sae (ns) | Minimum clock high of a write (ns) | CLK to rdone falling (ns) | rdone recovery (ns) | Minimum cycle after a read (ns) |
 |---|---|---|---|---|---|---|
-| tt, 27 C | 1.35 V | 4.54 | 3.83 | 8.45 | 0.59 | 9.04 |
-| tt, 27 C | 1.62 V | 2.69 | 2.16 | 5.03 | 0.48 | 5.52 |
-| tt, 27 C | 1.98 V | 1.80 | 1.38 | 3.38 | 0.31 | 3.69 |
-| ss, -40 C | 1.35 V | 6.89 | 5.58 | 13.24 | 0.82 | 14.06 |
-| ss, -40 C | 1.62 V | 3.37 | 2.58 | 6.44 | 0.52 | 6.96 |
-| ss, -40 C | 1.98 V | 2.05 | 1.49 | 3.90 | 0.28 | 4.18 |
-| ff, 125 C | 1.35 V | 3.20 | 2.74 | 5.90 | 0.53 | 6.43 |
-| ff, 125 C | 1.62 V | 2.17 | 1.85 | 4.06 | 0.32 | 4.37 |
-| ff, 125 C | 1.98 V | 1.59 | 1.28 | 2.99 | 0.24 | 3.22 |
-| sf, -40 C | 1.35 V | 5.90 | 5.97 | 11.86 | 0.80 | 12.66 |
-| sf, -40 C | 1.62 V | 2.73 | 2.37 | 5.44 | 0.41 | 5.86 |
-| sf, -40 C | 1.98 V | 1.67 | 1.33 | 3.30 | 0.27 | 3.56 |
-| fs, 125 C | 1.35 V | 4.42 | 3.09 | 7.66 | 0.68 | 8.34 |
-| fs, 125 C | 1.62 V | 2.85 | 2.06 | 5.07 | 0.40 | 5.47 |
-| fs, 125 C | 1.98 V | 2.02 | 1.48 | 3.64 | 0.30 | 3.94 |
+| tt, 27 C | 1.35 V | 4.54 | 3.66 | 8.45 | 0.74 | 9.20 |
+| tt, 27 C | 1.62 V | 2.69 | 2.08 | 5.03 | 0.46 | 5.49 |
+| tt, 27 C | 1.98 V | 1.80 | 1.35 | 3.38 | 0.30 | 3.67 |
+| ss, -40 C | 1.35 V | 6.89 | 5.41 | 13.24 | 1.09 | 14.33 |
+| ss, -40 C | 1.62 V | 3.37 | 2.47 | 6.44 | 0.53 | 6.97 |
+| ss, -40 C | 1.98 V | 2.05 | 1.46 | 3.90 | 0.34 | 4.25 |
+| ff, 125 C | 1.35 V | 3.20 | 2.66 | 5.90 | 0.56 | 6.46 |
+| ff, 125 C | 1.62 V | 2.17 | 1.77 | 4.06 | 0.39 | 4.44 |
+| ff, 125 C | 1.98 V | 1.59 | 1.30 | 2.99 | 0.26 | 3.25 |
+| sf, -40 C | 1.35 V | 5.90 | 5.74 | 11.86 | 0.99 | 12.85 |
+| sf, -40 C | 1.62 V | 2.73 | 2.32 | 5.44 | 0.48 | 5.93 |
+| sf, -40 C | 1.98 V | 1.67 | 1.31 | 3.30 | 0.29 | 3.59 |
+| fs, 125 C | 1.35 V | 4.42 | 3.05 | 7.66 | 0.65 | 8.31 |
+| fs, 125 C | 1.62 V | 2.85 | 2.01 | 5.07 | 0.43 | 5.49 |
+| fs, 125 C | 1.98 V | 2.02 | 1.44 | 3.64 | 0.31 | 3.94 |
 
-At 50 MHz with a 50 % duty cycle the clock is high for 10 ns, so the slowest read, at ss, -40 C, 1.35 V, leaves 3.11 ns between sae and CLK falling.
+At 50 MHz with a 50 % duty cycle the clock is high for 10 ns, so the slowest read, at ss, -40 C, 1.35 V, leaves about 3.1 ns between sae and CLK falling.
 
 ### Setup and hold
 
-Setup and hold of the sampled inputs and the recovery and removal of RST_N, in ns against CLK rising at the pins, from `make timing-table` (doc/timing.csv, written by scripts/timing_search.py through benches/datasheet.toml). Each figure is a bisection, to 14 ps, of a block bench with real edges: the row decoder's own address flip-flops for A, its read-enable flip-flop for CS and WE on reads and for rdone, and the controller's sky130_fd_sc_hd flip-flops, simulated from their transistor netlists, for CS, WE and D on writes and for RST_N, schematic with estimated wires. The rdone recovery is the latest that the replica's rdone may fall before CLK rises, through the replica's bus buffer and 93 um of bus, for a read on that edge to start on time. A setup or recovery passes when every output that must change crosses half supply within 110 % of its delay with a wide margin and never crosses back, and every other output stays put. A hold or removal passes when the old value is kept. A negative hold allows the input to change that much before CLK rises, and a negative recovery allows RST_N to rise that much after CLK rises. The recovery of RST_N is positive at sf, -40 C, 1.62 V (0.40 ns, as in the run before the read enable moved), against negative figures at every other point; at ff, 125 C, 1.35 V the earlier run's 0.25 ns came out -0.15 ns this time. Hold figures moved by up to 55 ps between repeated runs, so quote them with that guard.
+Setup and hold of the sampled inputs and the recovery and removal of RST_N, in ns against CLK rising at the pins, from `make timing-table` on the routed controller (doc/timing.csv, written by scripts/timing_search.py through benches/datasheet.toml). Each figure is a bisection, to 14 ps, of a block bench with real edges: the row decoder's own address flip-flops for A, its read-enable flip-flop for CS and WE on reads and for rdone, and the routed controller, simulated from the kit's cell netlists with its wire capacitance, for CS, WE and D on writes and for RST_N, schematic with estimated wires. The rdone recovery is the latest that the replica's rdone may fall before CLK rises, through the replica's bus buffer and 93 um of bus, for a read on that edge to start on time. A setup or recovery passes when every output that must change crosses half supply within 110 % of its delay with a wide margin and never crosses back, and every other output stays put. A hold or removal passes when the old value is kept. A negative setup allows the input to arrive that much after CLK rises, a negative hold allows it to change that much before, and a negative recovery allows RST_N to rise that much after CLK rises. Hold figures moved by up to 55 ps between repeated runs of an earlier netlist, so quote them with that guard.
 
 | Corner | Supply | A setup | A hold | CS setup | CS hold | WE setup | WE hold | D setup | D hold | RST_N recovery | RST_N removal | rdone recovery |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C | 1.35 V | 0.34 | -0.02 | 1.01 | -0.08 | 1.27 | -0.21 | 0.55 | -0.19 | -0.27 | 0.35 | 0.59 |
-| tt, 27 C | 1.62 V | 0.20 | -0.02 | 0.59 | -0.05 | 0.75 | -0.15 | 0.32 | -0.11 | -0.14 | 0.19 | 0.48 |
-| tt, 27 C | 1.98 V | 0.12 | -0.02 | 0.40 | -0.03 | 0.48 | -0.09 | 0.22 | -0.08 | -0.10 | 0.14 | 0.31 |
-| ss, -40 C | 1.35 V | 0.49 | -0.03 | 1.95 | -0.11 | 2.59 | -0.28 | 1.05 | -0.19 | -0.37 | 0.77 | 0.82 |
-| ss, -40 C | 1.62 V | 0.28 | -0.03 | 0.85 | -0.03 | 1.03 | -0.19 | 0.42 | -0.15 | -0.15 | 0.29 | 0.52 |
-| ss, -40 C | 1.98 V | 0.15 | -0.02 | 0.50 | -0.04 | 0.63 | -0.12 | 0.26 | -0.10 | -0.11 | 0.16 | 0.28 |
-| ff, 125 C | 1.35 V | 0.21 | 0.00 | 0.71 | -0.03 | 0.83 | -0.11 | 0.33 | -0.12 | -0.15 | 0.22 | 0.53 |
-| ff, 125 C | 1.62 V | 0.12 | -0.01 | 0.51 | -0.05 | 0.59 | -0.11 | 0.23 | -0.08 | -0.11 | 0.15 | 0.32 |
-| ff, 125 C | 1.98 V | 0.09 | -0.02 | 0.40 | -0.04 | 0.45 | -0.10 | 0.17 | -0.07 | -0.08 | 0.11 | 0.24 |
-| sf, -40 C | 1.35 V | 0.46 | 0.03 | 2.76 | -0.04 | 2.76 | -0.34 | 2.79 | -0.16 | -0.32 | 0.70 | 0.80 |
-| sf, -40 C | 1.62 V | 0.31 | 0.00 | 0.77 | -0.03 | 1.17 | -0.13 | 0.56 | -0.08 | 0.40 | 0.25 | 0.41 |
-| sf, -40 C | 1.98 V | 0.11 | -0.02 | 0.47 | -0.04 | 0.61 | -0.11 | 0.30 | -0.08 | -0.09 | 0.14 | 0.27 |
-| fs, 125 C | 1.35 V | 0.28 | 0.03 | 0.96 | -0.07 | 0.97 | -0.20 | 0.34 | -0.19 | -0.24 | 0.28 | 0.68 |
-| fs, 125 C | 1.62 V | 0.15 | -0.01 | 0.65 | -0.06 | 0.65 | -0.16 | 0.25 | -0.13 | -0.12 | 0.19 | 0.40 |
-| fs, 125 C | 1.98 V | 0.11 | -0.03 | 0.46 | -0.05 | 0.47 | -0.12 | 0.17 | -0.08 | -0.09 | 0.13 | 0.30 |
+| tt, 27 C | 1.35 V | 0.43 | -0.04 | 1.49 | -0.09 | 1.46 | -0.10 | -0.48 | 0.57 | -0.42 | 0.54 | 0.74 |
+| tt, 27 C | 1.62 V | 0.21 | -0.04 | 0.78 | -0.04 | 0.75 | -0.04 | -0.29 | 0.35 | -0.26 | 0.33 | 0.46 |
+| tt, 27 C | 1.98 V | 0.12 | -0.03 | 0.49 | -0.02 | 0.47 | -0.02 | -0.21 | 0.24 | -0.19 | 0.23 | 0.30 |
+| ss, -40 C | 1.35 V | 0.71 | -0.07 | 1.48 | -0.14 | 1.47 | -0.22 | -0.67 | 0.99 | -0.67 | 1.00 | 1.09 |
+| ss, -40 C | 1.62 V | 0.33 | -0.05 | 0.65 | -0.06 | 0.69 | -0.06 | -0.38 | 0.45 | -0.36 | 0.45 | 0.53 |
+| ss, -40 C | 1.98 V | 0.16 | -0.04 | 0.41 | -0.02 | 0.41 | -0.02 | -0.24 | 0.29 | -0.23 | 0.27 | 0.34 |
+| ff, 125 C | 1.35 V | 0.23 | -0.04 | 0.91 | -0.05 | 0.94 | -0.05 | -0.38 | 0.43 | -0.30 | 0.35 | 0.56 |
+| ff, 125 C | 1.62 V | 0.16 | -0.03 | 0.59 | -0.02 | 0.59 | -0.02 | -0.27 | 0.31 | -0.23 | 0.26 | 0.39 |
+| ff, 125 C | 1.98 V | 0.10 | -0.03 | 0.40 | -0.00 | 0.43 | -0.00 | -0.21 | 0.25 | -0.18 | 0.19 | 0.26 |
+| sf, -40 C | 1.35 V | 0.67 | -0.03 | 3.04 | -0.10 | 2.99 | -0.15 | -0.48 | 0.91 | -0.51 | 0.90 | 0.99 |
+| sf, -40 C | 1.62 V | 0.30 | -0.03 | 0.97 | -0.04 | 1.12 | -0.04 | -0.28 | 0.41 | -0.26 | 0.39 | 0.48 |
+| sf, -40 C | 1.98 V | 0.13 | -0.02 | 0.52 | -0.02 | 0.51 | -0.02 | -0.18 | 0.26 | -0.20 | 0.24 | 0.29 |
+| fs, 125 C | 1.35 V | 0.31 | -0.04 | 1.05 | 0.00 | 1.10 | -0.01 | -0.49 | 0.59 | -0.41 | 0.47 | 0.65 |
+| fs, 125 C | 1.62 V | 0.19 | -0.02 | 0.67 | -0.02 | 0.67 | -0.02 | -0.33 | 0.39 | -0.28 | 0.33 | 0.43 |
+| fs, 125 C | 1.98 V | 0.14 | -0.02 | 0.45 | -0.01 | 0.45 | -0.02 | -0.24 | 0.28 | -0.21 | 0.23 | 0.31 |
 
-The setup of WE and CS is long at low supply because one unbuffered kit NAND of CS and WE drives the select inputs of all 16 data-register multiplexers. At sf, -40 C, 1.35 V the setup of CS and D came out 2.76 ns and 2.79 ns, against 2.06 ns and 1.36 ns in the run before the read enable moved out of the controller, whose synthesised netlist changed with it; the cause was not traced.
+D is taken by the data flip-flops on the gated data clock, which reaches them through the clock buffer and the clock gate, so D's setup is negative and its hold positive, up to 0.99 ns at ss, -40 C, 1.35 V. The controller's flow is constrained with the macro's hold of 0.7 ns on CS and WE and 2.2 ns on D, at its slow and fast Liberty corners, and these are the holds that a design using the macro must meet. They cover every figure of the table with margin. The setup of CS and WE at sf, -40 C, 1.35 V (3.04 ns and 2.99 ns) is twice that at ss, -40 C, 1.35 V, because the flow's hold repair placed a delay cell (1.94 ns there) between the data clock gate's latch and its AND gate. The same cell makes a write after a read depend on the CLK low time: at sf, -40 C, 1.35 V a write after 1.29 ns of CLK low stored a wrong bit, and 1.79 ns was right (doc/design_review.rst, G2). No minimum CLK low time is searched yet, so keep CLK low for at least half the cycle.
 
 ![setup, hold and minimum clock high](timing.png)
 
@@ -154,18 +154,22 @@ The setup of WE and CS is long at low supply because one unbuffered kit NAND of 
 
 RST_N low takes effect without CLK. RST_N must rise at least the removal time after a CLK rising edge, or at least the recovery time before one, so that the synchroniser's first flip-flop sees it on a known edge. Releasing it inside that window is safe but may delay the first access by one cycle. The first command is sampled on the third CLK rising edge after the release, and commands on the first two edges are ignored.
 
+RST_N must not fall while CLK is high in a write cycle. In a block bench of the routed controller, the decoder and one row at ff, 125 C, 1.98 V, RST_N falling 0.71 ns after CLK cleared the write data while the word line was still high, and a stored 1 rewritten as 1 became 0. The controller as synthesised before kept it at 0.71 ns but lost it at 1.2 ns. This is not fixed yet (doc/design_review.rst, G1).
+
 ## Supply current
 
 | Figure | Condition | Value | Source and run |
 |---|---|---|---|
-| supply current, reads and writes alternating | 50 MHz, tt, 27 C, 1.8 V | 140 uA (limit 150 uA) | extracted array, CI (row supply_current) |
+| supply current, reads and writes alternating | 50 MHz, tt, 27 C, 1.8 V | 140.2 uA (limit 150 uA): row decoder 33.5, controller 22.1, array 3.9, write drivers 34.9, read columns with replica sense and precharge driver 45.8 | extracted array, CI (row supply_current, each block on its own supply) |
 | standby current, CS low, CLK stopped, data held | ff, 125 C, 1.98 V | 0.33 uA (limit 20 uA) | extracted array, CI (row standby_current) |
 
 Standby current at 125 C and 1.98 V at every corner, extracted array, from CI (row standby_current_stretch, whose stretch limit is 5 uA):
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| standby (uA) | 0.102 | 0.054 | 0.331 | 0.195 | 0.249 |
+| standby (uA) | 0.101 | 4.271 | 0.330 | 0.195 | 0.241 |
+
+At ss, 125 C, 1.98 V the routed controller leaks 4.22 uA (leakage bench), where the controller as synthesised before gave a macro total of 0.054 uA. The cause is not traced yet.
 
 Standby current at 1.98 V against temperature, extracted array, from the runs of `make standby-temperature` (doc/standby_temperature.csv, benches/standby_settled.sp), on the netlists of 1d7cf86:
 
@@ -226,11 +230,13 @@ The model bench (`signoff sim signoff/sram.toml model --corner CORNER`, and CI a
 
 | Corner | Model access (ns) | Transistor access (ns) | Difference |
 |---|---|---|---|
-| tt, 27 C, 1.8 V | 2.318 | 2.421 | 4.3 % |
-| ss, -40 C, 1.62 V | 3.618 | 3.799 | 4.8 % |
-| ff, 125 C, 1.98 V | 1.762 | 1.817 | 3.0 % |
-| sf, -40 C, 1.35 V | 6.412 | 6.763 | 5.2 % |
-| fs, 125 C, 1.98 V | 2.189 | 2.276 | 3.8 % |
+| tt, 27 C, 1.8 V | 2.275 | 2.392 | 4.9 % |
+| ss, -40 C, 1.62 V | 3.566 | 3.746 | 4.8 % |
+| ff, 125 C, 1.98 V | 1.732 | 1.795 | 3.5 % |
+| sf, -40 C, 1.35 V | 6.247 | 6.614 | 5.5 % |
+| fs, 125 C, 1.98 V | 2.145 | 2.256 | 4.9 % |
+
+The sf, -40 C row is from a single run of the model bench with the corrected reset pulses of its decks (`signoff sim signoff/sram.toml model --corner sf_cold`), because CI's run there gave no figure; at ff, 125 C the same single run gave 3.47 % against CI's 3.51 %. The others are CI's.
 
 The specification allows 15 %. The model reads slightly fast at every corner, because its replica term takes a constant current from the rise of RWL, while RWLR rises later and the keeper opposes the read stacks until rdone. The transistor access of two reads is shorter than the march's, which is the slowest of 32 reads.
 
@@ -269,4 +275,4 @@ The design reviews (doc/design_review.rst) found 28 failing cases in the plan, t
 
 ## Sources of the figures
 
-"Extracted" means the drawn array, its capacitance extracted by Magic, simulated with the other blocks as schematics and estimated wires. "Schematic" means block netlists alone. "Model" means rtl/sram16x16_model.sv with its parameters fitted at the corner. "CI" is the whole `.ci/run` on a clean clone of commit 1d7cf86, and `make access-table` ran the 15 marches of the access table on its netlists before the write word-line enable gate took rst_ok. The model table, the currents, the cell margins and the area are CI's figures.
+"Extracted" means the drawn array, its capacitance extracted by Magic, simulated with the other blocks as schematics and estimated wires. "Schematic" means block netlists alone. "Model" means rtl/sram16x16_model.sv with its parameters fitted at the corner. "CI" is the whole `.ci/run` on a clean clone of commit a3f8ba3, with the routed controller in every bench. It failed on one item, the model bench at sf, -40 C, 1.35 V, whose deck was then corrected; every other figure of that run met its row. The currents, the cell margins, the area and the model table's other corners are CI's figures. `make access-table` ran the 15 marches of the access and clock tables on the netlists of 1d7cf86, with the controller as synthesised, before the write word-line enable gate took rst_ok; on the routed controller the 10 marches of CI at the same points read 23 ps to 160 ps sooner, and their CLK to sae and CLK to rdone falling came 22 ps to 150 ps sooner, because CLK now drives one clock buffer in the controller in place of 20 flip-flop clock pins. The setup, hold and clock-high tables are from `make timing-table` on the routed controller.

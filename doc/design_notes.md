@@ -140,6 +140,8 @@ The whole CI run on a clean clone of 4c7f55d, with the model bench, the controll
 
 The whole CI run on a clean clone of 1d7cf86, after the read enable moved into the row decoder, took 1 h 19 min, with 26,969 s of CPU. The 12 marches took 16,929 s, a fifth more than on 4c7f55d, and the 26 whole-macro runs about 19,700 s, which need 66 minutes on five jobs. The 15 marches of `make access-table` on the same netlists took 1,181 s to 1,623 s each, so the march itself is slower, not the CI machine. The cause was not measured; the new circuits add about 60 transistors to some 4,700, so the extra time points, not the devices, are the likely cost. A third round of simulator options (above) found no tolerance that cuts the marches within the 20 ps bar.
 
+The whole CI run on a clean clone of a3f8ba3, with the routed controller in every bench, took 1 h 40 min, with 33,467 s of CPU, and failed on the model bench at sf, -40 C, 1.35 V (see "Model decks and the routed controller's reset"). The 12 marches took 20,390 s, against 16,929 s on 1d7cf86, but the column runs, which hold no controller, took 5,314 s against 4,047 s and the row decoder's 1,827 s against 1,085 s, so most of the difference lay outside the controller; it was not measured further. A reviewer's block decks shared its first minutes. Earlier, the history of which commit each README figure came from was kept in the README: the README now names only the CI run that made its figures, and this section keeps the CI runs.
+
 ## Model writes at the clock edge
 
 The first cut of the real-number model wrote the array while wr_en was high. wr_en rises in the same simulation time step as CLK, before the address and data registers take their new values, so every write also stored the old data at the old address. In Icarus this showed as a stale word surviving a write with an unknown address. The model now writes one decoder delay (t_clk_rwl) after wr_en rises, as the macro's WWL does.
@@ -182,7 +184,7 @@ At ss, -40 C, 1.35 V the write word line rises 3.4 ns after CLK rising. In the s
 
 ## Long setup of WE and CS at low supply
 
-The setup of WE is 2.60 ns at ss, -40 C, 1.35 V against 1.28 ns at tt, and CS follows it. The synthesised NAND of CS and WE drives the select inputs of all 16 data-register multiplexers without a buffer. No limit of the specification bears on setup, so it is given in the datasheet as it is. Buffering that net, or a clock gate for the data registers, would shorten it.
+The setup of WE is 2.60 ns at ss, -40 C, 1.35 V against 1.28 ns at tt, and CS follows it. The synthesised NAND of CS and WE drives the select inputs of all 16 data-register multiplexers without a buffer. No limit of the specification bears on setup, so it is given in the datasheet as it is. Buffering that net, or a clock gate for the data registers, would shorten it. The data register is now clocked only in write cycles through a clock gate, and the NAND and the 16 multiplexers are gone. On the routed controller the setup of WE at ss, -40 C, 1.35 V is 1.47 ns, but at sf, -40 C, 1.35 V it is 2.99 ns and that of CS 3.04 ns (`make timing-table`). A block deck of the sixth design review traced them to a delay cell that the flow's hold repair placed between the data clock gate's latch and its AND gate, which takes 1.94 ns at that corner (doc/design_review.rst, G2).
 
 ## Standby bench at a few nanoamperes
 
@@ -229,3 +231,11 @@ TritonCTS builds one level of leaf buffers below its root buffer whatever its ar
 The inputs are now held in the flow's constraints by the datasheet's own hold: 0.7 ns for CS and WE, which covers the clock buffer (0.57 ns at ss_n40C_1v35), and 2.2 ns for D, which also covers the data clock gate. The hold repair after global routing estimates the data clock slower than the final layout does, and at 2.0 ns for D it still inserted 12 delay cells. In the final layout D's hold slack is 0.52 ns at the slow corner. The two delay cells left are on rst_ok, for its 0.3 ns hold at the decoder, and on the data clock gate's enable, for the gating check at CLK falling.
 
 The cost is in the data timing at the slow corner. At ss_n40C_1v35 din reaches its port 3.89 ns after CLK against 3.24 ns before, within the 4.3 ns that the write driver allows ahead of WWL, and the worst setup slack is 0.28 ns on din. wr_en comes 1.33 ns after CLK against 1.84 ns. The 8-cycle march on this controller at ss, -40 C, 1.35 V read 64 of 64 bits (access 7.61 ns).
+
+## Delay cells that the flow left on rst_ok and on the data clock gate
+
+The two delay cells that hold repair still places on the routed controller cost more than their power. The one on rst_ok, which serves rst_ok's 0.3 ns hold at the decoder, delays its fall as much as its rise, so at ff, 125 C, 1.98 V rst_ok falls 0.58 ns after RST_N against 0.25 ns on the synthesised controller. RST_N falling 0.71 ns into a write then clears din while WWL is already high, and the written cell flips. The synthesised controller loses the same bit when RST_N falls 1.2 ns into the write, so the fault is older than the routed controller, which only brings it earlier. The one on the data clock gate's enable takes 1.94 ns at sf, -40 C, 1.35 V, sets the 3.04 ns setup of CS there, and delays the data clock when CLK low is short, so a write after a read with 1.29 ns of CLK low stored a wrong bit. Both were found in block decks of the sixth design review and are not fixed yet. The fix is to keep the rst_ok delay on its release alone with WWL falling ahead of the data's reset, and to keep hold repair off the clock gate's enable (or use the kit's clock-gate cell), then to search the minimum CLK low time. Both are listed in signoff/pending.
+
+## Model decks and the routed controller's reset
+
+In the whole CI run on a3f8ba3 the model bench gave no figure at sf, -40 C, 1.35 V: the decoder deck's read of row 15 at 10 ns never raised its word line. The deck and the macro reference deck of the model bench released the reset synchroniser with two 2 ns clock pulses, the second 4 ns before the first read. On the routed controller rst_ok passes the hold repair's delay cell and a buffer, and at that corner it rises about 3.8 ns after CLK, so the read-enable flip-flop's clear, which needs about 1 ns of recovery, was still held at the read edge. The synthesised controller had released it about 1 ns after CLK. The read was on the third edge after RST_N rose, as the datasheet allows, but with a 4 ns clock period that no corner's clock table allows at 1.35 V. Both decks now give the synchroniser's second edge 6 ns before the first read (pulses of 1.4 ns at 1 ns and 4 ns). The delay of rst_ok itself is listed in signoff/pending with the reset fault that it brings forward.
