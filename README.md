@@ -58,7 +58,7 @@ Each figure names the run that made it and says where it comes from. "Extracted"
 | write word line from 1.5 ns after reset is asserted in a write's clock-high phase, worst of five corners | 200 mV or less | 0.0002 mV | schematic | CI, row row_decoder_reset_wwl |
 | array, DRC errors in Magic and KLayout, LVS | 0, 0, match | 0, 0, match | layout | CI, signoff/array.toml |
 | read through the extracted array and one column, tt, ss, -40 C and ff, 125 C | 4 of 4 | 4 | extracted | CI, row array_reads |
-| model against transistors on access time, every corner at its own supply | 15 % or less | 3.5 % to 4.9 % at four corners in CI; 5.5 % at sf, -40 C, 1.35 V in a single run with the corrected decks | model and extracted | CI and `signoff sim ... model --corner sf_cold`, row model_agreement |
+| model against transistors on access time, every corner at its own supply | 15 % or less | 3.5 % to 4.9 % at four corners in CI; 3.5 % to 5.5 % at all five in single runs with the corrected decks (5.5 % at sf, -40 C, 1.35 V) | model and extracted | CI and `signoff sim` of the model bench at each corner, row model_agreement |
 | access time of the model, ss, -40 C, 1.62 V | 5 ns or less | 3.57 ns | model | CI, row model_access |
 | failed checks of the cocotb bench around the model | 0 | 0 | model and controller RTL | CI, row ctrl_bench_failures |
 | controller outputs unknown after reset, Icarus | 0 | 0 | controller RTL | CI, row ctrl_reset_unknown |

@@ -236,7 +236,7 @@ The model bench (`signoff sim signoff/sram.toml model --corner CORNER`, and CI a
 | sf, -40 C, 1.35 V | 6.247 | 6.614 | 5.5 % |
 | fs, 125 C, 1.98 V | 2.145 | 2.256 | 4.9 % |
 
-The sf, -40 C row is from a single run of the model bench with the corrected reset pulses of its decks (`signoff sim signoff/sram.toml model --corner sf_cold`), because CI's run there gave no figure; at ff, 125 C the same single run gave 3.47 % against CI's 3.51 %. The others are CI's.
+The sf, -40 C row is from a single run of the model bench with the corrected reset pulses of its decks (`signoff sim signoff/sram.toml model --corner sf_cold`), because CI's run there gave no figure. The others are CI's. Single runs with the corrected decks at the other four corners gave 5.0 %, 4.8 %, 3.5 % and 4.9 % (tt, ss, ff, fs), and the model's own access at ss, -40 C, 1.62 V stayed at 3.566 ns.
 
 The specification allows 15 %. The model reads slightly fast at every corner, because its replica term takes a constant current from the rise of RWL, while RWLR rises later and the keeper opposes the read stacks until rdone. The transistor access of two reads is shorter than the march's, which is the slowest of 32 reads.
 
