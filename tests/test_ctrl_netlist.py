@@ -24,7 +24,7 @@ def kit():
 def tiny(kit, rtl=None, routed=None, spef=None):
     rtl = rtl if rtl is not None else (CASES / "ctrl_tiny.sv").read_text()
     routed = routed if routed is not None else (CASES / "ctrl_tiny_routed.v").read_text()
-    spef = spef if spef is not None else (CASES / "ctrl_tiny.spef").read_text()
+    spef = spef if spef is not None else (CASES / "ctrl_tiny_spef.txt").read_text()
     text, _ = ctrl_netlist.write(rtl, routed, spef, kit, "tiny", set())
     return text
 
@@ -80,19 +80,19 @@ def test_unconnected_input_fails(kit):
 
 
 def test_spef_net_unknown_to_the_netlist_fails(kit):
-    spef = (CASES / "ctrl_tiny.spef").read_text().replace("*6 ready", "*6 readyx")
+    spef = (CASES / "ctrl_tiny_spef.txt").read_text().replace("*6 ready", "*6 readyx")
     with pytest.raises(ctrl_netlist.NetlistError, match="readyx"):
         tiny(kit, spef=spef)
 
 
 def test_spef_without_its_unit_fails(kit):
-    spef = (CASES / "ctrl_tiny.spef").read_text().replace("*C_UNIT 1 PF\n", "")
+    spef = (CASES / "ctrl_tiny_spef.txt").read_text().replace("*C_UNIT 1 PF\n", "")
     with pytest.raises(ctrl_netlist.NetlistError, match="C_UNIT"):
         tiny(kit, spef=spef)
 
 
 def test_garbled_capacitance_fails(kit):
-    spef = (CASES / "ctrl_tiny.spef").read_text().replace("*D_NET *2 0.004", "*D_NET *2 0.0o4")
+    spef = (CASES / "ctrl_tiny_spef.txt").read_text().replace("*D_NET *2 0.004", "*D_NET *2 0.0o4")
     with pytest.raises(ctrl_netlist.NetlistError, match="clknet_0_clk"):
         tiny(kit, spef=spef)
 
