@@ -223,7 +223,7 @@ A reading of the landed macro against the macro as it would be built, with the f
      - A newcomer on a clean clone with the system Python: ``make check``, the README's test command, stopped at once with "No module named pytest", because only .ci/run installed the Python packages.
      - minor
      - make builds the project's own venv (build/venv) when it is missing and puts it first on the path of every rule, and .ci/run only installs the system packages and calls ``make check``.
-     - .ci/run on a clean clone with an empty HOME, which runs ``make check`` alone.
+     - .ci/run on a clean clone with an empty HOME, which runs ``make check`` alone, and ``make march`` on a clean clone with an empty HOME and the system Python (512 of 512 bits at 1.35 V and 1.8 V, 1,763 s).
    * - V1
      - The routed netlist dropped into the benches: the flow writes one-bit ports first and buses last, and every sram_ctrl instance is positional, so a copied port order would wire D0 to D15 onto the outputs without an error. The timing search found the synchroniser's flip-flop by its literal pins, which the routed netlist does not have.
      - serious
