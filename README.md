@@ -93,7 +93,7 @@ The area targets are missed because the 6T core and the read buffer sit side by 
 
 The project needs ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout, OpenROAD with its stock flow under $FLOW_HOME (default /opt/orfs/flow), the SKY130 PDK under $PDK_ROOT (default /opt/pdk), Python 3 with its venv module, and the `signoff` command, which judges every figure against the specification's limits. make builds the project's own Python environment in build/venv on first use, with numpy, scipy, matplotlib, pytest, klayout and cocotb 2.1.0 from the package registry. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
 
-The march at the typical corner, at 1.35 V and 1.8 V, which fails unless every bit reads back and takes about 30 minutes on two cores (1,763 s on a clean clone of aee7397 with an empty HOME and the system Python, venv and flow included; 512 of 512 bits at both supplies):
+The march at the typical corner, at 1.35 V and 1.8 V, which fails unless every bit reads back and takes about 30 minutes on two cores (1,763 s on a clean clone of a580d67 with an empty HOME and the system Python, venv and flow included; 512 of 512 bits at both supplies):
 
     make march
 
