@@ -79,6 +79,18 @@ def test_unconnected_input_fails(kit):
         tiny(kit, routed=routed)
 
 
+def test_assign_fails(kit):
+    routed = (CASES / "ctrl_tiny_routed.v").read_text().replace("endmodule", " assign q[1] = q[0];\nendmodule")
+    with pytest.raises(ctrl_netlist.NetlistError, match="assign q"):
+        tiny(kit, routed=routed)
+
+
+def test_port_that_no_cell_connects_fails(kit):
+    routed = (CASES / "ctrl_tiny_routed.v").read_text().replace(".X(ready));", ".X(net2));")
+    with pytest.raises(ctrl_netlist.NetlistError, match="ready"):
+        tiny(kit, routed=routed)
+
+
 def test_spef_net_unknown_to_the_netlist_fails(kit):
     spef = (CASES / "ctrl_tiny_spef.txt").read_text().replace("*6 ready", "*6 readyx")
     with pytest.raises(ctrl_netlist.NetlistError, match="readyx"):
