@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Block benches, parameter fit, the model in Icarus and a two-read macro run at one corner."""
+import argparse
 import os
 import subprocess
 import sys
@@ -168,6 +169,10 @@ def ngspice(deck_text, name, folder):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--model-only", action="store_true",
+                        help="the model's own access time alone, without the macro run and the agreement")
+    args = parser.parse_args()
     environment = os.environ
     folder = Path(environment["SIGNOFF_DIR"])
     vdd = float(environment["SIGNOFF_VDD"])
@@ -196,6 +201,12 @@ def main():
         model_log = run(["vvp", "-n", "model_read.vvp", f"+model_params={params_file.name}"], folder / "vvp.log", folder)
         model_reads = model_fit.read_figures(model_log, ["t_access_read1_ns", "t_access_read2_ns"])
         model_access = max(model_reads.values())
+
+        if args.model_only:
+            for name in model_fit.PARAMETERS:
+                print(f"model {name} {params[name]:.6g}")
+            print(f"access_ns = {model_access:.4f}")
+            return 0
 
         # the macro
         macro_reads = model_fit.read_figures(ngspice(macro_deck(environment), "macro", folder),
