@@ -92,9 +92,9 @@ timing: all
 	done
 
 # every configuration in signoff/, then the list of what is still open
-# The column and write-end benches hold 0.6 GB a run, so two of them run beside the five whole-macro
-# runs of sram.toml (19.7 GB), leaving about 3 GB of the 24 GB for signoff's own processes; the array
-# runs first, alone.
+# The five whole-macro runs of sram.toml at once hold 19.3 GB of the 24 GB. The block benches
+# (0.6 GB a run, the row decoder's 1.2 GB) run two at a time beside them, and the drawn array's
+# configuration (2.3 GB at most) follows them in the same lane.
 BLOCK_JOBS ?= 2
 CONFIGS := signoff/array.toml signoff/blocks.toml signoff/sram.toml
 
@@ -102,11 +102,13 @@ signoff: all
 	@found=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | tr '\n' ' '); \
 	[ "$$found" = "$(CONFIGS) " ] || { echo "signoff: configurations $$found, expected $(CONFIGS)"; exit 1; }
 	@status=0; start=$$(date +%s); mkdir -p build; \
-	signoff run signoff/array.toml -j $(JOBS) || status=1; \
-	signoff run signoff/blocks.toml -j $(BLOCK_JOBS) > build/blocks.signoff.log 2>&1 & blocks=$$!; \
+	( lane=0; \
+	  signoff run signoff/blocks.toml -j $(BLOCK_JOBS) || lane=1; \
+	  signoff run signoff/array.toml -j $(BLOCK_JOBS) || lane=1; \
+	  exit $$lane ) > build/lane.signoff.log 2>&1 & lane=$$!; \
 	signoff run signoff/sram.toml -j $(JOBS) || status=1; \
-	wait $$blocks || status=1; \
-	cat build/blocks.signoff.log; \
+	wait $$lane || status=1; \
+	cat build/lane.signoff.log; \
 	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
