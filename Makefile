@@ -57,7 +57,7 @@ build/gds/sram_array.gds: scripts/draw_array.py scripts/gen_netlists.py | $(VENV
 BENCHES := benches/harness.sp benches/march.sp benches/march8.sp benches/power.sp benches/standby.sp benches/standby_settled.sp
 MODEL_DECKS := benches/model_decoder.sp benches/model_column.sp
 
-benches: $(BENCHES) benches/leakage.sp $(MODEL_DECKS)
+benches: $(BENCHES) benches/leakage.sp $(MODEL_DECKS) benches/reset_write.sp
 
 $(BENCHES): scripts/gen_benches.py scripts/patterns.py | $(VENV)/installed
 	python3 scripts/gen_benches.py benches
@@ -67,6 +67,9 @@ benches/leakage.sp: scripts/gen_leakage.py scripts/patterns.py | $(VENV)/install
 
 $(MODEL_DECKS): scripts/gen_model_decks.py scripts/patterns.py | $(VENV)/installed
 	python3 scripts/gen_model_decks.py benches
+
+benches/reset_write.sp: scripts/gen_reset_write.py | $(VENV)/installed
+	python3 scripts/gen_reset_write.py benches
 
 test: all
 	python3 -m pytest -q tests

@@ -238,7 +238,7 @@ A reading of the landed macro against the macro as it would be built, with the f
 Sixth review
 ------------
 
-The routed controller, its clock gates, its flow constraints and the converter were read by a reviewer who had no part in them, with 13 block decks of the routed controller, the row decoder, the 16 write drivers and one bit cell, each case compared with the synthesised controller of the release before. It found three cases. None is fixed yet; each is listed in signoff/pending.
+The routed controller, its clock gates, its flow constraints and the converter were read by a reviewer who had no part in them, with 13 block decks of the routed controller, the row decoder, the 16 write drivers and one bit cell, each case compared with the synthesised controller of the release before. It found three cases. G1 and G2 are fixed, and G3 is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -252,13 +252,13 @@ The routed controller, its clock gates, its flow constraints and the converter w
    * - G1
      - RST_N falling in a write's clock-high phase at ff, 125 C, 1.98 V, 0.71 ns after CLK, with a stored 1 rewritten as 1: rst_ok passes the hold repair's delay cell and a buffer and falls 0.58 ns after RST_N, WWL has already risen, din is cleared before wde falls, and the write driver pulls the bitline low while WWL is still high, so the cell flips to 0. The synthesised controller kept the bit there (rst_ok 0.25 ns after RST_N), but both controllers flip it with RST_N 1.2 ns after CLK. At sf, -40 C, 1.35 V wde fell 1.35 ns before WWL (R1); the nominal cell held. The datasheet had promised that reset keeps the stored words.
      - serious
-     - Not made. The hold delay belongs on rst_ok's release alone, and WWL must fall before din and wde are cleared, or RST_N must not fall in a write's clock-high phase. The datasheet now says that a word being written when RST_N falls can be lost.
-     - Not built: a deck of the controller, the decoder and one row that rewrites a word while RST_N steps through the clock-high phase, with mismatch at ff_hot, sf_cold and fs_hot. row_decoder_reset_wwl drives rst_ok directly and cannot see it.
+     - Made. wr_en is cut by RST_N itself, so WWL falls before rst_ok, which passes the synchroniser's reset and the delay cell, clears din and wde. The delay cell stays on both edges of rst_ok, because its fall is part of that order (doc/design_notes.md).
+     - reset_write in signoff/blocks.toml: the controller, the decoder and two rows, RST_N falling at six points of the clock-high phase, at ff_hot, sf_cold and fs_hot, without mismatch.
    * - G2
      - A read followed by a write at sf, -40 C, 1.35 V with CLK low cut short: hold repair put a dlygate4sd3_1 (1.94 ns there) between the data clock gate's latch and its AND gate, so the data clock comes late by as much as the low phase falls short of about 3.2 ns. With CLK low of 1.29 ns (a 20 ns read cycle with 18.5 ns high, which the datasheet allowed) the write stored 0 for 1; 1.79 ns and longer wrote right. The same cell sets the 3.04 ns setup of CS at that corner. The synthesised controller wrote right in all four cases.
      - moderate
-     - Not made. The delay cell goes (the kit's clock-gate cell, or no repair on that net), and the minimum CLK low of a write after a read and after a deselect is searched and published.
-     - Not built: a timing-search case of a write after a read with CLK low stepped down and D changing at its hold.
+     - Made. The data clock gate is the kit's dlclkp_4, and the flow times its enable against CLK rising. The data clock now comes 0.86 ns after CLK at sf, -40 C, 1.35 V down to 0.59 ns of CLK low, and the write latch of wr_en sets the minimum CLK low of a write after a read (between 0.8 ns and 1.0 ns there).
+     - The reviewer's low-phase deck, rerun. No timing-search case is built yet, and no minimum CLK low is published.
    * - G3
      - The converter given a routed netlist with an assign statement dropped it without an error and left the port unconnected in the SPICE view. The present routed netlist has none.
      - minor

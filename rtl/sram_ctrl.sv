@@ -30,20 +30,30 @@ module sram_ctrl (
     // data register, clocked in write cycles only
     // Its clock is gated as wr_en is, so that read cycles clock neither the 16 flip-flops
     // nor an enable multiplexer in front of each.
+    logic data_clk;
+`ifdef SYNTHESIS
+    // The kit's integrated clock gate is used so that the flow times GATE against CLK rising
+    // and finds no latch-to-gate hold path to repair. Size 4 keeps the data clock's edge at
+    // the 16 flip-flops as short as the and2_4 before it, which D's hold covers.
+    sky130_fd_sc_hd__dlclkp_4 data_clock_gate (.CLK(clk), .GATE(cs & we), .GCLK(data_clk));
+`else
     logic data_gate;
     always_latch
         if (!clk) data_gate = cs & we;
-    logic data_clk;
     assign data_clk = clk & data_gate;
+`endif
 
     always_ff @(posedge data_clk or negedge rst_ok)
         if (!rst_ok) din <= '0;
         else         din <= d;
 
     // write enable is the clock-high phase of a write cycle, gated glitch-free
+    // RST_N cuts it directly, so that the word line falls before rst_ok, which passes the
+    // synchroniser's reset, clears din and wde. Its release cannot raise wr_en once a CLK low
+    // phase has latched wr_gate low with rst_ok.
     logic wr_gate;
     always_latch
         if (!clk) wr_gate = cs & we & rst_ok;
-    assign wr_en = clk & wr_gate;
+    assign wr_en = clk & wr_gate & rst_n;
 
 endmodule

@@ -40,6 +40,10 @@ set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# RST_N also cuts wr_en, so that the write word line falls before rst_ok clears din and wde.
+# OpenSTA adds the port's output delay to a max delay, so the 1.5 ns bound is set past it.
+set_max_delay [expr {$period - 2.2 + 1.5}] -from [get_ports rst_n] -to [get_ports wr_en]
+
 # wr_en is CLK gated by the write latch, which is closed while CLK is high. OpenSTA infers
 # no gating check on a gate that drives a port, so the latch output is held to settle
 # within the low phase at the gate's input instead, and is no path to the port. OpenSTA

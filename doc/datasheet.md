@@ -29,7 +29,7 @@ Each bit is a read-decoupled 10T cell. The 6T core holds the data and is written
                                                                   v Q[15:0]
 ```
 
-The row decoder holds the address flip-flops, the read-enable flip-flop, a dummy row that times the word-line enables, a write delay, and the drivers of the write word lines (WWL), the read word lines (RWL) and the replica read word line (RWLR). The controller, sram_ctrl, holds the write command and data registers, the reset synchroniser and the write enable. It is placed and routed on sky130_fd_sc_hd cells by the kit's stock OpenROAD flow, and every figure below that includes it comes from that routed netlist with its wire capacitance. One clkbuf_4 drives its clock, and the data register is clocked only in write cycles, through a latch clock gate. Each of the 16 columns has a write driver and a read column (precharge, keeper, skewed sense inverter, latch and output inverter). The replica column discharges its bitline (RRBL) through four strapped cells into a 162 fF MIM capacitor, and replica_sense turns its fall into rdone and the sense enable (sae).
+The row decoder holds the address flip-flops, the read-enable flip-flop, a dummy row that times the word-line enables, a write delay, and the drivers of the write word lines (WWL), the read word lines (RWL) and the replica read word line (RWLR). The controller, sram_ctrl, holds the write command and data registers, the reset synchroniser and the write enable. It is placed and routed on sky130_fd_sc_hd cells by the kit's stock OpenROAD flow, and every figure below that includes it comes from that routed netlist with its wire capacitance. One clkbuf_4 drives its clock, and the data register is clocked only in write cycles, through the kit's integrated clock gate (dlclkp_4). Each of the 16 columns has a write driver and a read column (precharge, keeper, skewed sense inverter, latch and output inverter). The replica column discharges its bitline (RRBL) through four strapped cells into a 162 fF MIM capacitor, and replica_sense turns its fall into rdone and the sense enable (sae).
 
 ## Pins
 
@@ -62,7 +62,7 @@ The SPICE view is the subcircuit `sram16x16 CLK CS WE RST_N A0 A1 A2 A3 D0 .. D1
 
 **Deselect.** With CS low at CLK rising no node of the array moves, Q holds its word, and the macro draws only leakage when CLK stops.
 
-**Reset.** RST_N low forces precharge on, every word line off, the write drivers idle and the enables low, at once and without CLK. The stored words are kept, except the word being written when RST_N falls in a write's clock-high phase, which can be lost (Reset, below). After RST_N rises, two CLK rising edges pass through the synchroniser, and the command is first sampled on the third. Q is not reset: it is undefined until the first read after power-up.
+**Reset.** RST_N low forces precharge on, every word line off, the write drivers idle and the enables low, at once and without CLK. The stored words are kept. A word being written when RST_N falls in the write's clock-high phase keeps its old value or takes the new one (Reset, below). After RST_N rises, two CLK rising edges pass through the synchroniser, and the command is first sampled on the third. Q is not reset: it is undefined until the first read after power-up.
 
 **Unknown inputs.** In the model, an unknown level on any input at a sampled CLK edge makes the affected words and Q unknown.
 
@@ -146,7 +146,7 @@ Setup and hold of the sampled inputs and the recovery and removal of RST_N, in n
 | fs, 125 C | 1.62 V | 0.19 | -0.02 | 0.67 | -0.02 | 0.67 | -0.02 | -0.33 | 0.39 | -0.28 | 0.33 | 0.43 |
 | fs, 125 C | 1.98 V | 0.14 | -0.02 | 0.45 | -0.01 | 0.45 | -0.02 | -0.24 | 0.28 | -0.21 | 0.23 | 0.31 |
 
-D is taken by the data flip-flops on the gated data clock, which reaches them through the clock buffer and the clock gate, so D's setup is negative and its hold positive, up to 0.99 ns at ss, -40 C, 1.35 V. The controller's flow is constrained with the macro's hold of 0.7 ns on CS and WE and 2.2 ns on D, at its slow and fast Liberty corners, and these are the holds that a design using the macro must meet. They cover every figure of the table with margin. The setup of CS and WE at sf, -40 C, 1.35 V (3.04 ns and 2.99 ns) is twice that at ss, -40 C, 1.35 V, because the flow's hold repair placed a delay cell (1.94 ns there) between the data clock gate's latch and its AND gate. The same cell makes a write after a read depend on the CLK low time: at sf, -40 C, 1.35 V a write after 1.29 ns of CLK low stored a wrong bit, and 1.79 ns was right (doc/design_review.rst, G2). No minimum CLK low time is searched yet, so keep CLK low for at least half the cycle.
+D is taken by the data flip-flops on the gated data clock, which reaches them through the clock buffer and the clock gate, so D's setup is negative and its hold positive, up to 0.99 ns at ss, -40 C, 1.35 V. The controller's flow is constrained with the macro's hold of 0.7 ns on CS and WE and 2.2 ns on D, at its slow and fast Liberty corners, and these are the holds that a design using the macro must meet. They cover every figure of the table with margin. The setup of CS and WE at sf, -40 C, 1.35 V (3.04 ns and 2.99 ns) is twice that at ss, -40 C, 1.35 V, because on the controller of these tables the flow's hold repair had placed a delay cell (1.94 ns there) between the data clock gate's latch and its AND gate. The data clock gate is now the kit's integrated cell, which holds no such delay, and the tables have not been rerun on it. In a block deck at sf, -40 C, 1.35 V a write after a read wrote right with 1.0 ns of CLK low and was lost with 0.8 ns, where the write latch had no time to pass the command. No minimum CLK low time is searched at every corner yet, so keep CLK low for at least half the cycle.
 
 ![setup, hold and minimum clock high](timing.png)
 
@@ -154,7 +154,7 @@ D is taken by the data flip-flops on the gated data clock, which reaches them th
 
 RST_N low takes effect without CLK. RST_N must rise at least the removal time after a CLK rising edge, or at least the recovery time before one, so that the synchroniser's first flip-flop sees it on a known edge. Releasing it inside that window is safe but may delay the first access by one cycle. The first command is sampled on the third CLK rising edge after the release, and commands on the first two edges are ignored.
 
-RST_N must not fall while CLK is high in a write cycle. In a block bench of the routed controller, the decoder and one row at ff, 125 C, 1.98 V, RST_N falling 0.71 ns after CLK cleared the write data while the word line was still high, and a stored 1 rewritten as 1 became 0. The controller as synthesised before kept it at 0.71 ns but lost it at 1.2 ns. This is not fixed yet (doc/design_review.rst, G1).
+RST_N may fall at any time. It cuts the write enable directly, so the write word line falls before the write data and the write-driver enable are cleared, and a word being written keeps its old value or takes the new one. No other word changes. The reset_write bench checks this with RST_N falling at six points of the clock-high phase at ff, 125 C, 1.98 V, sf, -40 C, 1.35 V and fs, 125 C, 1.98 V. RST_N must stay low across at least one CLK low phase, so that the write latch is cleared before RST_N rises.
 
 ## Supply current
 

@@ -234,7 +234,41 @@ The cost is in the data timing at the slow corner. At ss_n40C_1v35 din reaches i
 
 ## Delay cells that the flow left on rst_ok and on the data clock gate
 
-The two delay cells that hold repair still places on the routed controller cost more than their power. The one on rst_ok, which serves rst_ok's 0.3 ns hold at the decoder, delays its fall as much as its rise, so at ff, 125 C, 1.98 V rst_ok falls 0.58 ns after RST_N against 0.25 ns on the synthesised controller. RST_N falling 0.71 ns into a write then clears din while WWL is already high, and the written cell flips. The synthesised controller loses the same bit when RST_N falls 1.2 ns into the write, so the fault is older than the routed controller, which only brings it earlier. The one on the data clock gate's enable takes 1.94 ns at sf, -40 C, 1.35 V, sets the 3.04 ns setup of CS there, and delays the data clock when CLK low is short, so a write after a read with 1.29 ns of CLK low stored a wrong bit. Both were found in block decks of the sixth design review and are not fixed yet. The fix is to keep the rst_ok delay on its release alone with WWL falling ahead of the data's reset, and to keep hold repair off the clock gate's enable (or use the kit's clock-gate cell), then to search the minimum CLK low time. Both are listed in signoff/pending.
+Hold repair left two delay cells on the routed controller. The one on rst_ok serves rst_ok's 0.3 ns hold at the decoder and delays its fall as much as its rise, so at ff, 125 C, 1.98 V rst_ok fell 0.58 ns after RST_N. The write word line was cut only by rst_ok, in the decoder's NAND3, after din had been cleared, and RST_N falling 0.71 ns into a write flipped a stored 1 that was being rewritten as 1. The synthesised controller lost the same bit at 1.2 ns. The other cell sat between the data clock gate's latch and its AND gate, for the gating check at CLK falling. It took 1.94 ns at sf, -40 C, 1.35 V, set the 3.04 ns setup of CS there, and delayed the data clock when CLK low was short, so a write after a read with 1.29 ns of CLK low stored a wrong bit. Both were found in the sixth design review (G1, G2).
+
+The data clock gate is now the kit's integrated clock gate, sky130_fd_sc_hd__dlclkp_4, instantiated in the RTL for synthesis only, with the same latch and AND gate in behavioural form for Icarus. The flow times its GATE against CLK rising, and there is no path inside it to repair. wr_en also takes RST_N itself (an and3_4 of the clock, wr_gate and RST_N), so the word line falls through the decoder's NAND3 a few gate delays after RST_N, while din and wde are cleared later by rst_ok through the synchroniser's reset, the delay cell and its buffer. The release of RST_N cannot raise wr_en once a CLK low phase has latched wr_gate low with rst_ok. The delay cell on rst_ok is kept on both edges, because its fall is part of that order.
+
+| Controller | Delay cells | Setup slack | Hold slack |
+|---|---|---|---|
+| and2_4 clock gates | 2 (rst_ok, data clock gate's enable) | 0.2757 ns | 0.1053 ns |
+| dlclkp_4 data clock gate, wr_en cut by RST_N | 1 (rst_ok) | 0.1696 ns | 0.1187 ns |
+
+The worst setup path is now din[14] at its port, and the new path from RST_N to wr_en takes 1.18 ns at ss_n40C_1v35 against its 1.5 ns bound.
+
+Block decks of the controller, the decoder and one row, with a stored 1 rewritten as 1 while RST_N falls in the clock-high phase (times after CLK at the pins):
+
+| Corner | RST_N | Before | Now | WWL falls | din0 falls | wde falls |
+|---|---|---|---|---|---|---|
+| ff, 125 C, 1.98 V | 0.71 ns | lost | kept | does not rise | 1.44 ns | 1.53 ns |
+| ff, 125 C, 1.98 V | 1.21 ns | lost | kept | 1.75 ns | 1.94 ns | 2.03 ns |
+| ff, 125 C, 1.98 V | 3.21 ns | lost | kept | 3.76 ns | 3.94 ns | 4.03 ns |
+| ff, 125 C, 1.98 V | 9.71 ns | not run | kept | 10.25 ns | 10.44 ns | 10.53 ns |
+| fs, 125 C, 1.98 V | 1.22 ns | not run | kept | 1.81 ns | 2.03 ns | 2.15 ns |
+| fs, 125 C, 1.98 V | 3.22 ns | not run | kept | 3.81 ns | 4.03 ns | 4.15 ns |
+| sf, -40 C, 1.35 V | 3.88 ns | kept | kept | does not rise | 7.69 ns | 7.83 ns |
+| sf, -40 C, 1.35 V | 7.38 ns | kept, din0 falls 1.17 ns before WWL | kept | 9.90 ns | 11.19 ns | 11.32 ns |
+
+At ff, 125 C the order rests on about 0.18 ns. The decoder takes 0.41 ns from wr_en falling to the word line falling, and the clear takes 0.57 ns to rst_ok, of which the delay cell is about 0.3 ns. OpenSTA does not follow paths through a flip-flop's clear arc unless sta_preset_clear_arcs_enabled is set, so the flow does not hold this order. The reset_write bench of signoff/blocks.toml does, at ff_hot, sf_cold and fs_hot.
+
+The reset_write bench rewrites row 0 while RST_N falls at six points of the clock-high phase, each followed by release and the synchroniser's two edges, in one transient. Bits 0 to 3 are rewritten 1 over 1, bits 4 to 7 0 over 0, and the upper byte flips each time. It counts the bits of row 0 that end neither old nor new and those of row 1, which is never addressed, and gives the worst time from WWL falling to the first of din0 and wde falling, over the resets that find WWL up. The controller before the change, in the same deck, gave 8 changed bits and -298 ps at ff, 125 C, 1.98 V, and at sf, -40 C, 1.35 V no changed bit but -1455 ps.
+
+| Corner | Resets with WWL up | Changed bits | Order margin | CPU time | Peak memory |
+|---|---|---|---|---|---|
+| ff, 125 C, 1.98 V | 5 | 0 | 196 ps | 166 s | 1.52 GB |
+| sf, -40 C, 1.35 V | 3 | 0 | 1291 ps | 158 s | 1.52 GB |
+| fs, 125 C, 1.98 V | 5 | 0 | 233 ps | 159 s | 1.52 GB |
+
+With the data clock gate in dlclkp_4 the data clock comes 0.86 ns after CLK at sf, -40 C, 1.35 V whatever the CLK low time before it, down to 0.59 ns. A write after a read there wrote right with 1.0 ns of CLK low. With 0.8 ns wr_en did not rise and the write was lost, because the write latch (dlxtn_1) had no time to pass the command, so the wr_en gate now sets the minimum CLK low of a write after a read.
 
 ## Model decks and the routed controller's reset
 
