@@ -6,6 +6,10 @@ export DESIGN_NAME = sram_ctrl
 export DESIGN_NICKNAME = sram_ctrl
 export PLATFORM = sky130hd
 
+# The kit's ss model gives dlygate4sd3_1's 0.5 um pFET a threshold near zero, so that each copy
+# leaks about 2 uA at ss, 125 C and switches faster than at tt; hold repair uses other cells.
+export DONT_USE_CELLS = sky130_fd_sc_hd__dlygate4sd3_1
+
 export VERILOG_FILES = $(CTRL_ROOT)/rtl/sram_ctrl.sv
 export SDC_FILE = $(CTRL_FLOW_DIR)constraint.sdc
 
