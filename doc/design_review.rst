@@ -238,7 +238,7 @@ A reading of the landed macro against the macro as it would be built, with the f
 Sixth review
 ------------
 
-The routed controller, its clock gates, its flow constraints and the converter were read by a reviewer who had no part in them, with 13 block decks of the routed controller, the row decoder, the 16 write drivers and one bit cell, each case compared with the synthesised controller of the release before. It found three cases. G1 and G2 are fixed, and G3 is listed in signoff/pending.
+The routed controller, its clock gates, its flow constraints and the converter were read by a reviewer who had no part in them, with 13 block decks of the routed controller, the row decoder, the 16 write drivers and one bit cell, each case compared with the synthesised controller of the release before. It found three cases, and all three are fixed.
 
 .. list-table::
    :header-rows: 1
@@ -262,7 +262,7 @@ The routed controller, its clock gates, its flow constraints and the converter w
    * - G3
      - The converter given a routed netlist with an assign statement dropped it without an error and left the port unconnected in the SPICE view. The present routed netlist has none.
      - minor
-     - Not made. The converter must refuse an assign and a port that no instance connects.
-     - Not built: a case in tests/test_ctrl_netlist.py.
+     - Made. The converter refuses any statement of the routed netlist that is neither a declaration nor a kit cell, and any port that no cell connects.
+     - test_assign_fails and test_port_that_no_cell_connects_fails in tests/test_ctrl_netlist.py.
 
 The same decks found sound: a write on the edge where rst_ok rises is ignored and the next is right; no glitch on the data clock or wr_en when a read turns into a write; WWL falls before din and wde move at a 50 % duty cycle; the clock buffer and the data clock come 0.10 to 0.36 ns and 0.26 to 0.97 ns after CLK, inside the 0.7 ns and 2.2 ns holds, which also cover the decoder's flip-flops.

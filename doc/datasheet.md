@@ -106,20 +106,20 @@ CLK to sae and CLK to rdone falling are the latest over the 32 reads of each mar
 
 | Corner | Supply | CLK to sae (ns) | Minimum clock high of a write (ns) | CLK to rdone falling (ns) | rdone recovery (ns) | Minimum cycle after a read (ns) |
 |---|---|---|---|---|---|---|
-| tt, 27 C | 1.35 V | 4.54 | 3.66 | 8.45 | 0.74 | 9.20 |
+| tt, 27 C | 1.35 V | 4.54 | 3.66 | 8.45 | 0.76 | 9.21 |
 | tt, 27 C | 1.62 V | 2.69 | 2.08 | 5.03 | 0.46 | 5.49 |
-| tt, 27 C | 1.98 V | 1.80 | 1.35 | 3.38 | 0.30 | 3.67 |
-| ss, -40 C | 1.35 V | 6.89 | 5.41 | 13.24 | 1.09 | 14.33 |
-| ss, -40 C | 1.62 V | 3.37 | 2.47 | 6.44 | 0.53 | 6.97 |
-| ss, -40 C | 1.98 V | 2.05 | 1.46 | 3.90 | 0.34 | 4.25 |
+| tt, 27 C | 1.98 V | 1.80 | 1.35 | 3.38 | 0.28 | 3.66 |
+| ss, -40 C | 1.35 V | 6.89 | 5.42 | 13.24 | 1.16 | 14.40 |
+| ss, -40 C | 1.62 V | 3.37 | 2.42 | 6.44 | 0.51 | 6.95 |
+| ss, -40 C | 1.98 V | 2.05 | 1.46 | 3.90 | 0.36 | 4.26 |
 | ff, 125 C | 1.35 V | 3.20 | 2.66 | 5.90 | 0.56 | 6.46 |
-| ff, 125 C | 1.62 V | 2.17 | 1.77 | 4.06 | 0.39 | 4.44 |
-| ff, 125 C | 1.98 V | 1.59 | 1.30 | 2.99 | 0.26 | 3.25 |
-| sf, -40 C | 1.35 V | 5.90 | 5.74 | 11.86 | 0.99 | 12.85 |
-| sf, -40 C | 1.62 V | 2.73 | 2.32 | 5.44 | 0.48 | 5.93 |
-| sf, -40 C | 1.98 V | 1.67 | 1.31 | 3.30 | 0.29 | 3.59 |
-| fs, 125 C | 1.35 V | 4.42 | 3.05 | 7.66 | 0.65 | 8.31 |
-| fs, 125 C | 1.62 V | 2.85 | 2.01 | 5.07 | 0.43 | 5.49 |
+| ff, 125 C | 1.62 V | 2.17 | 1.77 | 4.06 | 0.40 | 4.46 |
+| ff, 125 C | 1.98 V | 1.59 | 1.29 | 2.99 | 0.26 | 3.25 |
+| sf, -40 C | 1.35 V | 5.90 | 5.79 | 11.86 | 0.99 | 12.85 |
+| sf, -40 C | 1.62 V | 2.73 | 2.32 | 5.44 | 0.51 | 5.96 |
+| sf, -40 C | 1.98 V | 1.67 | 1.31 | 3.30 | 0.32 | 3.62 |
+| fs, 125 C | 1.35 V | 4.42 | 3.05 | 7.66 | 0.64 | 8.30 |
+| fs, 125 C | 1.62 V | 2.85 | 2.00 | 5.07 | 0.43 | 5.49 |
 | fs, 125 C | 1.98 V | 2.02 | 1.44 | 3.64 | 0.31 | 3.94 |
 
 At 50 MHz with a 50 % duty cycle the clock is high for 10 ns, so the slowest read, at ss, -40 C, 1.35 V, leaves about 3.1 ns between sae and CLK falling.
@@ -130,23 +130,23 @@ Setup and hold of the sampled inputs and the recovery and removal of RST_N, in n
 
 | Corner | Supply | A setup | A hold | CS setup | CS hold | WE setup | WE hold | D setup | D hold | RST_N recovery | RST_N removal | rdone recovery |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C | 1.35 V | 0.43 | -0.04 | 1.49 | -0.09 | 1.46 | -0.10 | -0.48 | 0.57 | -0.42 | 0.54 | 0.74 |
-| tt, 27 C | 1.62 V | 0.21 | -0.04 | 0.78 | -0.04 | 0.75 | -0.04 | -0.29 | 0.35 | -0.26 | 0.33 | 0.46 |
-| tt, 27 C | 1.98 V | 0.12 | -0.03 | 0.49 | -0.02 | 0.47 | -0.02 | -0.21 | 0.24 | -0.19 | 0.23 | 0.30 |
-| ss, -40 C | 1.35 V | 0.71 | -0.07 | 1.48 | -0.14 | 1.47 | -0.22 | -0.67 | 0.99 | -0.67 | 1.00 | 1.09 |
-| ss, -40 C | 1.62 V | 0.33 | -0.05 | 0.65 | -0.06 | 0.69 | -0.06 | -0.38 | 0.45 | -0.36 | 0.45 | 0.53 |
-| ss, -40 C | 1.98 V | 0.16 | -0.04 | 0.41 | -0.02 | 0.41 | -0.02 | -0.24 | 0.29 | -0.23 | 0.27 | 0.34 |
-| ff, 125 C | 1.35 V | 0.23 | -0.04 | 0.91 | -0.05 | 0.94 | -0.05 | -0.38 | 0.43 | -0.30 | 0.35 | 0.56 |
-| ff, 125 C | 1.62 V | 0.16 | -0.03 | 0.59 | -0.02 | 0.59 | -0.02 | -0.27 | 0.31 | -0.23 | 0.26 | 0.39 |
-| ff, 125 C | 1.98 V | 0.10 | -0.03 | 0.40 | -0.00 | 0.43 | -0.00 | -0.21 | 0.25 | -0.18 | 0.19 | 0.26 |
-| sf, -40 C | 1.35 V | 0.67 | -0.03 | 3.04 | -0.10 | 2.99 | -0.15 | -0.48 | 0.91 | -0.51 | 0.90 | 0.99 |
-| sf, -40 C | 1.62 V | 0.30 | -0.03 | 0.97 | -0.04 | 1.12 | -0.04 | -0.28 | 0.41 | -0.26 | 0.39 | 0.48 |
-| sf, -40 C | 1.98 V | 0.13 | -0.02 | 0.52 | -0.02 | 0.51 | -0.02 | -0.18 | 0.26 | -0.20 | 0.24 | 0.29 |
-| fs, 125 C | 1.35 V | 0.31 | -0.04 | 1.05 | 0.00 | 1.10 | -0.01 | -0.49 | 0.59 | -0.41 | 0.47 | 0.65 |
-| fs, 125 C | 1.62 V | 0.19 | -0.02 | 0.67 | -0.02 | 0.67 | -0.02 | -0.33 | 0.39 | -0.28 | 0.33 | 0.43 |
-| fs, 125 C | 1.98 V | 0.14 | -0.02 | 0.45 | -0.01 | 0.45 | -0.02 | -0.24 | 0.28 | -0.21 | 0.23 | 0.31 |
+| tt, 27 C | 1.35 V | 0.43 | -0.04 | 0.55 | -0.07 | 0.72 | -0.08 | -0.46 | 0.57 | -0.39 | 0.54 | 0.76 |
+| tt, 27 C | 1.62 V | 0.21 | -0.04 | 0.30 | -0.03 | 0.39 | -0.03 | -0.30 | 0.35 | -0.25 | 0.32 | 0.46 |
+| tt, 27 C | 1.98 V | 0.12 | -0.03 | 0.20 | -0.02 | 0.24 | -0.02 | -0.21 | 0.24 | -0.19 | 0.23 | 0.28 |
+| ss, -40 C | 1.35 V | 0.72 | -0.07 | 1.09 | -0.14 | 1.11 | -0.19 | -0.72 | 0.97 | -0.66 | 0.99 | 1.16 |
+| ss, -40 C | 1.62 V | 0.33 | -0.04 | 0.43 | -0.05 | 0.49 | -0.06 | -0.38 | 0.46 | -0.35 | 0.46 | 0.51 |
+| ss, -40 C | 1.98 V | 0.16 | -0.04 | 0.23 | -0.02 | 0.28 | -0.03 | -0.25 | 0.29 | -0.23 | 0.27 | 0.36 |
+| ff, 125 C | 1.35 V | 0.25 | -0.04 | 0.37 | -0.04 | 0.45 | -0.04 | -0.38 | 0.44 | -0.29 | 0.36 | 0.56 |
+| ff, 125 C | 1.62 V | 0.16 | -0.03 | 0.24 | -0.02 | 0.30 | -0.02 | -0.27 | 0.32 | -0.21 | 0.25 | 0.40 |
+| ff, 125 C | 1.98 V | 0.10 | -0.03 | 0.16 | -0.01 | 0.20 | -0.01 | -0.21 | 0.24 | -0.17 | 0.20 | 0.26 |
+| sf, -40 C | 1.35 V | 0.68 | -0.03 | 1.15 | -0.08 | 1.22 | -0.12 | -0.49 | 0.88 | -0.39 | 0.91 | 0.99 |
+| sf, -40 C | 1.62 V | 0.30 | -0.03 | 0.42 | -0.04 | 0.45 | -0.05 | -0.26 | 0.40 | -0.27 | 0.40 | 0.51 |
+| sf, -40 C | 1.98 V | 0.13 | -0.02 | 0.24 | -0.00 | 0.24 | -0.01 | -0.18 | 0.25 | -0.19 | 0.23 | 0.32 |
+| fs, 125 C | 1.35 V | 0.31 | -0.04 | 0.46 | -0.00 | 0.61 | -0.00 | -0.50 | 0.59 | -0.41 | 0.48 | 0.64 |
+| fs, 125 C | 1.62 V | 0.20 | -0.02 | 0.29 | -0.01 | 0.38 | -0.02 | -0.33 | 0.39 | -0.28 | 0.32 | 0.43 |
+| fs, 125 C | 1.98 V | 0.14 | -0.02 | 0.20 | -0.01 | 0.27 | -0.01 | -0.24 | 0.28 | -0.20 | 0.24 | 0.31 |
 
-D is taken by the data flip-flops on the gated data clock, which reaches them through the clock buffer and the clock gate, so D's setup is negative and its hold positive, up to 0.99 ns at ss, -40 C, 1.35 V. The controller's flow is constrained with the macro's hold of 0.7 ns on CS and WE and 2.2 ns on D, at its slow and fast Liberty corners, and these are the holds that a design using the macro must meet. They cover every figure of the table with margin. The setup of CS and WE at sf, -40 C, 1.35 V (3.04 ns and 2.99 ns) is twice that at ss, -40 C, 1.35 V, because on the controller of these tables the flow's hold repair had placed a delay cell (1.94 ns there) between the data clock gate's latch and its AND gate. The data clock gate is now the kit's integrated cell, which holds no such delay, and the tables have not been rerun on it. In a block deck at sf, -40 C, 1.35 V a write after a read wrote right with 1.0 ns of CLK low and was lost with 0.8 ns, where the write latch had no time to pass the command. No minimum CLK low time is searched at every corner yet, so keep CLK low for at least half the cycle.
+D is taken by the data flip-flops on the gated data clock, which reaches them through the clock buffer and the kit's integrated clock gate, so D's setup is negative and its hold positive, up to 0.97 ns at ss, -40 C, 1.35 V. The controller's flow is constrained with the macro's hold of 0.7 ns on CS and WE and 2.2 ns on D, at its slow and fast Liberty corners, and these are the holds that a design using the macro must meet. They cover every figure of the table with margin. CS and WE set up against the clock gate's enable and the write command register, at most 1.22 ns (WE at sf, -40 C, 1.35 V). In a block deck at sf, -40 C, 1.35 V a write after a read wrote right with 1.0 ns of CLK low and was lost with 0.8 ns, where the write latch had no time to pass the command. No minimum CLK low time is searched at every corner yet, so keep CLK low for at least half the cycle.
 
 ![setup, hold and minimum clock high](timing.png)
 

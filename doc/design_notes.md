@@ -184,7 +184,7 @@ At ss, -40 C, 1.35 V the write word line rises 3.4 ns after CLK rising. In the s
 
 ## Long setup of WE and CS at low supply
 
-The setup of WE is 2.60 ns at ss, -40 C, 1.35 V against 1.28 ns at tt, and CS follows it. The synthesised NAND of CS and WE drives the select inputs of all 16 data-register multiplexers without a buffer. No limit of the specification bears on setup, so it is given in the datasheet as it is. Buffering that net, or a clock gate for the data registers, would shorten it. The data register is now clocked only in write cycles through a clock gate, and the NAND and the 16 multiplexers are gone. On the routed controller the setup of WE at ss, -40 C, 1.35 V is 1.47 ns, but at sf, -40 C, 1.35 V it is 2.99 ns and that of CS 3.04 ns (`make timing-table`). A block deck of the sixth design review traced them to a delay cell that the flow's hold repair placed between the data clock gate's latch and its AND gate, which takes 1.94 ns at that corner (doc/design_review.rst, G2).
+The setup of WE is 2.60 ns at ss, -40 C, 1.35 V against 1.28 ns at tt, and CS follows it. The synthesised NAND of CS and WE drives the select inputs of all 16 data-register multiplexers without a buffer. No limit of the specification bears on setup, so it is given in the datasheet as it is. Buffering that net, or a clock gate for the data registers, would shorten it. The data register is now clocked only in write cycles through a clock gate, and the NAND and the 16 multiplexers are gone. On the routed controller the setup of WE at ss, -40 C, 1.35 V is 1.47 ns, but at sf, -40 C, 1.35 V it is 2.99 ns and that of CS 3.04 ns (`make timing-table`). A block deck of the sixth design review traced them to a delay cell that the flow's hold repair placed between the data clock gate's latch and its AND gate, which takes 1.94 ns at that corner (doc/design_review.rst, G2). With the kit's clock-gate cell in its place the setup of CS and WE there is 1.15 ns and 1.22 ns, and at ss, -40 C, 1.35 V 1.09 ns and 1.11 ns (`make timing-table` on the routed controller with dlclkp_4).
 
 ## Standby bench at a few nanoamperes
 
@@ -258,17 +258,25 @@ Block decks of the controller, the decoder and one row, with a stored 1 rewritte
 | sf, -40 C, 1.35 V | 3.88 ns | kept | kept | does not rise | 7.69 ns | 7.83 ns |
 | sf, -40 C, 1.35 V | 7.38 ns | kept, din0 falls 1.17 ns before WWL | kept | 9.90 ns | 11.19 ns | 11.32 ns |
 
-At ff, 125 C the order rests on about 0.18 ns. The decoder takes 0.41 ns from wr_en falling to the word line falling, and the clear takes 0.57 ns to rst_ok, of which the delay cell is about 0.3 ns. OpenSTA does not follow paths through a flip-flop's clear arc unless sta_preset_clear_arcs_enabled is set, so the flow does not hold this order. The reset_write bench of signoff/blocks.toml does, at ff_hot, sf_cold and fs_hot.
+At ff, 125 C the order rests on about 0.18 ns. The decoder takes 0.41 ns from wr_en falling to the word line falling, and the clear takes 0.57 ns to rst_ok, of which the delay cell is about 0.3 ns. OpenSTA does not follow paths through a flip-flop's clear arc unless sta_preset_clear_arcs_enabled is set, so the flow does not hold this order. The reset_write bench of signoff/blocks.toml does, at ff_hot, sf_cold and fs_hot. The decks above had a dlygate4sd3_1 as that delay cell; the flow now places a clkdlybuf4s50_1 there (see "Delay cell leakage at the slow corner"), and the bench's margins below are on that netlist.
 
 The reset_write bench rewrites row 0 while RST_N falls at six points of the clock-high phase, each followed by release and the synchroniser's two edges, in one transient. Bits 0 to 3 are rewritten 1 over 1, bits 4 to 7 0 over 0, and the upper byte flips each time. It counts the bits of row 0 that end neither old nor new and those of row 1, which is never addressed, and gives the worst time from WWL falling to the first of din0 and wde falling, over the resets that find WWL up. The controller before the change, in the same deck, gave 8 changed bits and -298 ps at ff, 125 C, 1.98 V, and at sf, -40 C, 1.35 V no changed bit but -1455 ps.
 
-| Corner | Resets with WWL up | Changed bits | Order margin | CPU time | Peak memory |
-|---|---|---|---|---|---|
-| ff, 125 C, 1.98 V | 5 | 0 | 196 ps | 166 s | 1.52 GB |
-| sf, -40 C, 1.35 V | 3 | 0 | 1291 ps | 158 s | 1.52 GB |
-| fs, 125 C, 1.98 V | 5 | 0 | 233 ps | 159 s | 1.52 GB |
+| Corner | Resets with WWL up | Changed bits | Order margin, dlygate4sd3_1 on rst_ok | Order margin, clkdlybuf4s50_1 on rst_ok |
+|---|---|---|---|---|
+| ff, 125 C, 1.98 V | 5 | 0 | 196 ps | 169 ps |
+| sf, -40 C, 1.35 V | 3 | 0 | 1291 ps | 783 ps |
+| fs, 125 C, 1.98 V | 5 | 0 | 233 ps | 189 ps |
+
+Each run took 158 s to 179 s of CPU and held 1.52 GB.
 
 With the data clock gate in dlclkp_4 the data clock comes 0.86 ns after CLK at sf, -40 C, 1.35 V whatever the CLK low time before it, down to 0.59 ns. A write after a read there wrote right with 1.0 ns of CLK low. With 0.8 ns wr_en did not rise and the write was lost, because the write latch (dlxtn_1) had no time to pass the command, so the wr_en gate now sets the minimum CLK low of a write after a read.
+
+## Delay cell leakage at the slow corner
+
+The routed controller drew 4.22 uA at ss, 125 C, 1.98 V in the leakage bench, against 0.07 uA at ff, 125 C, and took standby_current_stretch to 4.27 uA at ss_cold. Each cell of a deck of the controller alone on its own supply showed that 2.11 uA flowed through each of the two dlygate4sd3_1 hold buffers, and 1.7 nA through the other 28 cells together. The tie cell's poly resistors carried 0.13 pA, and the resistor corner changed nothing. In each buffer the pFET that should be off (pfet_01v8_hvt, W 0.42 um, L 0.5 um) conducted 2.2 uA at Vgs = 0. The kit's ss model gives that one geometry a threshold of -0.47 V, against 0.80 V at tt, and an on-current three times that of tt. At ss, 125 C its threshold is normal at L 0.49 um and 0.53 um and collapses at 0.42 um and 0.50 um to 0.51 um. The ss corner's shifts of active and poly width drive a binned short-channel parameter (DSUB) of the model through zero at those lengths, which by a calculation from the model card makes the drain-induced barrier lowering term grow without bound. Of the 43 MOSFET geometries of sky130_fd_sc_hd held off at ss, 125 C, only this one is anomalous (its off current is 5.6e5 times that at tt, against 1.08 for the next), and only dlygate4sd3_1 uses it. The same cell also switched faster at ss than at tt in its own deck (0.28 ns against 0.41 ns into 5 fF at 1.8 V), so every ss run timed it wrong. The current is an artefact of the model, not a path of the design.
+
+The flow now has dlygate4sd3_1 on its don't-use list (flow/ctrl/config.mk), and hold repair places a clkdlybuf4s50_1 on rst_ok instead. The controller alone then draws 1.7 nA at ss, 125 C, 1.98 V and 72.6 nA at ff, 125 C, 1.98 V, and setup and hold slack are unchanged (0.1696 ns and 0.1187 ns).
 
 ## Model decks and the routed controller's reset
 
