@@ -160,16 +160,16 @@ RST_N may fall at any time. It cuts the write enable directly, so the write word
 
 | Figure | Condition | Value | Source and run |
 |---|---|---|---|
-| supply current, reads and writes alternating | 50 MHz, tt, 27 C, 1.8 V | 140.2 uA (limit 150 uA): row decoder 33.5, controller 22.1, array 3.9, write drivers 34.9, read columns with replica sense and precharge driver 45.8 | extracted array, CI (row supply_current, each block on its own supply) |
+| supply current, reads and writes alternating | 50 MHz, tt, 27 C, 1.8 V | 139.3 uA (limit 150 uA): row decoder 33.6, controller 21.7, array 3.8, write drivers 34.5, read columns with replica sense and precharge driver 45.7 | extracted array, CI (row supply_current, each block on its own supply) |
 | standby current, CS low, CLK stopped, data held | ff, 125 C, 1.98 V | 0.33 uA (limit 20 uA) | extracted array, CI (row standby_current) |
 
 Standby current at 125 C and 1.98 V at every corner, extracted array, from CI (row standby_current_stretch, whose stretch limit is 5 uA):
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| standby (uA) | 0.101 | 4.271 | 0.330 | 0.195 | 0.241 |
+| standby (uA) | 0.102 | 0.054 | 0.330 | 0.194 | 0.242 |
 
-At ss, 125 C, 1.98 V the routed controller leaks 4.22 uA (leakage bench), where the controller as synthesised before gave a macro total of 0.054 uA. The cause is not traced yet.
+An earlier routed controller read 4.27 uA at ss, 125 C, 1.98 V. Its hold-repair delay cell (dlygate4sd3_1) holds a pFET geometry whose ss model has a threshold near zero, an artefact of the model, and the flow no longer uses that cell (doc/design_notes.md, "Delay cell leakage at the slow corner").
 
 Standby current at 1.98 V against temperature, extracted array, from the runs of `make standby-temperature` (doc/standby_temperature.csv, benches/standby_settled.sp), on the netlists of 1d7cf86:
 
@@ -230,13 +230,13 @@ The model bench (`signoff sim signoff/sram.toml model --corner CORNER`, and CI a
 
 | Corner | Model access (ns) | Transistor access (ns) | Difference |
 |---|---|---|---|
-| tt, 27 C, 1.8 V | 2.275 | 2.392 | 4.9 % |
-| ss, -40 C, 1.62 V | 3.566 | 3.746 | 4.8 % |
-| ff, 125 C, 1.98 V | 1.732 | 1.795 | 3.5 % |
-| sf, -40 C, 1.35 V | 6.247 | 6.614 | 5.5 % |
-| fs, 125 C, 1.98 V | 2.145 | 2.256 | 4.9 % |
+| tt, 27 C, 1.8 V | 2.266 | 2.394 | 5.3 % |
+| ss, -40 C, 1.62 V | 3.577 | 3.745 | 4.5 % |
+| ff, 125 C, 1.98 V | 1.734 | 1.795 | 3.4 % |
+| sf, -40 C, 1.35 V | 6.246 | 6.616 | 5.6 % |
+| fs, 125 C, 1.98 V | 2.145 | 2.257 | 5.0 % |
 
-The sf, -40 C row is from a single run of the model bench with the corrected reset pulses of its decks (`signoff sim signoff/sram.toml model --corner sf_cold`), because CI's run there gave no figure. The others are CI's. Single runs with the corrected decks at the other four corners gave 5.0 %, 4.8 %, 3.5 % and 4.9 % (tt, ss, ff, fs), and the model's own access at ss, -40 C, 1.62 V stayed at 3.566 ns.
+Every row is CI's. The model's own access at ss, -40 C, 1.62 V is also held to 5 ns by the model_fit bench, which runs the same block benches and fit without the macro run (3.577 ns in CI).
 
 The specification allows 15 %. The model reads slightly fast at every corner, because its replica term takes a constant current from the rise of RWL, while RWLR rises later and the keeper opposes the read stacks until rdone. The transistor access of two reads is shorter than the march's, which is the slowest of 32 reads.
 
@@ -275,4 +275,4 @@ The design reviews (doc/design_review.rst) found 28 failing cases in the plan, t
 
 ## Sources of the figures
 
-"Extracted" means the drawn array, its capacitance extracted by Magic, simulated with the other blocks as schematics and estimated wires. "Schematic" means block netlists alone. "Model" means rtl/sram16x16_model.sv with its parameters fitted at the corner. "CI" is the whole `.ci/run` on a clean clone of commit a3f8ba3, with the routed controller in every bench. It failed on one item, the model bench at sf, -40 C, 1.35 V, whose deck was then corrected; every other figure of that run met its row. The currents, the cell margins, the area and the model table's other corners are CI's figures. `make access-table` ran the 15 marches of the access and clock tables on the netlists of 1d7cf86, with the controller as synthesised, before the write word-line enable gate took rst_ok; on the routed controller the 10 marches of CI at the same points read 23 ps to 160 ps sooner, and their CLK to sae and CLK to rdone falling came 22 ps to 150 ps sooner, because CLK now drives one clock buffer in the controller in place of 20 flip-flop clock pins. The setup, hold and clock-high tables are from `make timing-table` on the routed controller.
+"Extracted" means the drawn array, its capacitance extracted by Magic, simulated with the other blocks as schematics and estimated wires. "Schematic" means block netlists alone. "Model" means rtl/sram16x16_model.sv with its parameters fitted at the corner. "CI" is the whole `.ci/run` on a clean clone of commit 4c4ac80, with the routed controller in every bench; all three configurations ended SIGNOFF PASS. The currents, the cell margins, the area and the model table are CI's figures. `make access-table` ran the 15 marches of the access and clock tables on the netlists of 1d7cf86, with the controller as synthesised, before the write word-line enable gate took rst_ok; on the routed controller the 10 marches of CI at the same points read 23 ps to 160 ps sooner, and their CLK to sae and CLK to rdone falling came 22 ps to 150 ps sooner, because CLK now drives one clock buffer in the controller in place of 20 flip-flop clock pins. The setup, hold and clock-high tables are from `make timing-table` on the routed controller.

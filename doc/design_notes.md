@@ -142,6 +142,10 @@ The whole CI run on a clean clone of 1d7cf86, after the read enable moved into t
 
 The whole CI run on a clean clone of a3f8ba3, with the routed controller in every bench, took 1 h 40 min, with 33,467 s of CPU, and failed on the model bench at sf, -40 C, 1.35 V (see "Model decks and the routed controller's reset"). The 12 marches took 20,390 s, against 16,929 s on 1d7cf86, but the column runs, which hold no controller, took 5,314 s against 4,047 s and the row decoder's 1,827 s against 1,085 s, so most of the difference lay outside the controller; it was not measured further. A reviewer's block decks shared its first minutes. Earlier, the history of which commit each README figure came from was kept in the README: the README now names only the CI run that made its figures, and this section keeps the CI runs.
 
+The next CI, on a clean clone of 5d9b658, passed in 1 h 55 min on the machine that takes each landing, 5 minutes inside the 120-minute limit. signoff runs a configuration's benches in the order of its rows, and sram.toml lists the 12 marches first, so two of its five jobs ran three marches each, while the other three took the row decoder's 1,827 s, the snm and wm samples and the other whole-macro runs and ran past them. The planted fault on the replica capacitor then reran the whole model bench at ss, -40 C, after the rows, alone (about 350 s). Three changes took the row decoder, the planted fault's macro run and the array's configuration off that path. The row decoder's bench and rows moved to blocks.toml. model_access now comes from its own bench, model_fit, which runs the model's block benches, fit and Icarus without the macro run (32 s), so the fault reruns no whole-macro simulation. signoff/array.toml runs after blocks.toml in the lane beside sram.toml instead of first and alone.
+
+The whole CI run on a clean clone of 4c4ac80, with those changes, the reset_write bench and the controller with its integrated clock gate, took 1 h 25 min (5,089 s), with 32,430 s of CPU, and passed. The 12 marches took 19,156 s. The last march ended 4,860 s after signoff started, and sram.toml's faults took 42 s after it. The lane of blocks.toml and array.toml ended 650 s before sram.toml. The lower bound now is the three marches that two of the five jobs run one after another, so the CI time follows the marches' own cost; a sixth whole-macro job would need about 3.9 GB more than the 24 GB allow. An option trial on the 8-cycle march with the largest time step raised from 0.5 ns to 2 ns (`.tran 0.5n 240n 0 2n`) kept every printed edge within 4 ps at tt, 1.8 V and at ss, -40 C, 1.35 V, but saved 9 % of the time points and only 1.6 % of the CPU time at ss, -40 C (316 s against 321 s), because the idle points it removes are cheap, so it is not adopted.
+
 ## Model writes at the clock edge
 
 The first cut of the real-number model wrote the array while wr_en was high. wr_en rises in the same simulation time step as CLK, before the address and data registers take their new values, so every write also stored the old data at the old address. In Icarus this showed as a stale word surviving a write with an unknown address. The model now writes one decoder delay (t_clk_rwl) after wr_en rises, as the macro's WWL does.
