@@ -202,9 +202,10 @@ def main():
         model_reads = model_fit.read_figures(model_log, ["t_access_read1_ns", "t_access_read2_ns"])
         model_access = max(model_reads.values())
 
+        for name in model_fit.PARAMETERS:
+            print(f"model {name} {params[name]:.6g}")
+        print(f"model access from the equation {model_fit.access_ns(params):.4f} ns")
         if args.model_only:
-            for name in model_fit.PARAMETERS:
-                print(f"model {name} {params[name]:.6g}")
             print(f"access_ns = {model_access:.4f}")
             return 0
 
@@ -217,9 +218,6 @@ def main():
         print(f"model bench failed: {failure}", file=sys.stderr)
         return 1
 
-    for name in model_fit.PARAMETERS:
-        print(f"model {name} {params[name]:.6g}")
-    print(f"model access from the equation {model_fit.access_ns(params):.4f} ns")
     print(f"access_error_pct = {error:.4f}")
     print(f"access_ns = {model_access:.4f}")
     print(f"transistor_access_ns = {transistor_access:.4f}")
