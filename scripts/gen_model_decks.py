@@ -125,7 +125,7 @@ xdrv0 sel0 rwl0 vdd 0 rwl_driver
 xdrvr selr rwlr vdd 0 rwl_driver
 xgap1 rwl1 0 decoder_gap_wire
 xgap0 rwl0 0 decoder_gap_wire
-xgapr rwlr 0 decoder_gap_wire
+xgapr rwlr 0 rwlr_run_wire
 xrest1 rwl1 0 read_line_rest
 xrest0 rwl0 0 read_line_rest
 crwlr rwlr 0 {c_rwlr_wire}
@@ -258,7 +258,7 @@ def decoder():
     lines.append("xlr rwlr 0 read_line_load")
     for row in rows:
         lines += [f"xgw{row} wwl{row} 0 decoder_gap_wire", f"xgr{row} rwl{row} 0 decoder_gap_wire"]
-    lines.append("xgrr rwlr 0 decoder_gap_wire")
+    lines.append("xgrr rwlr 0 rwlr_run_wire")
     lines += [f"cr{row} rwl{row} 0 40f" for row in rows if row not in DECODER_READ_ROWS]
     lines += [f"cw{row} wwl{row} 0 60f" for row in rows]
     lines += ["xlpre pre_n vdd precharge_load"]

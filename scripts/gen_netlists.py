@@ -73,7 +73,7 @@ def top(name="sram16x16", split=False):
     for row in range(ROWS):
         lines.append(f"xwwwl{row} wwl{row} VSS decoder_gap_wire")
         lines.append(f"xwrwl{row} rwl{row} VSS decoder_gap_wire")
-    lines.append("xwrwlr rwlr VSS decoder_gap_wire")
+    lines.append("xwrwlr rwlr VSS rwlr_run_wire")
     for col in range(COLS):
         lines.append(f"xwdin{col} din{col} VSS data_wire")
     for net in ("pre_n", "sae", "saeb", "wde", "rd_en", "rdone_bus"):
