@@ -16,7 +16,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCH_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_2
 
 .PHONY: all venv ctrl array layout benches test march access-table crossings timing signoff check clean \
-	plots cell-curves standby-temperature timing-table
+	plots cell-curves standby-temperature timing-table clock-limits
 
 all: venv ctrl array layout benches
 
@@ -211,6 +211,35 @@ build/datasheet/timing/%.log: scripts/timing_search.py benches/datasheet.toml bu
 	    -j 1 --out build/datasheet/timing/$* > $@.out 2>&1 || { cat $@.out; exit 1; }
 	@cat $@.time
 	@mv $@.out $@
+
+# minimum CLK high of a read and minimum CLK low at every corner and supply, one search a run;
+# make -j 3 clock-limits runs three at a time
+CLOCK_READ_LOGS := $(TIMING_LOGS:build/datasheet/timing/%=build/datasheet/clock_high_read/%)
+CLOCK_LOW_LOGS := $(TIMING_LOGS:build/datasheet/timing/%=build/datasheet/clock_low/%)
+
+clock-limits: $(CLOCK_READ_LOGS) $(CLOCK_LOW_LOGS)
+	python3 scripts/datasheet_csv.py clock_high_read doc/clock_high_read.csv $(CLOCK_READ_LOGS:.log=) --log command.log \
+	    --figures clock_high_read_min_ns,clock_high_read_wrong_next_reads --target clock-limits --source schematic
+	python3 scripts/datasheet_csv.py clock_low doc/clock_low.csv $(CLOCK_LOW_LOGS:.log=) --log command.log \
+	    --figures clock_low_min_ns,clock_low_wde_lead_ps --target clock-limits --source schematic
+
+CLOCK_LIMIT_INPUTS := scripts/clock_limits_search.py scripts/timing_search.py benches/datasheet.toml doc/clock_times.csv \
+	build/ctrl/sram_ctrl.sp
+
+$(CLOCK_READ_LOGS): build/datasheet/clock_high_read/%.log: $(CLOCK_LIMIT_INPUTS)
+	$(clock_limit_search)
+
+$(CLOCK_LOW_LOGS): build/datasheet/clock_low/%.log: $(CLOCK_LIMIT_INPUTS)
+	$(clock_limit_search)
+
+define clock_limit_search
+	@mkdir -p $(@D)
+	/usr/bin/time -o $@.time -f "$(notdir $(@D)) $*: %U s user, %S s system, %M kB peak" \
+	    signoff sim benches/datasheet.toml $(notdir $(@D)) --corner $(word 1,$(subst @, ,$*)) --at vdd=$(word 2,$(subst @, ,$*)) \
+	    -j 1 --out $(@D)/$* > $@.out 2>&1 || { cat $@.out; exit 1; }
+	@cat $@.time
+	@mv $@.out $@
+endef
 
 build/datasheet/clock_high/%.log: scripts/clock_high_search.py scripts/timing_search.py benches/datasheet.toml build/ctrl/sram_ctrl.sp
 	@mkdir -p build/datasheet/clock_high

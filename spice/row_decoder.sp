@@ -90,6 +90,19 @@ xt4 fb s ck_n ck vdd vss tgate wn=0.42 wp=0.42
 xq qn q vdd vss inv wn=2.0 wp=4.0
 .ends
 
+* read-enable flip-flop and its clear
+* rdone ends the read and the controller's reset holds it off. A read whose clock-high phase
+* ended before rdone loses its word lines when valid falls (pd_n rises), and cut_n then ends
+* it as well, so that precharge returns before the next access. cut_n waits for CLK low, so
+* a read's own start, while valid is still low, is never cut.
+.subckt read_enable cs we rdone rst_ok pd_n rd_en ck ck_n vdd vss
+xrdn rdone rdone_n vdd vss inv wn=0.84 wp=1.7
+xcut rd_en pd_n ck_n cut_n vdd vss nand3 wn=1.26 wp=1.0
+* three nFETs in series, so half as wide again as a two-input clear; its release paces the rdone recovery
+xclr rdone_n rst_ok cut_n clr vdd vss nand3 wn=1.5 wp=2.0
+xfr cs we rd_en ck ck_n clr vdd vss read_flop
+.ends
+
 * write delay
 * Half-micrometre channels make each stage slow, so the write word line trails the dummy
 * row by 1.6 ns at ss, -40 C, 1.35 V and the controller's data registers, clocked through
@@ -145,10 +158,7 @@ xf2 a2 q2 q2_n ck ck_n vdd vss address_flop
 xf3 a3 q3 q3_n ck ck_n vdd vss address_flop
 
 * read enable
-* rdone ends the read and the controller's reset holds it off
-xrdn rdone rdone_n vdd vss inv wn=0.84 wp=1.7
-xclr rdone_n rst_ok clr vdd vss nand2 wn=1.0 wp=2.0
-xfr cs we rd_en ck ck_n clr vdd vss read_flop
+xre cs we rdone rst_ok pd_n rd_en ck ck_n vdd vss read_enable
 
 * predecoders
 xpa0 q1_n q0_n pa_n0 vdd vss nand2 wn=0.84 wp=1.0
