@@ -129,6 +129,12 @@ xrs pa_n pb_n ren_n rsel vdd vss nor3 wn=0.42 wp=1.5
 xrd rsel rwl vdd vss rwl_driver
 .ends
 
+* estimated metal 2 along the decoder's height until it is drawn: 16 row pitches of 3.26 um
+* (52 um) at about 0.19 fF/um with both neighbours at minimum space
+.subckt row_span_wire line vss
+c1 line vss 10f
+.ends
+
 .subckt row_decoder clk a0 a1 a2 a3 cs we rdone rst_ok wr_en rd_en
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
@@ -137,6 +143,8 @@ xrd rsel rwl vdd vss rwl_driver
 * clock buffer
 xck1 clk ck_n vdd vss inv wn=1.5 wp=3.0
 xck2 ck_n ck vdd vss inv wn=1.5 wp=3.0
+xwck ck vss row_span_wire
+xwck_n ck_n vss row_span_wire
 
 * address flip-flops
 xf0 a0 q0 q0_n ck ck_n vdd vss address_flop
@@ -160,6 +168,16 @@ xpb1 q3_n q2 pb_n1 vdd vss nand2 wn=0.84 wp=1.0
 xpb2 q3 q2_n pb_n2 vdd vss nand2 wn=0.84 wp=1.0
 xpb3 q3 q2 pb_n3 vdd vss nand2 wn=0.84 wp=1.0
 
+* predecode lines, each the full height so that every row taps the same length
+xwpa0 pa_n0 vss row_span_wire
+xwpa1 pa_n1 vss row_span_wire
+xwpa2 pa_n2 vss row_span_wire
+xwpa3 pa_n3 vss row_span_wire
+xwpb0 pb_n0 vss row_span_wire
+xwpb1 pb_n1 vss row_span_wire
+xwpb2 pb_n2 vss row_span_wire
+xwpb3 pb_n3 vss row_span_wire
+
 * dummy row
 * The dummy flop drives the bottom input of its NAND2, the slower of the two.
 xfd dq ck ck_n vdd vss dummy_flop
@@ -173,6 +191,9 @@ xdn5 vdd pd_n vdd dn5 vdd vss nor3 wn=0.42 wp=1.5
 xdn6 vdd pd_n vdd dn6 vdd vss nor3 wn=0.42 wp=1.5
 xdn7 vdd pd_n vdd dn7 vdd vss nor3 wn=0.42 wp=1.5
 xvalid pd_n valid vdd vss inv wn=1.0 wp=2.0
+* The dummy row's gates sit together, but its predecode line gets a real line's wire, so that
+* valid is no earlier than the slowest row select.
+xwpd pd_n vss row_span_wire
 
 * word-line enables
 xwd valid valid_w vdd vss write_delay
@@ -180,6 +201,8 @@ xwd valid valid_w vdd vss write_delay
 * controller's write latch is closed; three nFETs in series, so half as wide again
 xwen valid_w wr_en rst_ok wen_n vdd vss nand3 wn=4.5 wp=3.0
 xren valid rd_en ren_n vdd vss nand2 wn=3.0 wp=3.0
+xwwen wen_n vss row_span_wire
+xwren ren_n vss row_span_wire
 
 * replica read word line
 * ren_n enters the dummy NOR3 next to vdd, its slowest input, so RWLR never leads
