@@ -1,5 +1,7 @@
 row decoder, every address transition, reads and writes alternating at 50 MHz
 
+.include spice/wires.sp
+
 * Word-line loads: the write access gates (two a cell) or read-stack gates (one a
 * cell) of 16 cells, and the drawn wire's capacitance from the extracted array.
 
@@ -61,13 +63,13 @@ x15 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.7
 cwire wl vss 25f
 .ends
 
-* read enable load: the precharge driver's and the sae gate's inputs, and the column bus
+* read enable load: the precharge driver's and the sae gate's inputs, and the column bus wire
 .subckt enable_load en vss vdd
 xpre_p vdd en vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpre_n vss en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgate_p vdd en vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgate_n vss en vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwire en vss 14f
+xwire en vss column_bus_wire
 .ends
 
 * supplies
@@ -176,6 +178,41 @@ xlr14 rwl14 0 rwl_load
 xlr15 rwl15 0 rwl_load
 xlrr rwlr 0 rwl_load
 xlen rd_en 0 vdd enable_load
+
+* estimated wires outside the drawn array, as in the macro
+xgw0 wwl0 0 decoder_gap_wire
+xgw1 wwl1 0 decoder_gap_wire
+xgw2 wwl2 0 decoder_gap_wire
+xgw3 wwl3 0 decoder_gap_wire
+xgw4 wwl4 0 decoder_gap_wire
+xgw5 wwl5 0 decoder_gap_wire
+xgw6 wwl6 0 decoder_gap_wire
+xgw7 wwl7 0 decoder_gap_wire
+xgw8 wwl8 0 decoder_gap_wire
+xgw9 wwl9 0 decoder_gap_wire
+xgw10 wwl10 0 decoder_gap_wire
+xgw11 wwl11 0 decoder_gap_wire
+xgw12 wwl12 0 decoder_gap_wire
+xgw13 wwl13 0 decoder_gap_wire
+xgw14 wwl14 0 decoder_gap_wire
+xgw15 wwl15 0 decoder_gap_wire
+xgr0 rwl0 0 decoder_gap_wire
+xgr1 rwl1 0 decoder_gap_wire
+xgr2 rwl2 0 decoder_gap_wire
+xgr3 rwl3 0 decoder_gap_wire
+xgr4 rwl4 0 decoder_gap_wire
+xgr5 rwl5 0 decoder_gap_wire
+xgr6 rwl6 0 decoder_gap_wire
+xgr7 rwl7 0 decoder_gap_wire
+xgr8 rwl8 0 decoder_gap_wire
+xgr9 rwl9 0 decoder_gap_wire
+xgr10 rwl10 0 decoder_gap_wire
+xgr11 rwl11 0 decoder_gap_wire
+xgr12 rwl12 0 decoder_gap_wire
+xgr13 rwl13 0 decoder_gap_wire
+xgr14 rwl14 0 decoder_gap_wire
+xgr15 rwl15 0 decoder_gap_wire
+xgrr rwlr 0 rwlr_run_wire
 
 .save v(vref) v(clk) v(rwlr) v(rd_en) v(xdut.valid) v(xdut.valid_w)
 + v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
