@@ -203,7 +203,7 @@ The review also worked through, and found sound: the read flip-flop's logic and 
 Fifth review
 ------------
 
-A reading of the landed macro against the macro as it would be built, with the flow's routed controller converted and put in the power bench, and a newcomer's run of the README's two commands on a clean clone. Four cases concern the controller and the way the project is run and are fixed here. The other cases of the same readings (U2 to U4, V2 and V3) are not fixed yet and are not in this table.
+A reading of the landed macro against the macro as it would be built, with the flow's routed controller converted and put in the power bench, and a newcomer's run of the README's two commands on a clean clone. Four cases concern the controller and the way the project is run and are fixed here. The decoder's wires and the RWLR run (U4 and V3) follow. The other cases of the same readings (U2, U3 and V2) are not fixed yet and are not in this table.
 
 .. list-table::
    :header-rows: 1
@@ -219,6 +219,11 @@ A reading of the landed macro against the macro as it would be built, with the f
      - serious
      - The controller's SPICE view is the flow's routed netlist with the SPEF's wire capacitance of each net, built by make, and every whole-macro bench, model deck and timing search simulates it. One clkbuf_4 drives CLK, the data register is clocked only in write cycles through a latch clock gate, and the inputs' hold in the flow's constraints is the datasheet's, so no delay cell sits on an input (doc/design_notes.md, "Supply current of the routed controller").
      - ``supply_current`` on the routed controller, with the power bench printing each block's share; tests/test_ctrl_netlist.py, which checks that the simulated controller holds every instance of the routed netlist; ``ctrl_netlist_same``, which reruns the flow in CI and counts the lines that differ from the netlist the benches simulate; the datasheet's setup and hold tables from ``make timing-table``.
+   * - U4
+     - Row decoder: its netlist had no wire inside it. Each predecode line runs the decoder's height past four rows (about 52 um at the 3.26 um row pitch), the word-line enables and the clock lines run the same height, and the dummy row's nets were local, so the dummy row led the real rows by less than the bench showed, against RWLR leads of 62 ps to 69 ps at the fast corners.
+     - moderate
+     - Made. Until the decoder is drawn, its netlist carries 10 fF of metal 2 (52 um at about 0.19 fF/um) on each predecode line, on the dummy row's predecode line, on both word-line enables and on both clock lines, and the timing search's copy of the clock buffer and enable gates carries the same (doc/design_notes.md, "Decoder wires and the RWLR run").
+     - ``row_decoder_rwl_lead`` and ``row_decoder_rwl_lead_ff_cold`` in single ``signoff sim`` runs at the five corners and at ff, -40 C, 1.98 V (schematic): 81.6 ps to 407.7 ps, and 60.4 ps at ff, -40 C, 1.98 V with the decoder's wires alone against 61.6 ps without them. The 8-cycle march (extracted array) at ff and fs, 125 C, 1.98 V and at ss, -40 C, 1.35 V: 95.5, 96.3 and 383.0 ps. ``march_rwl_lead`` on the 64-cycle marches has not been rerun.
    * - U5
      - A newcomer on a clean clone with the system Python: ``make check``, the README's test command, stopped at once with "No module named pytest", because only .ci/run installed the Python packages.
      - minor
@@ -229,6 +234,11 @@ A reading of the landed macro against the macro as it would be built, with the f
      - serious
      - scripts/ctrl_netlist.py writes the RTL's port order, read from rtl/sram_ctrl.sv, and refuses a port that the two do not share. The timing searches find the flip-flop by its connections (D held high by the supply or a tie cell, RESET_B from rst_n through buffers) and check the controller's port order before each run.
      - tests/test_ctrl_netlist.py (port order of a small case and of the built controller, the macro's instance) and tests/test_timing_search.py (the finder on a routed-style netlist with decoys, none and two candidates).
+   * - V3
+     - The junction of the array and its periphery. RWLR's only pin is at the array's bottom edge at x = 88.6 um, so the decoder reaches it by an 88 um run across the periphery, about 16 fF from the kit's metal-2 figures against the 0.75 fF of an ordinary word line's gap, and each 93 um column-bus line reckons at 17 fF to 19 fF against 14 fF. The array's metal-1 bitlines are mirrored in odd columns and stop at the boundary, and row 0's tap, local interconnect, metal-2 rail and p-implant reach below it, so a periphery checked alone and joined by net name could hide a mirroring slip or a rail clash.
+     - serious
+     - Made for the wires: RWLR's run is an estimate of its own (16 fF) and each column-bus line is 19 fF, in the macro, the model decks and the row decoder bench. Not made: the abutted cell of array and periphery for DRC and LVS belongs to the drawn periphery, which is not built yet.
+     - The row decoder bench with the run on RWLR and the bus line on rd_en (above), the 8-cycle march with both (above), and the model's tt parameters refitted on them. DRC and LVS of the abutted cell: not built.
    * - V5
      - Supply-current levers against their aim: a routed clock tree charges from VDD what the bench charged before, clocking the data register only on writes saves about 10 uA, and the power bench had one supply, so it could not say where the current went. About 30 uA of the baseline lay beyond the 110 uA budget, unexplained.
      - serious

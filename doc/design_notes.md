@@ -285,3 +285,35 @@ The flow now has dlygate4sd3_1 on its don't-use list (flow/ctrl/config.mk), and 
 ## Model decks and the routed controller's reset
 
 In the whole CI run on a3f8ba3 the model bench gave no figure at sf, -40 C, 1.35 V: the decoder deck's read of row 15 at 10 ns never raised its word line. The deck and the macro reference deck of the model bench released the reset synchroniser with two 2 ns clock pulses, the second 4 ns before the first read. On the routed controller rst_ok passes the hold repair's delay cell and a buffer, and at that corner it rises about 3.8 ns after CLK, so the read-enable flip-flop's clear, which needs about 1 ns of recovery, was still held at the read edge. The synthesised controller had released it about 1 ns after CLK. The read was on the third edge after RST_N rose, as the datasheet allows, but with a 4 ns clock period that no corner's clock table allows at 1.35 V. Both decks now give the synchroniser's second edge 6 ns before the first read (pulses of 1.4 ns at 1 ns and 4 ns). The delay of rst_ok itself is listed in signoff/pending with the reset fault that it brings forward.
+
+## Decoder wires and the RWLR run
+
+The row decoder's netlist had no wire inside it. Each predecode line runs the decoder's height past four rows, the word-line enables and the clock lines run the same height, and the dummy row's nets were local, so the dummy row had none of the wire that slows a real row, and the bench could not show how much of the RWLR lead was real. RWLR had the 0.75 fF of an ordinary word line's gap, but its only pin is at the array's bottom edge under the replica column (x = 88.6 um), about 88 um across the periphery, and every column-bus line was 14 fF for 93 um.
+
+Until the decoder is drawn, its netlist carries 10 fF of metal 2 (16 row pitches of 3.26 um, 52 um at about 0.19 fF/um) on each of the eight predecode lines, on the dummy row's predecode line, on both word-line enables and on both clock lines. RWLR's run is 16 fF and each column-bus line 19 fF. The row decoder bench loads RWLR, rd_en and the word lines as the macro does, and the timing search's copy of the clock buffer and the enable gates carries the same wire.
+
+Row decoder bench (schematic, `signoff sim` on e5360eb), against the CI run on 4c4ac80:
+
+| Corner | RWLR lead before | RWLR lead now | CLK to RWL now | CLK to WWL now |
+|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 88 ps | 116.3 ps | 1.121 ns | 1.646 ns |
+| ss, -40 C, 1.62 V | 130 ps | 168.5 ps | 1.619 ns | 2.433 ns |
+| ff, 125 C, 1.98 V | 66 ps | 86.0 ps | 0.899 ns | 1.306 ns |
+| sf, -40 C, 1.35 V | 276 ps | 407.7 ps | 3.394 ns | 5.638 ns |
+| fs, 125 C, 1.98 V | 69 ps | 86.0 ps | 1.031 ns | 1.467 ns |
+| ff, -40 C, 1.98 V | 62 ps | 81.6 ps | 0.797 ns | 1.136 ns |
+
+Every row of the bench holds at all six points, and no unaddressed word line rose above 0.3 mV. At ff, -40 C, 1.98 V the parts were also run apart: without any of the wires (b3e9c42) the lead was 61.6 ps and CLK to RWL 0.715 ns, and with the decoder's own wires alone (1aeb8b1) 60.4 ps and 0.794 ns. The decoder's wires make every read word line about 80 ps later there and take 1.2 ps off the lead, and the dummy row follows the real rows. RWLR's run and the bench's other macro loads add 21.2 ps to the lead.
+
+The 8-cycle march (extracted array) at the points where the lead is smallest and at the slowest one:
+
+| Corner | Wires | Access | CLK to RWLR | CLK to sae | RWLR lead | CLK falling after sae |
+|---|---|---|---|---|---|---|
+| ff, 125 C, 1.98 V | before (b3e9c42) | 1.792 ns | 0.853 ns | 1.563 ns | 75.4 ps | 8,463 ps |
+| ff, 125 C, 1.98 V | now (1aeb8b1) | 1.921 ns | 0.966 ns | 1.691 ns | 95.5 ps | 8,336 ps |
+| fs, 125 C, 1.98 V | now (1aeb8b1) | 2.406 ns | 1.102 ns | 2.147 ns | 96.3 ps | 7,865 ps |
+| ss, -40 C, 1.35 V | before (b3e9c42) | 7.611 ns | 3.335 ns | 6.735 ns | 264.1 ps | 3,470 ps |
+| ss, -40 C, 1.35 V | RWLR run and bus only (2710868) | 7.873 ns | 3.472 ns | 7.017 ns | 406.6 ps | 3,178 ps |
+| ss, -40 C, 1.35 V | now (1aeb8b1) | 8.114 ns | 3.725 ns | 7.270 ns | 383.0 ps | 2,927 ps |
+
+Every run read back its 64 bits. The wires cost 0.13 ns of access at ff, 125 C, 1.98 V and 0.50 ns at ss, -40 C, 1.35 V, where the RWLR run and the bus lines account for 0.26 ns and the decoder's own wires for 0.24 ns. There the decoder's wires take 24 ps off the lead. The access table, the clock tables and the datasheet's timing tables were made before these wires and have not been rerun.
