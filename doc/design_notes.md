@@ -305,15 +305,17 @@ Row decoder bench (schematic, `signoff sim` on e5360eb), against the CI run on 4
 
 Every row of the bench holds at all six points, and no unaddressed word line rose above 0.3 mV. At ff, -40 C, 1.98 V the parts were also run apart: without any of the wires (b3e9c42) the lead was 61.6 ps and CLK to RWL 0.715 ns, and with the decoder's own wires alone (1aeb8b1) 60.4 ps and 0.794 ns. The decoder's wires make every read word line about 80 ps later there and take 1.2 ps off the lead, and the dummy row follows the real rows. RWLR's run and the bench's other macro loads add 21.2 ps to the lead.
 
-The 8-cycle march (extracted array) at the points where the lead is smallest and at the slowest one:
+The 8-cycle march (extracted array) at the points where the lead is smallest and at the slow corner:
 
 | Corner | Wires | Access | CLK to RWLR | CLK to sae | RWLR lead | CLK falling after sae |
 |---|---|---|---|---|---|---|
 | ff, 125 C, 1.98 V | before (b3e9c42) | 1.792 ns | 0.853 ns | 1.563 ns | 75.4 ps | 8,463 ps |
-| ff, 125 C, 1.98 V | now (1aeb8b1) | 1.921 ns | 0.966 ns | 1.691 ns | 95.5 ps | 8,336 ps |
-| fs, 125 C, 1.98 V | now (1aeb8b1) | 2.406 ns | 1.102 ns | 2.147 ns | 96.3 ps | 7,865 ps |
+| ff, 125 C, 1.98 V | now | 1.921 ns | 0.966 ns | 1.691 ns | 95.5 ps | 8,336 ps |
+| fs, 125 C, 1.98 V | now | 2.406 ns | 1.102 ns | 2.147 ns | 96.3 ps | 7,865 ps |
+| ss, -40 C, 1.62 V | before (b3e9c42) | 3.747 ns | 1.589 ns | 3.313 ns | 137.8 ps | 6,758 ps |
+| ss, -40 C, 1.62 V | now | 3.993 ns | 1.791 ns | 3.562 ns | 184.2 ps | 6,508 ps |
 | ss, -40 C, 1.35 V | before (b3e9c42) | 7.611 ns | 3.335 ns | 6.735 ns | 264.1 ps | 3,470 ps |
 | ss, -40 C, 1.35 V | RWLR run and bus only (2710868) | 7.873 ns | 3.472 ns | 7.017 ns | 406.6 ps | 3,178 ps |
-| ss, -40 C, 1.35 V | now (1aeb8b1) | 8.114 ns | 3.725 ns | 7.270 ns | 383.0 ps | 2,927 ps |
+| ss, -40 C, 1.35 V | now | 8.114 ns | 3.725 ns | 7.270 ns | 383.0 ps | 2,927 ps |
 
-Every run read back its 64 bits. The wires cost 0.13 ns of access at ff, 125 C, 1.98 V and 0.50 ns at ss, -40 C, 1.35 V, where the RWLR run and the bus lines account for 0.26 ns and the decoder's own wires for 0.24 ns. There the decoder's wires take 24 ps off the lead. The access table, the clock tables and the datasheet's timing tables were made before these wires and have not been rerun.
+The runs marked now were made on 1aeb8b1 to 52f7eb7, whose macro netlists are the same. Every run read back its 64 bits. The wires cost 0.13 ns of access at ff, 125 C, 1.98 V, 0.25 ns at ss, -40 C, 1.62 V (against the specification's 5 ns) and 0.50 ns at ss, -40 C, 1.35 V, where the RWLR run and the bus lines account for 0.26 ns and the decoder's own wires for 0.24 ns. There the decoder's wires take 24 ps off the lead. The minimum clock high of a write (the clock_high search of benches/datasheet.toml, schematic) moved from 5.79 ns to 5.95 ns at sf, -40 C, 1.35 V and from 5.42 ns to 5.67 ns at ss, -40 C, 1.35 V. The access table, the clock tables and the datasheet's timing tables were made before these wires and have not been rerun, so the datasheet's clock figures are now too small by up to about 0.5 ns at the slow corners.
