@@ -16,7 +16,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCH_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_2
 
 .PHONY: all venv ctrl array layout benches test march access-table crossings timing signoff check clean \
-	plots cell-curves standby-temperature timing-table
+	plots cell-curves standby-temperature timing-table model-limits
 
 all: venv ctrl array layout benches
 
@@ -93,6 +93,12 @@ timing: all
 	    /usr/bin/time -f "$$bench: %U s user, %S s system, %e s wall, %M kB peak" \
 	        signoff sim signoff/sram.toml $$bench --corner tt --at vdd=1.8 --out build/timing/$$bench | sed -n 1p; \
 	done
+
+# the datasheet's limits in the model's committed parameter files, again after any table changes
+model-limits:
+	python3 scripts/model_limits.py scripts/sram16x16_model_tt.params --corner tt --temp 27
+	python3 scripts/model_limits.py scripts/sram16x16_model_ss_cold_1v35.params --corner ss_cold --temp -40
+	python3 scripts/model_limits.py scripts/sram16x16_model_sf_cold_1v35.params --corner sf_cold --temp -40
 
 # every configuration in signoff/, then the list of what is still open
 # The five whole-macro runs of sram.toml at once hold 19.3 GB of the 24 GB. The block benches

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
 import model_fit  # noqa: E402
+import model_limits  # noqa: E402
 
 PARAMS = {"t_clk_rwl_ns": 1.5, "c_rrbl_ff": 200.0, "v_trip_replica_v": 0.6, "i_replica_ua": 150.0,
           "t_sae_ns": 0.3, "t_latch_out_ns": 0.35, "t_rdone_reset_ns": 0.8, "t_clk_wwl_ns": 2.1,
@@ -200,7 +201,9 @@ def test_command_writes_the_fit(tmp_path):
 
 # the model in Icarus reads the file that the fit writes
 
-def run_model(tmp_path, params_text):
+def run_model(tmp_path, params_text, limits=True):
+    if limits:
+        params_text = model_limits.with_limits(params_text, "tt", 27)
     (tmp_path / "model.params").write_text(params_text)
     (tmp_path / "model_read.sv").write_text(model_bench.model_testbench())
     subprocess.run(["iverilog", "-g2012", "-o", "model_read.vvp", "model_read.sv",
@@ -224,10 +227,14 @@ def test_model_reads_at_the_equation(tmp_path):
     lambda text: text.replace("c_rrbl_ff 200", "c_rrbl_ff two_hundred"),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("i_replica_ua")),
     lambda text: text + "c_rwl_ff 40\n",
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("t_hold_d_ns")),
+    lambda text: text.replace("t_clock_high_write_ns 2.0781", "t_clock_high_write_ns 0"),
+    lambda text: text + "t_clock_low_ns -1\n",
 ])
 def test_model_stops_on_a_bad_parameter_file(tmp_path, change):
     model_fit.write_params(tmp_path / "fit.params", PARAMS, "a test")
-    result = run_model(tmp_path, change((tmp_path / "fit.params").read_text()))
+    text = model_limits.with_limits((tmp_path / "fit.params").read_text(), "tt", 27)
+    result = run_model(tmp_path, change(text), limits=False)
     assert result.returncode != 0
     assert "t_access_read" not in result.stdout
 
@@ -240,3 +247,13 @@ def test_model_stops_without_a_parameter_file(tmp_path):
     result = subprocess.run(["vvp", "-n", "model_read.vvp", "+model_params=absent.params"], cwd=tmp_path,
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+@pytest.mark.parametrize("name", ["sram16x16_model_ss_cold_1v35.params", "sram16x16_model_sf_cold_1v35.params",
+                                  "sram16x16_model_tt.params"])
+def test_model_bench_stimulus_meets_the_limits(tmp_path, name):
+    # the slow corners at 1.35 V hold the longest limits of the datasheet
+    result = run_model(tmp_path, (ROOT / "scripts" / name).read_text(), limits=False)
+    assert result.returncode == 0, result.stdout
+    assert "violated" not in result.stdout
+    model_fit.read_figures(result.stdout, ["t_access_read1_ns", "t_access_read2_ns"])
