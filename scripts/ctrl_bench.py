@@ -10,10 +10,20 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_limits  # noqa: E402
 BENCH_DIR = ROOT / "benches" / "ctrl"
 CONTROLLER = ROOT / "rtl" / "sram_ctrl.sv"
 MODEL = ROOT / "rtl" / "sram16x16_model.sv"
 TESTS = ["random_access", "same_address", "write_then_read", "idle_cycles", "reset_release"]
+# one broken limit a case, on the tt parameters with the small tables of tests/cases for the
+# datasheet's tables that are not made yet
+CHECK_TESTS = ["clock_high_read", "clock_high_write", "clock_low", "cycle_after_read",
+               "setup_a", "hold_a", "setup_cs", "hold_cs", "setup_we", "hold_we", "setup_d", "hold_d",
+               "recovery_rst_n", "removal_rst_n"]
+CHECK_TABLES = [ROOT / "doc", ROOT / "tests" / "cases" / "model_limits"]
+# the slow corners at 1.35 V, where the limits are longest
+SLOW_POINTS = ["scripts/sram16x16_model_ss_cold_1v35.params", "scripts/sram16x16_model_sf_cold_1v35.params"]
 SEED = 1
 
 
@@ -84,14 +94,14 @@ def reset_test(work):
     return parse_reset_log((folder / "reset.log").read_text())
 
 
-def model_test(work, params):
+def model_test(work, params, name, module, tests):
     from cocotb_tools.runner import get_runner
 
     # the runner hands its own sys.path to the simulator as PYTHONPATH
     if str(BENCH_DIR) not in sys.path:
         sys.path.insert(0, str(BENCH_DIR))
 
-    folder = work / "cocotb"
+    folder = work / name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -102,7 +112,7 @@ def model_test(work, params):
     try:
         runner.build(sources=[CONTROLLER, MODEL], hdl_toplevel="sram16x16_model", build_dir=folder,
                      timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
-        results = runner.test(test_module="test_sram16x16", hdl_toplevel="sram16x16_model",
+        results = runner.test(test_module=module, hdl_toplevel="sram16x16_model", testcase=tests,
                               build_dir=folder, test_dir=folder, seed=SEED,
                               plusargs=[f"+model_params={params}"], log_file=folder / "sim.log",
                               extra_env={"CTRL_BENCH_RECORDS": str(records)})
@@ -110,8 +120,18 @@ def model_test(work, params):
         raise BenchError(f"cocotb build or simulation failed: {error}") from None
     results = Path(results)
     if not results.exists():
-        raise BenchError("cocotb wrote no results.xml")
-    return count_failures(results.read_text(), records.read_text())
+        raise BenchError(f"cocotb wrote no results.xml for {name}")
+    return count_failures(results.read_text(), records.read_text(), tests)
+
+
+def check_params(work, params):
+    """The tt parameters with the check tables of tests/cases standing in for missing datasheet tables."""
+    path = work / "checks.params"
+    try:
+        path.write_text(model_limits.with_limits(params.read_text(), "tt", 27.0, CHECK_TABLES))
+    except model_limits.LimitsError as error:
+        raise BenchError(f"check parameters: {error}") from None
+    return path
 
 
 def main():
@@ -132,8 +152,15 @@ def main():
         if not params.is_file():
             raise BenchError(f"no model parameter file {params}")
 
+        for point in SLOW_POINTS:
+            if not (ROOT / point).is_file():
+                raise BenchError(f"no model parameter file {point}")
+
         unknown = reset_test(work)
-        failures = model_test(work, params)
+        failures = model_test(work, params, "cocotb", "test_sram16x16", TESTS)
+        failures += model_test(work, check_params(work, params), "checks", "test_model_checks", CHECK_TESTS)
+        for point in SLOW_POINTS:
+            failures += model_test(work, ROOT / point, Path(point).stem, "test_model_checks", ["slowest_point"])
     except BenchError as error:
         print(f"ctrl_bench: {error}", file=sys.stderr)
         return 1

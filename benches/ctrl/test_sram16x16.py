@@ -4,10 +4,12 @@ import random
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
+# 20 ns at a 50 % duty cycle meets the CLK high, CLK low and cycle limits of the slowest corner at
+# 1.35 V, and inputs that change at CLK falling have half a cycle of setup and of hold
 PERIOD_NS = 20
-SAMPLE_NS = 19
+HALF_NS = PERIOD_NS // 2
 WORDS = 16
 
 # release offsets such as 0.01 ns are not whole steps of the 1 ps precision after float arithmetic
@@ -36,6 +38,7 @@ class Bench:
         self.checks = 0
         self.failures = 0
         self.cycle = 0
+        self.violations = int(dut.violations.value)
 
     def drive(self, cs, we=0, address=0, data=0):
         self.dut.CS.value = cs
@@ -54,14 +57,20 @@ class Bench:
             self.dut._log.error("%s, cycle %d, %s: Q = %s, expected %04x",
                                 self.name, self.cycle, what, q, expected)
 
+    def check(self, passed, text, *arguments):
+        self.checks += 1
+        if not passed:
+            self.failures += 1
+            self.dut._log.error("%s: " + text, self.name, *arguments)
+
     async def cycle_with(self, cs, we=0, address=0, data=0, honoured=True):
-        # inputs settle 1 ns before the edge and are held until the sample point
+        # inputs change at CLK falling and Q is checked at the next CLK falling
         self.drive(cs, we, address, data)
         await RisingEdge(self.dut.CLK)
         self.cycle += 1
         if honoured:
             self.reference.access(cs, we, address, data)
-        await Timer(SAMPLE_NS, unit="ns")
+        await FallingEdge(self.dut.CLK)
         kind = "idle" if not cs else ("write" if we else "read")
         self.check_q(f"{kind} {address}")
 
@@ -71,7 +80,7 @@ class Bench:
         Clock(self.dut.CLK, PERIOD_NS, unit="ns").start(start_high=False)
         for _ in range(3):
             await RisingEdge(self.dut.CLK)
-        await Timer(SAMPLE_NS, unit="ns")
+        await FallingEdge(self.dut.CLK)
         self.dut.RST_N.value = 1
         for _ in range(3):
             await self.cycle_with(0)
@@ -84,7 +93,10 @@ class Bench:
         for address in range(WORDS):
             await self.cycle_with(1, 0, address)
 
-    def finish(self):
+    def finish(self, violations_expected=0):
+        broken = int(self.dut.violations.value) - self.violations
+        self.check(broken == violations_expected, "the model reported %d broken limits, expected %d",
+                   broken, violations_expected)
         record = {"test": self.name, "checks": self.checks, "failures": self.failures}
         path = os.environ.get("CTRL_BENCH_RECORDS")
         if path:
@@ -183,11 +195,13 @@ async def reset_release(dut):
     await bench.fill(rng)
 
     # RST_N released at these offsets from CLK rising, with CS high every cycle
-    for offset_ns in (-5.0, -1.0, -0.2, -0.01, 0.0, 0.01, 0.2, 1.0, 5.0):
+    # Every offset is outside the recovery and removal window at tt, 1.8 V (0.19 ns to 0.32 ns
+    # after the edge); the cases inside it are the model's own checks.
+    for offset_ns in (-5.0, -1.0, -0.2, -0.01, 0.0, 0.01, 0.15, 1.0, 5.0):
         shown = rng.randrange(WORDS)
         await bench.cycle_with(1, 0, shown)
 
-        # asserted at the sample point; the accesses under reset must change nothing
+        # asserted at CLK falling; the accesses under reset must change nothing
         dut.RST_N.value = 0
         for _ in range(2):
             await bench.cycle_with(1, 1, rng.randrange(WORDS), rng.getrandbits(16), honoured=False)
@@ -197,8 +211,8 @@ async def reset_release(dut):
         bench.drive(1, 1, rng.randrange(WORDS), rng.getrandbits(16))
         await RisingEdge(dut.CLK)
         bench.cycle += 1
-        steps = sorted([(SAMPLE_NS, "sample"), (PERIOD_NS + offset_ns, "release"),
-                        (PERIOD_NS + SAMPLE_NS, "edge 0")])
+        steps = sorted([(HALF_NS, "sample"), (PERIOD_NS + offset_ns, "release"),
+                        (PERIOD_NS + HALF_NS, "edge 0")])
         now = 0.0
         for time_ns, step in steps:
             if time_ns > now:
