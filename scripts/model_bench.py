@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_fit  # noqa: E402
+import model_limits  # noqa: E402
 import patterns  # noqa: E402
 from gen_benches import pwl  # noqa: E402
 
@@ -22,12 +23,18 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# clock: two short pulses release the reset synchroniser, then reads at 10 ns and 30 ns
-# the synchroniser's second edge 6 ns before the first read, as in the decoder deck
-CLOCK_EDGES_NS = [(1, 1), (2.5, 0), (4, 1), (5.5, 0), (10, 1), (20, 0), (30, 1), (40, 0)]
-READ_EDGES_NS = (10, 30)
-ADDRESS_CHANGE_NS = (8, 20)
-END_NS = 42
+# clock: two short pulses release the reset synchroniser, then reads at 10 ns and 26 ns
+# The synchroniser's second edge is 6 ns before the first read, as in the decoder deck. The
+# first two edges take no command, so the access limits do not bear on their short pulses. Each
+# read has 8 ns of CLK high and a 16 ns cycle, above the datasheet's CLK to sae (6.89 ns) and
+# minimum cycle after a read (14.40 ns) at ss, -40 C, 1.35 V, the slowest point, and CS and A
+# change at CLK falling.
+CLOCK_EDGES_NS = [(1, 1), (2.5, 0), (4, 1), (5.5, 0), (10, 1), (18, 0), (26, 1), (34, 0)]
+READ_EDGES_NS = (10, 26)
+ADDRESS_CHANGE_NS = (5.5, 18)
+# Q is read 8.5 ns after CLK rising, beyond the slowest access of the corners that CI runs
+LEVEL_AFTER_NS = 8.5
+END_NS = 35
 
 
 class BenchError(Exception):
@@ -85,14 +92,14 @@ def macro_deck(environment):
     deck.append(f".tran 0.5n {END_NS}n")
     control = ["run", "let supply = v(vdd)[0]", "let half = supply/2", "let failed = 0"]
     for read, (clock_ns, word) in enumerate(zip(READ_EDGES_NS, rows), 1):
-        window = f"from={clock_ns - 1}n to={clock_ns + 10}n"
+        window = f"from={clock_ns - 1}n to={clock_ns + LEVEL_AFTER_NS}n"
         control += [f"let clk{read} = -1", f"meas tran clk{read} when v(clk)=half rise=1 {window}",
                     f"let slowest{read} = -1"]
         for bit in range(WORD_BITS):
             edge = f"q{read}_{bit}"
             level = f"level{read}_{bit}"
             control += [f"let {edge} = -1", f"meas tran {edge} when v(q{bit})=half cross=1 {window}",
-                        f"let {level} = -100", f"meas tran {level} find v(q{bit}) at={clock_ns + 9.5}n",
+                        f"let {level} = -100", f"meas tran {level} find v(q{bit}) at={clock_ns + LEVEL_AFTER_NS}n",
                         f"if {edge} lt 0 or {level} lt -50",
                         f"  echo \"error: read {read}, Q{bit} does not change\"",
                         "  let failed = 1",
@@ -143,7 +150,7 @@ def model_testbench():
         if action == "CLK = 1;" and time in READ_EDGES_NS:
             read += 1
             lines += ["        clock_edge = $realtime;", "        changes = 0;"]
-            lines += [f"        fork begin", f"            #9.5;",
+            lines += [f"        fork begin", f"            #{LEVEL_AFTER_NS:g};",
                       f"            if (changes == 0 || Q !== 16'h{rows[read - 1]:04x})",
                       f"                $display(\"error: read {read} gave %h\", Q);",
                       f"            else",
@@ -193,12 +200,17 @@ def main():
         params_file = folder / "model.params"
         model_fit.write_params(params_file, params, f"the model bench's block simulations at corner {corner} "
                                f"({environment['SIGNOFF_PROCESS']}, {environment['SIGNOFF_TEMP']} C, {vdd:g} V)")
+        params_file.write_text(model_limits.with_limits(params_file.read_text(), corner,
+                                                        float(environment["SIGNOFF_TEMP"])))
 
         # the model in Icarus
         (folder / "model_read.sv").write_text(model_testbench())
         run(["iverilog", "-g2012", "-o", "model_read.vvp", "model_read.sv", str(ROOT / "rtl" / "sram16x16_model.sv"),
              str(ROOT / "rtl" / "sram_ctrl.sv")], folder / "iverilog.log", folder)
         model_log = run(["vvp", "-n", "model_read.vvp", f"+model_params={params_file.name}"], folder / "vvp.log", folder)
+        broken = [line for line in model_log.splitlines() if line.startswith("sram16x16_model:") and "violated" in line]
+        if broken:
+            raise BenchError(f"the model's stimulus breaks a datasheet limit: {broken[0]}")
         model_reads = model_fit.read_figures(model_log, ["t_access_read1_ns", "t_access_read2_ns"])
         model_access = max(model_reads.values())
 
@@ -214,7 +226,7 @@ def main():
                                              ["t_access_read1_ns", "t_access_read2_ns"])
         transistor_access = max(macro_reads.values())
         error = model_fit.error_pct(model_access, transistor_access)
-    except (BenchError, model_fit.FitError, OSError, KeyError) as failure:
+    except (BenchError, model_fit.FitError, model_limits.LimitsError, OSError, KeyError, ValueError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         return 1
 
