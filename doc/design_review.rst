@@ -203,7 +203,7 @@ The review also worked through, and found sound: the read flip-flop's logic and 
 Fifth review
 ------------
 
-A reading of the landed macro against the macro as it would be built, with the flow's routed controller converted and put in the power bench, and a newcomer's run of the README's two commands on a clean clone. Four cases concern the controller and the way the project is run and are fixed here. The other cases of the same readings (U2 to U4, V2 and V3) are not fixed yet and are not in this table.
+A reading of the landed macro against the macro as it would be built, with the flow's routed controller converted and put in the power bench, and a newcomer's run of the README's two commands on a clean clone. The four cases on the controller and the way the project is run are fixed here, and so are V2 and the model's part of U2. The other cases of the same readings (the rest of U2, U3, U4 and V3) are not fixed yet and are not in this table.
 
 .. list-table::
    :header-rows: 1
@@ -229,6 +229,16 @@ A reading of the landed macro against the macro as it would be built, with the f
      - serious
      - scripts/ctrl_netlist.py writes the RTL's port order, read from rtl/sram_ctrl.sv, and refuses a port that the two do not share. The timing searches find the flip-flop by its connections (D held high by the supply or a tie cell, RESET_B from rst_n through buffers) and check the controller's port order before each run.
      - tests/test_ctrl_netlist.py (port order of a small case and of the built controller, the macro's instance) and tests/test_timing_search.py (the finder on a routed-style netlist with decoys, none and two candidates).
+   * - U2
+     - A read whose CLK-high phase ends early: the model's read chain never looked at CLK, and the model checked no timing limit, so a bench that broke the datasheet's CLK high, cycle, setup, hold, recovery or removal passed in Icarus. Only the model's part is worked here. The search of a read's minimum CLK high and the read-abort deck below it are not made.
+     - moderate
+     - The model carries the datasheet's limits at its corner and supply in its parameter file (scripts/model_limits.py, from doc/timing.csv and doc/clock_high.csv, and doc/clock_high_read.csv and doc/clock_low.csv where they exist), takes CLK to sae and CLK to rdone falling from its own fitted delays, and for any broken limit prints one line naming the figure and the pin, drives Q unknown and leaves unknown the word that a write may have taken.
+     - The cocotb cases of benches/ctrl/test_model_checks.py, one broken limit each (CLK high of a read and of a write, CLK low, cycle after a read, setup and hold of A, CS, WE and D, recovery and removal of RST_N), each expecting the named line and an unknown Q, run by ``ctrl_bench_failures``; tests/test_model_limits.py and tests/test_model_fit.py.
+   * - V2
+     - The project's own stimulus against the model's checks: the cocotb bench changed its inputs 1 ns before CLK rising, which broke the setup of CS and WE on 420 edges at ss, -40 C, 1.35 V once the model checked them, and the model bench and its macro twin changed CS and A 2 ns before the read edge. The holds in the flow's constraints are under U1.
+     - serious
+     - Every bench changes its inputs at CLK falling. The cocotb bench runs a 20 ns cycle at a 50 % duty cycle, and its random mix also runs on the fitted ss and sf parameters at -40 C and 1.35 V with no limit broken. The model bench reads with 8 ns of CLK high and a 16 ns cycle (35 ns in all), and fails if the model reports a broken limit. No check is switched off (doc/design_notes.md, "Model timing checks and the project's own stimulus").
+     - ``ctrl_bench_failures`` (the slowest_point case on the ss and sf parameters, and every legal case expecting no report) and ``model_agreement`` with the model's checks on; tests/test_model_fit.py runs the model bench's stimulus on the three committed parameter files.
    * - V5
      - Supply-current levers against their aim: a routed clock tree charges from VDD what the bench charged before, clocking the data register only on writes saves about 10 uA, and the power bench had one supply, so it could not say where the current went. About 30 uA of the baseline lay beyond the 110 uA budget, unexplained.
      - serious

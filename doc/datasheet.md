@@ -224,9 +224,32 @@ rtl/sram16x16_model.sv is a real-number SystemVerilog model of the macro with th
 
     t_access = t_clk_rwl + C_rrbl * (VDD - V_trip_replica) / I_replica + t_sae + t_latch_out
 
-where t_clk_rwl is CLK to the addressed read word line, the middle term is the fall of the replica bitline to the replica inverter's trip point, t_sae is rdone to sae and t_latch_out is sae to Q. A write stores D when its word line rises, t_clk_wwl after CLK, and is lost if CLK falls first. rdone clears the read enable t_read_end after it rises, and holds it clear until t_read_end after it falls, so the model drops a read whose edge comes earlier. The macro needs the rdone recovery of the timing table on top of that. The parameters are read from the file named by the plusarg `+model_params=FILE`, one name and value a line, and a missing or unknown name stops the simulation. scripts/sram16x16_model_tt.params holds the set for tt, 27 C, 1.8 V.
+where t_clk_rwl is CLK to the addressed read word line, the middle term is the fall of the replica bitline to the replica inverter's trip point, t_sae is rdone to sae and t_latch_out is sae to Q. A write stores D when its word line rises, t_clk_wwl after CLK, and is lost if CLK falls first. rdone clears the read enable t_read_end after it rises, and holds it clear until t_read_end after it falls, so the model drops a read whose edge comes earlier. The macro needs the rdone recovery of the timing table on top of that. The parameters are read from the file named by the plusarg `+model_params=FILE`, one name and value a line, and a missing or unknown name stops the simulation. scripts/sram16x16_model_tt.params holds the set for tt, 27 C, 1.8 V, and scripts/sram16x16_model_ss_cold_1v35.params and scripts/sram16x16_model_sf_cold_1v35.params the sets for ss and sf at -40 C and 1.35 V, fitted by the model_fit bench at those points.
+
+The model checks the datasheet's timing limits at its own corner and supply, read from the same file:
+
+| Check | Limit in the model | Source |
+|---|---|---|
+| minimum CLK high of a read | CLK to sae, t_clk_rwl + C_rrbl (VDD - V_trip_replica) / I_replica + t_sae | the model's own parameters, or doc/clock_high_read.csv where that table exists |
+| minimum CLK high of a write | the table's figure, or t_clk_wwl if that is longer | doc/clock_high.csv |
+| minimum CLK low before an access | the table's figure | doc/clock_low.csv where that table exists; without it CLK low is not checked, and the model says so when it starts |
+| minimum cycle after a read | CLK to rdone falling, t_clk_rwl + C_rrbl (VDD - V_trip_replica) / I_replica + t_read_end + t_rdone_reset, plus the rdone recovery or t_read_end, whichever is longer | the model's own parameters and doc/timing.csv |
+| setup and hold of A, CS, WE and D | the table's figures | doc/timing.csv |
+| recovery and removal of RST_N | the table's figures, on RST_N rising | doc/timing.csv |
+
+scripts/model_limits.py writes these figures into a parameter file for one corner, temperature and supply. At a supply between two of the tables' supplies each figure is the larger of its two neighbours, taken figure by figure, so at 1.8 V it is the larger of the 1.62 V and 1.98 V figures. No figure is interpolated. A corner, temperature or supply outside the tables, a missing column or a missing timing or clock-high table stops the script, and of several mismatch samples at one point the largest figure is taken. The model bench runs it on the parameters that it fits. `make model-limits` rewrites the three committed files after a table changes, and a test fails while any of them differs from the tables.
+
+The model's read-enable flip-flop is held clear until t_read_end after rdone falls, and its write word line rises t_clk_wwl after CLK, so its cycle after a read and its CLK high of a write never go below its own delays, and no access is dropped without a message. A check applies where the macro takes the input: CS at every edge once reset is released, A and WE when CS is high, D in a write, and the clock limits to accesses. The first two edges after RST_N rises take no command, so their CLK pulses are not checked. An input change inside the window from its setup before CLK rising to its hold after it breaks the figure whose end of the window is nearer, so a negative hold can be broken before CLK rises.
+
+When a limit is broken, the model prints one line that names the figure, the pin and both times, for example
+
+    sram16x16_model: setup of A violated at 2527.039 ns: 0.168 ns against 0.213 ns
+
+and drives Q unknown at once, and a read in progress returns X. A write that may have been taken leaves its word unknown, and every word if A moved. A release of RST_N inside its window also makes unknown the command on the second edge after it, which the macro may or may not take. The model samples every input at CLK rising, so an input that changes between the edge and a window that lies wholly after it (D, whose setup is negative) or wholly before it (A, CS and WE, whose holds are negative) is taken at its level at the edge, while the macro may take the other level.
 
 The model bench (`signoff sim signoff/sram.toml model --corner CORNER`, and CI at every corner) simulates the decoder with its read-enable flip-flop, the controller and the precharge release, and the replica column with one data column, its latch and its output, at the corner, fits the parameters, runs the model in Icarus, and compares it with two reads of the whole macro with the extracted array (both Q directions). Each corner runs at its own supply.
+
+Both the model and the macro run read with 8 ns of CLK high and a 16 ns cycle, and CS and A change at CLK falling, which meets every corner's limits at 1.35 V (CLK to sae of 6.89 ns and a minimum cycle after a read of 14.40 ns at ss, -40 C). The bench fails if the model reports a broken limit. Two short CLK pulses before the reads release the reset synchroniser and take no command.
 
 | Corner | Model access (ns) | Transistor access (ns) | Difference |
 |---|---|---|---|

@@ -285,3 +285,11 @@ The flow now has dlygate4sd3_1 on its don't-use list (flow/ctrl/config.mk), and 
 ## Model decks and the routed controller's reset
 
 In the whole CI run on a3f8ba3 the model bench gave no figure at sf, -40 C, 1.35 V: the decoder deck's read of row 15 at 10 ns never raised its word line. The deck and the macro reference deck of the model bench released the reset synchroniser with two 2 ns clock pulses, the second 4 ns before the first read. On the routed controller rst_ok passes the hold repair's delay cell and a buffer, and at that corner it rises about 3.8 ns after CLK, so the read-enable flip-flop's clear, which needs about 1 ns of recovery, was still held at the read edge. The synthesised controller had released it about 1 ns after CLK. The read was on the third edge after RST_N rose, as the datasheet allows, but with a 4 ns clock period that no corner's clock table allows at 1.35 V. Both decks now give the synchroniser's second edge 6 ns before the first read (pulses of 1.4 ns at 1 ns and 4 ns). The delay of rst_ok itself is listed in signoff/pending with the reset fault that it brings forward.
+
+## Model timing checks and the project's own stimulus
+
+Once the model checked the datasheet's limits, the cocotb bench's random mix, which changed its inputs 1 ns before CLK rising, broke the setup of CS (1.09 ns) and WE (1.11 ns) on 420 edges when run on the ss, -40 C, 1.35 V parameters, and 585 checks failed on the unknown Q that followed. On the tt parameters the same mix broke nothing, because CS and WE set up in 0.30 ns and 0.39 ns there. The bench now changes its inputs at CLK falling, half a cycle from either edge, and checks Q at the next CLK falling. Its 20 ns cycle at a 50 % duty cycle covers the longest CLK high, CLK low and cycle limits of the tables, and it runs the same mix on the fitted ss and sf parameters at -40 C and 1.35 V as well.
+
+The reset-release case released RST_N 0.2 ns after CLK rising, inside the window of tt at 1.8 V (recovery -0.19 ns, removal 0.32 ns, each the larger of the 1.62 V and 1.98 V figures), and the model reported "recovery of RST_N violated" and made 7 checks fail. That release moved to 0.15 ns after the edge, and releases inside the window are the model's own recovery and removal cases.
+
+The model bench's stimulus, run in Icarus on the fitted ss and sf parameters at -40 C and 1.35 V, broke no limit of the present tables, but CS and A changed 2 ns before the first read. They now change at CLK falling, and the bench is 35 ns long in place of 42 ns, with 8 ns of CLK high and a 16 ns cycle for each read. The model bench fails if the model reports any broken limit.
