@@ -4,7 +4,7 @@ sram16x16 is a synchronous SRAM hard macro of 16 words by 16 bits with one read/
 
 The datasheet is doc/datasheet.md.
 
-Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8. The controller is SystemVerilog, placed and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/ctrl/), and every bench simulates that routed netlist, with the wire capacitance of each net from the flow's SPEF, from the kit's cell netlists. The array with its replica column is drawn by a klayout.db script, checked in Magic, KLayout and netgen, and every whole-macro bench simulates it from its extraction. The other blocks are not drawn yet and carry estimated wire loads (spice/wires.sp). A real-number model (rtl/sram16x16_model.sv), whose delays are fitted at each corner from block simulations, runs the controller's RTL in a cocotb bench.
+Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8. The controller is SystemVerilog, placed and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/ctrl/), and every bench simulates that routed netlist, with the wire capacitance of each net from the flow's SPEF, from the kit's cell netlists. The array with its replica column is drawn by a klayout.db script, checked in Magic, KLayout and netgen, and every whole-macro bench simulates it from its extraction. The other blocks are not drawn yet and carry estimated wire loads (spice/wires.sp). A real-number model (rtl/sram16x16_model.sv), whose delays are fitted at each corner from block simulations and which checks the datasheet's timing limits, runs the controller's RTL in a cocotb bench.
 
 ```
  CLK  A[3:0] CS WE          RST_N D[15:0]
@@ -122,7 +122,7 @@ CPU time and peak memory of one run of each bench, and the runs that one CI make
 | leakage, extracted array | sram | 414 s | 4.0 GB | 1 | 414 s |
 | model: block benches, fit, Icarus and two reads of the macro with the extracted array | sram | 282 s to 622 s | 3.9 GB | 5 | 2,224 s |
 | model_fit: the model's block benches, fit and Icarus alone | sram | 32 s | 1.1 GB | 1, and 2 for the planted fault | 32 s, and 77 s |
-| ctrl_bench: cocotb bench and reset test in Icarus | sram | 1 s | 0.10 GB | 1, and 2 for the planted fault | 1 s, and 2 s |
+| ctrl_bench: cocotb bench, the model's limit cases, the random mix at two slow points and the reset test in Icarus | sram | 3 s | 0.10 GB | 1, and 2 for the planted fault | 3 s, and 6 s |
 | ctrl_flow: the stock OpenROAD flow, its timing at two corners and the comparison with the benches' netlist | sram | 62 s | 0.60 GB | 1, and 1 in make | 124 s |
 | snm, one mismatch sample | sram | 1 s to 2 s | 0.11 GB | 150 | 215 s |
 | wm, one mismatch sample | sram | under 1 s | 0.11 GB | 150 | 43 s |

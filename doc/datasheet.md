@@ -259,7 +259,7 @@ Both the model and the macro run read with 8 ns of CLK high and a 16 ns cycle, a
 | sf, -40 C, 1.35 V | 6.246 | 6.616 | 5.6 % |
 | fs, 125 C, 1.98 V | 2.145 | 2.257 | 5.0 % |
 
-Every row is CI's. The model's own access at ss, -40 C, 1.62 V is also held to 5 ns by the model_fit bench, which runs the same block benches and fit without the macro run (3.577 ns in CI).
+Every row is CI's, on the netlists of 4c4ac80. With the present stimulus and the wire estimates of RWLR's run and the column bus lines since then, single `signoff sim` runs gave 3.613 ns against 3.847 ns (6.09 %) at ss, -40 C, 1.62 V and 6.393 ns against 6.900 ns (7.35 %) at sf, -40 C, 1.35 V, while the earlier stimulus on the same netlists gave 6.09 % and 7.40 %. The model's own access at ss, -40 C, 1.62 V is also held to 5 ns by the model_fit bench, which runs the same block benches and fit without the macro run (3.577 ns in CI).
 
 The specification allows 15 %. The model reads slightly fast at every corner, because its replica term takes a constant current from the rise of RWL, while RWLR rises later and the keeper opposes the read stacks until rdone. The transistor access of two reads is shorter than the march's, which is the slowest of 32 reads.
 
