@@ -111,7 +111,7 @@ Other targets: `make layout` builds build/gds/sram_array.gds, `make ctrl` the ro
 
 ## Run time
 
-CPU time and peak memory of one run of each bench, and the runs that one CI makes of it. The times are those of the CI run on 4c4ac80: each run's wall time on one core, from its deck's start to its last output, with up to seven runs beside each other; a run's CPU time is close to it, as every run is one thread. Peak memory is from single `signoff sim` runs under `/usr/bin/time` on the routed controller (march8, model, model_fit, reset_write, row_decoder) or from earlier runs of the same benches.
+CPU time and peak memory of one run of each bench, and the runs that one CI makes of it. The times are those of the CI run on 4c4ac80: each run's wall time on one core, from its deck's start to its last output, with up to seven runs beside each other; a run's CPU time is close to it, as every run is one thread. Peak memory is from single `signoff sim` runs under `/usr/bin/time` on the routed controller (march8, model, model_fit, reset_write, row_decoder) or from earlier runs of the same benches. The ctrl_bench row is from one `signoff sim` run under `/usr/bin/time` after the bench took the model's limit cases. The model bench's shorter stimulus (35 ns in place of 42 ns) took 6 % fewer transient time points and iterations at ss_cold, but no CPU saving could be told from the load of the shared machine, so its row is CI's.
 
 | Bench | Configuration | Time a run | Peak memory | Runs in one CI | Time in one CI |
 |---|---|---|---|---|---|
