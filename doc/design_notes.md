@@ -325,3 +325,11 @@ The runs marked now were made on 1aeb8b1 to 52f7eb7, whose macro netlists are th
 A read whose CLK high ends before the replica has fired loses its word lines when the dummy row's valid falls, about one gate chain after CLK. rdone then never rises, so the read-enable flip-flop was never cleared: rd_en stayed high until the next edge, the precharge driver held precharge off, and the data bitlines and RRBL stayed where the cut read had left them. The read search (scripts/clock_limits_search.py) at tt, 1.62 V found 3 wrong reads after failed test reads, and a waveform of a read with 0.6 ns of CLK high showed rbl1 held at 0 V and RRBL at 1.40 V into the next cycle, with pre_n high. The next read of a 1 on that bitline came back 0.
 
 The read-enable flip-flop's clear now has a third input, cut_n, low when CLK is low, valid is low and rd_en is still high. It ends such a read as soon as its word lines fall, so precharge returns during CLK low, and it releases itself when rd_en falls. It cannot cut a read's start, because valid is low only before the enables rise, while CLK is still high. The clear gates now form a subcircuit of their own, read_enable, which the timing search instantiates with valid held high, so that the search and the decoder share one netlist. With the cut, the read search found no wrong read after a failed one at tt, 1.62 V, and the shortest CLK high that still returns the word went from 0.84 ns to 1.06 ns, because a read that now ends with its word lines can no longer complete late on a stale rd_en. The read_abort bench in signoff/blocks.toml reads after three reads cut to 35 %, 25 % and 15 % of CLK to sae at ss, -40 C, 1.35 V and ff, 125 C, 1.98 V. At ss, -40 C, 1.35 V all three cut reads lost their word and the reads after them were right (88 s, 2.2 GB). With the planted fault tests/faults/read_cut_missing.patch, which removes cut_n, two of the reads after cut reads came back wrong.
+
+## Model timing checks and the project's own stimulus
+
+Once the model checked the datasheet's limits, the cocotb bench's random mix, which changed its inputs 1 ns before CLK rising, broke the setup of CS (1.09 ns) and WE (1.11 ns) on 420 edges when run on the ss, -40 C, 1.35 V parameters, and 585 checks failed on the unknown Q that followed. On the tt parameters the same mix broke nothing, because CS and WE set up in 0.30 ns and 0.39 ns there. The bench now changes its inputs at CLK falling, half a cycle from either edge, and checks Q at the next CLK falling. Its 20 ns cycle at a 50 % duty cycle covers the longest CLK high, CLK low and cycle limits of the tables, and it runs the same mix on the fitted ss and sf parameters at -40 C and 1.35 V as well.
+
+The reset-release case released RST_N 0.2 ns after CLK rising, inside the window of tt at 1.8 V (recovery -0.19 ns, removal 0.32 ns, each the larger of the 1.62 V and 1.98 V figures), and the model reported "recovery of RST_N violated" and made 7 checks fail. That release moved to 0.15 ns after the edge, and releases inside the window are the model's own recovery and removal cases.
+
+The model bench's stimulus, run in Icarus on the fitted ss and sf parameters at -40 C and 1.35 V, broke no limit of the present tables, but CS and A changed 2 ns before the first read. They now change at CLK falling, and the bench is 35 ns long in place of 42 ns, with 8 ns of CLK high and a 16 ns cycle for each read. The model bench fails if the model reports any broken limit.
