@@ -1,16 +1,9 @@
 write end: one row written while wde falls from 300 ps after to 300 ps before its word line
 
 .include spice/wires.sp
+.include spice/array_loads.sp
 .include spice/row_decoder.sp
 
-* drawn word-line and write-bitline wire, from the extracted array
-.subckt word_line_wire line vss
-c1 line vss 27f
-.ends word_line_wire
-
-.subckt bit_line_wire line vss
-c1 line vss 13.4f
-.ends bit_line_wire
 .param shift=0
 
 * supplies, the bench buffers run from their own
@@ -52,7 +45,7 @@ xbuf_rbl high_in 0 0 vbench vbench rbl sky130_fd_sc_hd__buf_2
 
 * word line from the decoder's own driver
 xwwl wsel wwl vdd 0 wwl_driver
-xwire_wwl wwl 0 word_line_wire
+xwire_wwl wwl 0 wwl_wire
 
 * the row, checkerboard data from one write driver a column
 xc0 wbl0 wblb0 wwl rwl rbl vdd 0 bitcell
@@ -106,38 +99,38 @@ xwrite15 d_odd wde wbl15 wblb15 vdd 0 write_driver
 xwire_wde wde 0 column_bus_wire
 xwire_d d_even 0 data_wire
 xwire_db d_odd 0 data_wire
-xwire_wbl0 wbl0 0 bit_line_wire
-xwire_wblb0 wblb0 0 bit_line_wire
-xwire_wbl1 wbl1 0 bit_line_wire
-xwire_wblb1 wblb1 0 bit_line_wire
-xwire_wbl2 wbl2 0 bit_line_wire
-xwire_wblb2 wblb2 0 bit_line_wire
-xwire_wbl3 wbl3 0 bit_line_wire
-xwire_wblb3 wblb3 0 bit_line_wire
-xwire_wbl4 wbl4 0 bit_line_wire
-xwire_wblb4 wblb4 0 bit_line_wire
-xwire_wbl5 wbl5 0 bit_line_wire
-xwire_wblb5 wblb5 0 bit_line_wire
-xwire_wbl6 wbl6 0 bit_line_wire
-xwire_wblb6 wblb6 0 bit_line_wire
-xwire_wbl7 wbl7 0 bit_line_wire
-xwire_wblb7 wblb7 0 bit_line_wire
-xwire_wbl8 wbl8 0 bit_line_wire
-xwire_wblb8 wblb8 0 bit_line_wire
-xwire_wbl9 wbl9 0 bit_line_wire
-xwire_wblb9 wblb9 0 bit_line_wire
-xwire_wbl10 wbl10 0 bit_line_wire
-xwire_wblb10 wblb10 0 bit_line_wire
-xwire_wbl11 wbl11 0 bit_line_wire
-xwire_wblb11 wblb11 0 bit_line_wire
-xwire_wbl12 wbl12 0 bit_line_wire
-xwire_wblb12 wblb12 0 bit_line_wire
-xwire_wbl13 wbl13 0 bit_line_wire
-xwire_wblb13 wblb13 0 bit_line_wire
-xwire_wbl14 wbl14 0 bit_line_wire
-xwire_wblb14 wblb14 0 bit_line_wire
-xwire_wbl15 wbl15 0 bit_line_wire
-xwire_wblb15 wblb15 0 bit_line_wire
+xwire_wbl0 wbl0 0 wbl_wire
+xwire_wblb0 wblb0 0 wblb_wire
+xwire_wbl1 wbl1 0 wbl_wire
+xwire_wblb1 wblb1 0 wblb_wire
+xwire_wbl2 wbl2 0 wbl_wire
+xwire_wblb2 wblb2 0 wblb_wire
+xwire_wbl3 wbl3 0 wbl_wire
+xwire_wblb3 wblb3 0 wblb_wire
+xwire_wbl4 wbl4 0 wbl_wire
+xwire_wblb4 wblb4 0 wblb_wire
+xwire_wbl5 wbl5 0 wbl_wire
+xwire_wblb5 wblb5 0 wblb_wire
+xwire_wbl6 wbl6 0 wbl_wire
+xwire_wblb6 wblb6 0 wblb_wire
+xwire_wbl7 wbl7 0 wbl_wire
+xwire_wblb7 wblb7 0 wblb_wire
+xwire_wbl8 wbl8 0 wbl_wire
+xwire_wblb8 wblb8 0 wblb_wire
+xwire_wbl9 wbl9 0 wbl_wire
+xwire_wblb9 wblb9 0 wblb_wire
+xwire_wbl10 wbl10 0 wbl_wire
+xwire_wblb10 wblb10 0 wblb_wire
+xwire_wbl11 wbl11 0 wbl_wire
+xwire_wblb11 wblb11 0 wblb_wire
+xwire_wbl12 wbl12 0 wbl_wire
+xwire_wblb12 wblb12 0 wblb_wire
+xwire_wbl13 wbl13 0 wbl_wire
+xwire_wblb13 wblb13 0 wblb_wire
+xwire_wbl14 wbl14 0 wbl_wire
+xwire_wblb14 wblb14 0 wblb_wire
+xwire_wbl15 wbl15 0 wbl_wire
+xwire_wblb15 wblb15 0 wblb_wire
 
 * Column 0 has its other 15 cells. The other columns carry their wire alone, a lighter
 * load that returns the write bitlines faster and so is the harsher case.

@@ -64,14 +64,7 @@ def deck(widths, header, netlist, vdd, data_file):
         f".include {header}",
         f".include {netlist}",
         ".include spice/wires.sp",
-        "",
-        "* drawn word-line and write-bitline wire, from the extracted array",
-        ".subckt word_line_wire line vss",
-        "c1 line vss 27f",
-        ".ends word_line_wire",
-        ".subckt bit_line_wire line vss",
-        "c1 line vss 13.4f",
-        ".ends bit_line_wire",
+        ".include spice/array_loads.sp",
         "",
         "* supplies",
         "vdd vdd 0 {vdd}",
@@ -99,7 +92,7 @@ def deck(widths, header, netlist, vdd, data_file):
         + " ".join(f"rwl{row}" for row in range(16)) + " rwlr vdd 0 row_decoder",
         "xpre rd_en rwlr pre_n vdd 0 precharge_driver",
         "xwire_gap wwl0 0 decoder_gap_wire",
-        "xwire_wwl wwl0 0 word_line_wire",
+        "xwire_wwl wwl0 0 wwl_wire",
         "xwire_wde wde 0 column_bus_wire",
         "",
         "* row 0 and its write drivers",
@@ -108,8 +101,8 @@ def deck(widths, header, netlist, vdd, data_file):
         lines += [
             f"xwd{bit} din{bit} wde wbl{bit} wblb{bit} vdd 0 write_driver",
             f"xwire_din{bit} din{bit} 0 data_wire",
-            f"xwire_wbl{bit} wbl{bit} 0 bit_line_wire",
-            f"xwire_wblb{bit} wblb{bit} 0 bit_line_wire",
+            f"xwire_wbl{bit} wbl{bit} 0 wbl_wire",
+            f"xwire_wblb{bit} wblb{bit} 0 wblb_wire",
             f"xc{bit} wbl{bit} wblb{bit} wwl0 low high vdd 0 bitcell",
             f".ic v(xc{bit}.q)={0 if bit % 2 == 0 else '{vdd}'} v(xc{bit}.qb)={'{vdd}' if bit % 2 == 0 else 0}",
         ]
@@ -198,7 +191,9 @@ def main():
                 widths = list(np.linspace(failing, passing, WIDTHS_A_RUN + 2)[1:-1])
             text, tests, stop = deck(widths, header, netlist, vdd, f"clock_high_{step}.dat")
             path = folder / f"clock_high_{step}.sp"
-            path.write_text(text.replace(".include spice/wires.sp", f".include {root / 'spice/wires.sp'}"))
+            for name in ("wires.sp", "array_loads.sp"):
+                text = text.replace(f".include spice/{name}", f".include {root / 'spice' / name}")
+            path.write_text(text)
             with open(folder / f"clock_high_{step}.log", "w") as log:
                 result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
             if result.returncode != 0:

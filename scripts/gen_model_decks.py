@@ -128,7 +128,7 @@ xgap0 rwl0 0 decoder_gap_wire
 xgapr rwlr 0 rwlr_run_wire
 xrest1 rwl1 0 read_line_rest
 xrest0 rwl0 0 read_line_rest
-crwlr rwlr 0 {c_rwlr_wire}
+xwire_rwlr rwlr 0 rwlr_wire
 
 * precharge release as in the macro
 xpre rd_en rwlr pre_n vdd 0 precharge_driver"""
@@ -278,25 +278,26 @@ def column():
     lines += [f"* read-stack gates of {pat.WORD_BITS - 1} more cells on a data row's read word line, "
               "and the drawn wire", ".subckt read_line_rest wl vss"]
     lines += read_gates(pat.WORD_BITS - 1)
-    lines += ["cwire wl vss {c_rwl_wire}", ".ends", ""]
+    lines += ["xwire wl vss rwl_wire", ".ends", ""]
 
     lines += COLUMN_STIMULUS.splitlines() + [""]
 
     lines.append("* replica column: four discharging tiles, twelve loads, and the dummy row's tile on rrbl")
     lines += [f"xrep{row} 0 0 0 rwlr rrbl vdd replica_vss replica_cell" for row in range(DISCHARGING)]
     lines += [f"xrep{row} 0 0 0 0 rrbl vdd 0 replica_load" for row in range(DISCHARGING, pat.ROWS)]
-    lines += [f"xdum{pat.WORD_BITS} 0 0 0 rwlr rrbl vdd 0 replica_load", "crrbl rrbl 0 {c_rrbl_wire}"]
+    lines += [f"xdum{pat.WORD_BITS} 0 0 0 rwlr rrbl vdd 0 replica_load", "xwire_rrbl rrbl 0 rrbl_wire"]
     # with the discharging tiles, the dummy row's last twelve give rwlr the read gates of a data row
     lines.append("* the rest of the dummy row on rwlr, read stacks off")
     lines += [f"xdum{col} 0 0 0 rwlr vdd vdd 0 replica_load" for col in range(DISCHARGING + 1, pat.WORD_BITS)]
     lines += COLUMN_SENSE.splitlines() + [""]
 
-    lines += ["* data column 0: write driver idle, rows 0 and 2 to 15 hold 0, row 1 holds 1",
+    lines += ["* data column 0: write driver idle, rows 0 and 2 to 15 hold 0, row 1 holds 1, and the dummy row's tile",
               "xwrite 0 0 wbl wblb vdd 0 write_driver"]
     for row in range(pat.ROWS):
         wordline = f"rwl{row}" if row in COLUMN_READ_ROWS else "0"
         lines.append(f"xcell{row} wbl wblb 0 {wordline} rbl vdd 0 bitcell")
-    lines.append("crbl rbl 0 {c_rbl_wire}")
+    # column 0's dummy-row tile has its read gate on vss
+    lines += ["xdum0 wbl wblb 0 0 rbl vdd 0 replica_load", "xwire_rbl rbl 0 rbl_wire"]
     for row in range(pat.ROWS):
         high, low = ("{vdd}", "0") if row == STORED_ONE else ("0", "{vdd}")
         lines.append(f".ic v(xcell{row}.q)={high} v(xcell{row}.qb)={low}")

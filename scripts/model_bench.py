@@ -36,13 +36,12 @@ class BenchError(Exception):
 
 def includes(environment):
     return [f".include {environment['SIGNOFF_HEADER']}", f".include {environment['SIGNOFF_NETLIST']}",
-            f".include {ROOT / 'spice' / 'wires.sp'}"]
+            f".include {ROOT / 'spice' / 'wires.sp'}", f".include {ROOT / 'spice' / 'array_loads.sp'}"]
 
 
-def block_deck(path, environment, params=()):
+def block_deck(path, environment):
     lines = (ROOT / path).read_text().splitlines()
-    return "\n".join(lines[:1] + includes(environment) + [f".param {name}={value}" for name, value in params]
-                     + lines[1:]) + "\n"
+    return "\n".join(lines[:1] + includes(environment) + lines[1:]) + "\n"
 
 
 def macro_deck(environment):
@@ -183,12 +182,8 @@ def main():
         # block benches and fit
         decoder = model_fit.read_figures(ngspice(block_deck("benches/model_decoder.sp", environment), "decoder", folder),
                                          model_fit.DECODER_FIGURES)
-        netlist = Path(environment["SIGNOFF_NETLIST"]).read_text()
-        wires = [(name, f"{model_fit.wire_capacitance_ff(netlist, 'sram_array', net):.3f}f")
-                 for name, net in [("c_rrbl_wire", "rrbl"), ("c_rbl_wire", "rbl0"),
-                                   ("c_rwlr_wire", "rwlr"), ("c_rwl_wire", "rwl0")]]
-        column = model_fit.read_figures(ngspice(block_deck("benches/model_column.sp", environment, wires), "column",
-                                                folder), model_fit.COLUMN_FIGURES)
+        column = model_fit.read_figures(ngspice(block_deck("benches/model_column.sp", environment), "column", folder),
+                                        model_fit.COLUMN_FIGURES)
         params = model_fit.fit(decoder, column, vdd)
         params_file = folder / "model.params"
         model_fit.write_params(params_file, params, f"the model bench's block simulations at corner {corner} "
