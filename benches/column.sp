@@ -1,5 +1,68 @@
 column: one data column and the replica column through write, read and sense
 
+.include spice/wires.sp
+.include spice/array_loads.sp
+
+* read-stack gates of the addressed row's other 15 cells
+.subckt read_line_rest wl vss
+x0 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x1 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x2 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x3 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x4 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x5 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x6 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x7 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x8 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x9 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x10 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x11 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x12 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x13 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+x14 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends read_line_rest
+
+* write access gates of the addressed row's other 15 cells
+.subckt write_line_rest wl vss
+x0 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x1 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x2 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x3 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x4 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x5 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x6 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x7 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x8 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x9 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x10 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x11 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x12 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x13 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x14 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x15 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x16 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x17 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x18 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x19 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x20 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x21 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x22 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x23 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x24 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x25 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x26 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x27 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x28 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+x29 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+.ends write_line_rest
+
+* read stack of a dummy-row tile on a data bitline: its storage node is strapped high,
+* so the lower device is off
+.subckt dummy_read_stack rwlr rbl vss
+xrx mid vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrw rbl rwlr mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends dummy_read_stack
+
 * supplies, the bench buffers run from their own
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -56,28 +119,77 @@ xbuf_wwl13 wwl13_in 0 0 vbench vbench wwl13 sky130_fd_sc_hd__buf_2
 xbuf_wwl14 wwl14_in 0 0 vbench vbench wwl14 sky130_fd_sc_hd__buf_2
 xbuf_wwl15 wwl15_in 0 0 vbench vbench wwl15 sky130_fd_sc_hd__buf_2
 
-* rest of each row, wire and 16 more cells
-cwwl wwl 0 40f
-cwwl1 wwl1 0 40f
-cwwl2 wwl2 0 40f
-cwwl3 wwl3 0 40f
-cwwl4 wwl4 0 40f
-cwwl5 wwl5 0 40f
-cwwl6 wwl6 0 40f
-cwwl7 wwl7 0 40f
-cwwl8 wwl8 0 40f
-cwwl9 wwl9 0 40f
-cwwl10 wwl10 0 40f
-cwwl11 wwl11 0 40f
-cwwl12 wwl12 0 40f
-cwwl13 wwl13 0 40f
-cwwl14 wwl14 0 40f
-cwwl15 wwl15 0 40f
-crwl rwl 0 15f
-crwlr rwlr 0 15f
-crwl_other rwl_other 0 15f
+* rest of each row: the drawn wire and the access gates of 15 more cells
+* Rows 1 to 15 are written only to set up read 3, so their gates are lumped, to keep 450
+* devices out of the bench: 30 access gates took 28 fF from 0 to 1.35 V at fs, 125 C.
+xwire_wwl wwl 0 wwl_wire
+xgap_wwl wwl 0 decoder_gap_wire
+xrest_wwl wwl 0 write_line_rest
+xwire_wwl1 wwl1 0 wwl_wire
+xgap_wwl1 wwl1 0 decoder_gap_wire
+cgates_wwl1 wwl1 0 28f
+xwire_wwl2 wwl2 0 wwl_wire
+xgap_wwl2 wwl2 0 decoder_gap_wire
+cgates_wwl2 wwl2 0 28f
+xwire_wwl3 wwl3 0 wwl_wire
+xgap_wwl3 wwl3 0 decoder_gap_wire
+cgates_wwl3 wwl3 0 28f
+xwire_wwl4 wwl4 0 wwl_wire
+xgap_wwl4 wwl4 0 decoder_gap_wire
+cgates_wwl4 wwl4 0 28f
+xwire_wwl5 wwl5 0 wwl_wire
+xgap_wwl5 wwl5 0 decoder_gap_wire
+cgates_wwl5 wwl5 0 28f
+xwire_wwl6 wwl6 0 wwl_wire
+xgap_wwl6 wwl6 0 decoder_gap_wire
+cgates_wwl6 wwl6 0 28f
+xwire_wwl7 wwl7 0 wwl_wire
+xgap_wwl7 wwl7 0 decoder_gap_wire
+cgates_wwl7 wwl7 0 28f
+xwire_wwl8 wwl8 0 wwl_wire
+xgap_wwl8 wwl8 0 decoder_gap_wire
+cgates_wwl8 wwl8 0 28f
+xwire_wwl9 wwl9 0 wwl_wire
+xgap_wwl9 wwl9 0 decoder_gap_wire
+cgates_wwl9 wwl9 0 28f
+xwire_wwl10 wwl10 0 wwl_wire
+xgap_wwl10 wwl10 0 decoder_gap_wire
+cgates_wwl10 wwl10 0 28f
+xwire_wwl11 wwl11 0 wwl_wire
+xgap_wwl11 wwl11 0 decoder_gap_wire
+cgates_wwl11 wwl11 0 28f
+xwire_wwl12 wwl12 0 wwl_wire
+xgap_wwl12 wwl12 0 decoder_gap_wire
+cgates_wwl12 wwl12 0 28f
+xwire_wwl13 wwl13 0 wwl_wire
+xgap_wwl13 wwl13 0 decoder_gap_wire
+cgates_wwl13 wwl13 0 28f
+xwire_wwl14 wwl14 0 wwl_wire
+xgap_wwl14 wwl14 0 decoder_gap_wire
+cgates_wwl14 wwl14 0 28f
+xwire_wwl15 wwl15 0 wwl_wire
+xgap_wwl15 wwl15 0 decoder_gap_wire
+cgates_wwl15 wwl15 0 28f
+xwire_rwl rwl 0 rwl_wire
+xgap_rwl rwl 0 decoder_gap_wire
+xrest_rwl rwl 0 read_line_rest
+xwire_rwl_other rwl_other 0 rwl_wire
+* RWLR: its wire in the array, its run from the decoder, and the dummy row's other ten
+* read stacks on data bitlines (the bench's own column and the replica column have theirs)
+xwire_rwlr rwlr 0 rwlr_wire
+xrun_rwlr rwlr 0 rwlr_run_wire
+xdummy_stack0 rwlr vdd 0 dummy_read_stack
+xdummy_stack1 rwlr vdd 0 dummy_read_stack
+xdummy_stack2 rwlr vdd 0 dummy_read_stack
+xdummy_stack3 rwlr vdd 0 dummy_read_stack
+xdummy_stack4 rwlr vdd 0 dummy_read_stack
+xdummy_stack5 rwlr vdd 0 dummy_read_stack
+xdummy_stack6 rwlr vdd 0 dummy_read_stack
+xdummy_stack7 rwlr vdd 0 dummy_read_stack
+xdummy_stack8 rwlr vdd 0 dummy_read_stack
+xdummy_stack9 rwlr vdd 0 dummy_read_stack
 
-* data column, row 0 addressed, rows 1 to 15 start at 1
+* data column, row 0 addressed, rows 1 to 15 start at 1, and the dummy row's tile
 xwrite d wde wbl wblb vdd 0 write_driver
 xcell0 wbl wblb wwl rwl rbl vdd 0 bitcell
 xcell1 wbl wblb wwl1 rwl_other rbl vdd 0 bitcell
@@ -95,6 +207,7 @@ xcell12 wbl wblb wwl12 rwl_other rbl vdd 0 bitcell
 xcell13 wbl wblb wwl13 rwl_other rbl vdd 0 bitcell
 xcell14 wbl wblb wwl14 rwl_other rbl vdd 0 bitcell
 xcell15 wbl wblb wwl15 rwl_other rbl vdd 0 bitcell
+xdum wbl wblb 0 rwlr rbl vdd 0 replica_load
 .ic v(xcell0.q)=0 v(xcell0.qb)={vdd}
 .ic v(xcell1.q)={vdd} v(xcell1.qb)=0
 .ic v(xcell2.q)={vdd} v(xcell2.qb)=0
@@ -112,15 +225,15 @@ xcell15 wbl wblb wwl15 rwl_other rbl vdd 0 bitcell
 .ic v(xcell14.q)={vdd} v(xcell14.qb)=0
 .ic v(xcell15.q)={vdd} v(xcell15.qb)=0
 xread rbl pre_n sae saeb q vdd 0 read_column
-cwbl wbl 0 7f
-cwblb wblb 0 7f
-crbl rbl 0 7f
+xwire_wbl wbl 0 wbl_wire
+xwire_wblb wblb 0 wblb_wire
+xwire_rbl rbl 0 rbl_wire
 
 * output load
 xq_load q 0 0 vdd vdd q_next sky130_fd_sc_hd__inv_2
 cq q 0 5f
 
-* replica column
+* replica column: four discharging tiles, twelve loads and the dummy row's tile
 xreplica0 0 0 0 rwlr rrbl vdd 0 replica_cell
 xreplica1 0 0 0 rwlr rrbl vdd 0 replica_cell
 xreplica2 0 0 0 rwlr rrbl vdd 0 replica_cell
@@ -137,13 +250,14 @@ xreplica_load12 0 0 0 rwl_other rrbl vdd 0 replica_load
 xreplica_load13 0 0 0 rwl_other rrbl vdd 0 replica_load
 xreplica_load14 0 0 0 rwl_other rrbl vdd 0 replica_load
 xreplica_load15 0 0 0 rwl_other rrbl vdd 0 replica_load
+xreplica_dum 0 0 0 rwlr rrbl vdd 0 replica_load
 xsense rrbl pre_n rd_en rdone rdone_bus sae saeb vdd 0 replica_sense
-crrbl rrbl 0 7f
+xwire_rrbl rrbl 0 rrbl_wire
 
 * the decoder's input inverter on rdone_bus, and the column bus
 xrdone_p vdd rdone_bus vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.25 ad=0.493 as=0.493 pd=3.98 ps=3.98
 xrdone_n 0 rdone_bus 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-crdone_bus rdone_bus 0 14f
+xwire_rdone_bus rdone_bus 0 column_bus_wire
 
 * the other 15 latches on sae, with a bitline that stays high
 xidle1 rbl_idle pre_n sae saeb q_idle1 vdd 0 read_column
@@ -161,8 +275,8 @@ xidle12 rbl_idle pre_n sae saeb q_idle12 vdd 0 read_column
 xidle13 rbl_idle pre_n sae saeb q_idle13 vdd 0 read_column
 xidle14 rbl_idle pre_n sae saeb q_idle14 vdd 0 read_column
 xidle15 rbl_idle pre_n sae saeb q_idle15 vdd 0 read_column
-csae sae 0 10f
-csaeb saeb 0 10f
+xwire_sae sae 0 column_bus_wire
+xwire_saeb saeb 0 column_bus_wire
 
 .control
 save v(vbench) v(rwl) v(q) v(rdone) v(xread.sense) v(xcell0.q) v(xcell1.q) v(xcell15.q)
