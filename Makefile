@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # kit cells that signoff supplies to the benches itself
 BENCH_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_2
 
-.PHONY: all venv ctrl array layout benches test march access-table crossings timing signoff check clean \
+.PHONY: all venv ctrl array array-loads layout benches test march access-table crossings timing signoff check clean \
 	plots cell-curves standby-temperature timing-table
 
 all: venv ctrl array layout benches
@@ -53,6 +53,12 @@ layout: build/gds/sram_array.gds
 
 build/gds/sram_array.gds: scripts/draw_array.py scripts/gen_netlists.py | $(VENV)/installed
 	python3 $< $@ --cell-gds build/gds/bitcell.gds
+
+# the drawn array's wire loads for the block benches, from signoff's extraction of the drawn
+# array; array_loads_match in signoff/array.toml holds the committed file to the extraction
+array-loads: layout
+	signoff sim signoff/array.toml array_read --corner tt --out build/array_loads
+	python3 scripts/gen_array_loads.py build/array_loads/netlists/sram_array.spice --out spice/array_loads.sp
 
 BENCHES := benches/harness.sp benches/march.sp benches/march8.sp benches/power.sp benches/standby.sp benches/standby_settled.sp
 MODEL_DECKS := benches/model_decoder.sp benches/model_column.sp
