@@ -72,12 +72,14 @@ vbench vbench 0 {vdd}
 * one row at a time, as the macro writes them, so that read 3 reads a 1 against the
 * leakage of 15 read stacks that are on. wde stays high across those fifteen writes,
 * and each of their word lines is high for 2.1 ns, against 2.5 ns for row 0.
+* Each read holds rd_en for 6.5 ns, because at ss, -40 C, 1.35 V rdone comes up to 4.1 ns
+* after RWL with the drawn loads, and sae fires only while rd_en is high.
 vd d_in 0 pwl(0 {vdd} 14n {vdd} 14.1n 0 69n 0 69.1n {vdd} 83n {vdd} 83.1n 0)
 vwde wde_in 0 pwl(0 0 0.5n 0 0.6n {vdd} 5n {vdd} 5.1n 0 14.5n 0 14.6n {vdd} 19n {vdd} 19.1n 0 28.5n 0 28.6n {vdd} 67n {vdd} 67.1n 0 69.5n 0 69.6n {vdd} 74n {vdd} 74.1n 0 83.5n 0 83.6n {vdd} 88n {vdd} 88.1n 0)
 vwwl wwl_in 0 pwl(0 0 1.5n 0 1.6n {vdd} 4n {vdd} 4.1n 0 15.5n 0 15.6n {vdd} 18n {vdd} 18.1n 0 70.5n 0 70.6n {vdd} 73n {vdd} 73.1n 0 84.5n 0 84.6n {vdd} 87n {vdd} 87.1n 0)
-vpre pre_in 0 pwl(0 0 6.5n 0 6.6n {vdd} 12.5n {vdd} 12.6n 0 20.5n 0 20.6n {vdd} 26.5n {vdd} 26.6n 0 75.5n 0 75.6n {vdd} 81.5n {vdd} 81.6n 0 89.5n 0 89.6n {vdd} 95.5n {vdd} 95.6n 0)
-vrd rd_in 0 pwl(0 0 6.5n 0 6.6n {vdd} 11.5n {vdd} 11.6n 0 20.5n 0 20.6n {vdd} 25.5n {vdd} 25.6n 0 75.5n 0 75.6n {vdd} 80.5n {vdd} 80.6n 0 89.5n 0 89.6n {vdd} 94.5n {vdd} 94.6n 0)
-vrwl rwl_in 0 pwl(0 0 7n 0 7.1n {vdd} 12n {vdd} 12.1n 0 21n 0 21.1n {vdd} 26n {vdd} 26.1n 0 76n 0 76.1n {vdd} 81n {vdd} 81.1n 0 90n 0 90.1n {vdd} 95n {vdd} 95.1n 0)
+vpre pre_in 0 pwl(0 0 6.5n 0 6.6n {vdd} 14n {vdd} 14.1n 0 20.5n 0 20.6n {vdd} 28n {vdd} 28.1n 0 75.5n 0 75.6n {vdd} 83n {vdd} 83.1n 0 89.5n 0 89.6n {vdd} 97n {vdd} 97.1n 0)
+vrd rd_in 0 pwl(0 0 6.5n 0 6.6n {vdd} 13n {vdd} 13.1n 0 20.5n 0 20.6n {vdd} 27n {vdd} 27.1n 0 75.5n 0 75.6n {vdd} 82n {vdd} 82.1n 0 89.5n 0 89.6n {vdd} 96n {vdd} 96.1n 0)
+vrwl rwl_in 0 pwl(0 0 7n 0 7.1n {vdd} 13.5n {vdd} 13.6n 0 21n 0 21.1n {vdd} 27.5n {vdd} 27.6n 0 76n 0 76.1n {vdd} 82.5n {vdd} 82.6n 0 90n 0 90.1n {vdd} 96.5n {vdd} 96.6n 0)
 * rows 1 to 15, one 2.1 ns write each in 2.5 ns slots from 29.5 ns
 vwwl1 wwl1_in 0 pulse(0 {vdd} 29.5n 0.1n 0.1n 1.9n 1u)
 vwwl2 wwl2_in 0 pulse(0 {vdd} 32n 0.1n 0.1n 1.9n 1u)
@@ -280,7 +282,7 @@ xwire_saeb saeb 0 column_bus_wire
 
 .control
 save v(vbench) v(rwl) v(q) v(rdone) v(xread.sense) v(xcell0.q) v(xcell1.q) v(xcell15.q)
-tran 20p 97n
+tran 20p 98.5n
 
 let supply = v(vbench)[0]
 let half = supply/2
@@ -293,10 +295,10 @@ let q_read1 = -100
 let q_read2 = -100
 let q_read3 = -100
 let q_read4 = -100
-meas tran q_read1 find v(q) at=13.5n
-meas tran q_read2 find v(q) at=27.5n
-meas tran q_read3 find v(q) at=82.5n
-meas tran q_read4 find v(q) at=96.5n
+meas tran q_read1 find v(q) at=15n
+meas tran q_read2 find v(q) at=29n
+meas tran q_read3 find v(q) at=84n
+meas tran q_read4 find v(q) at=98n
 if q_read1 lt -50 or q_read2 lt -50 or q_read3 lt -50 or q_read4 lt -50
   let failed = 1
 end
@@ -318,7 +320,7 @@ let writes_ok = (cell_write1 lt 0.05*supply) + (cell_write2 gt 0.95*supply) + (c
 let other_held = -100
 let other_first = -100
 let other_last = -100
-meas tran other_held find v(xcell15.q) at=27.5n
+meas tran other_held find v(xcell15.q) at=29n
 meas tran other_first find v(xcell1.q) at=68.5n
 meas tran other_last find v(xcell15.q) at=68.5n
 if other_held lt 0.95*supply or other_first lt -50 or other_last lt -50 or other_first gt 0.05*supply or other_last gt 0.05*supply
@@ -333,12 +335,12 @@ let rwl_read4 = -1
 let q_edge2 = -1
 let q_edge3 = -1
 let q_edge4 = -1
-meas tran rwl_read2 when v(rwl)=half rise=1 from=20n to=28n
-meas tran rwl_read3 when v(rwl)=half rise=1 from=75n to=83n
-meas tran rwl_read4 when v(rwl)=half rise=1 from=89n to=97n
-meas tran q_edge2 when v(q)=half fall=1 from=20n to=28n
-meas tran q_edge3 when v(q)=half rise=1 from=75n to=83n
-meas tran q_edge4 when v(q)=half fall=1 from=89n to=97n
+meas tran rwl_read2 when v(rwl)=half rise=1 from=20n to=29.5n
+meas tran rwl_read3 when v(rwl)=half rise=1 from=75n to=84.5n
+meas tran rwl_read4 when v(rwl)=half rise=1 from=89n to=98.5n
+meas tran q_edge2 when v(q)=half fall=1 from=20n to=29.5n
+meas tran q_edge3 when v(q)=half rise=1 from=75n to=84.5n
+meas tran q_edge4 when v(q)=half fall=1 from=89n to=98.5n
 let timing_failed = 0
 if rwl_read2 lt 0 or rwl_read3 lt 0 or rwl_read4 lt 0 or q_edge2 lt 0 or q_edge3 lt 0 or q_edge4 lt 0
   let timing_failed = 1
@@ -354,10 +356,10 @@ let sense_read2 = -1
 let sense_read4 = -1
 let done_read2 = -1
 let done_read4 = -1
-meas tran sense_read2 when v(xread.sense)=half rise=1 from=20n to=28n
-meas tran sense_read4 when v(xread.sense)=half rise=1 from=89n to=97n
-meas tran done_read2 when v(rdone)=half rise=1 from=20n to=28n
-meas tran done_read4 when v(rdone)=half rise=1 from=89n to=97n
+meas tran sense_read2 when v(xread.sense)=half rise=1 from=20n to=29.5n
+meas tran sense_read4 when v(xread.sense)=half rise=1 from=89n to=98.5n
+meas tran done_read2 when v(rdone)=half rise=1 from=20n to=29.5n
+meas tran done_read4 when v(rdone)=half rise=1 from=89n to=98.5n
 let margin_failed = 0
 if sense_read2 lt 0 or sense_read4 lt 0 or done_read2 lt 0 or done_read4 lt 0
   let margin_failed = 1
