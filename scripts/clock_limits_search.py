@@ -45,10 +45,6 @@ LONG_LOW = 3e-9
 BRACKETS = {"read-high": (0.2e-9, 8e-9), "low": (0.2e-9, 3e-9)}
 CUT_FRACTIONS = (0.35, 0.25, 0.15)
 
-# drawn wire of the array's lines, from its extraction
-ARRAY_WIRES = {"word_line_wire": "27.3f", "read_line_wire": "24.7f", "bit_line_wire": "13.8f",
-               "read_bit_line_wire": "12.5f", "replica_bit_line_wire": "12.3f", "replica_line_wire": "25.1f"}
-
 # the low chain: kind, row, word; the word of a read is what it must return
 LOW_CHAIN = [("read", 15, "P"), ("read", 0, "N"), ("write", 0, "P"), ("read", 0, "P"),
              ("write", 15, "N"), ("write", 0, "N"), ("write", 15, "P"), ("read", 0, "N")]
@@ -153,10 +149,8 @@ def deck(mode, widths, highs, header, netlist, vdd, data_file):
     start_rows, start_q = START[mode]
     title = {"read-high": "minimum clock high of a read", "low": "minimum clock low", "abort": "reads after cut reads"}
     lines = [title[mode],
-             f".include {header}", f".include {netlist}", f".include {ROOT / 'spice' / 'wires.sp'}", ""]
-    lines.append("* drawn wire of the array's lines")
-    for name, value in ARRAY_WIRES.items():
-        lines += [f".subckt {name} line vss", f"c1 line vss {value}", f".ends {name}"]
+             f".include {header}", f".include {netlist}", f".include {ROOT / 'spice' / 'wires.sp'}",
+             f".include {ROOT / 'spice' / 'array_loads.sp'}"]
     lines += ["", "* supplies", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "",
               "* inputs from bench buffers, CLK from a buf_4"]
     lines += stimulus(plan, rises, vdd)
@@ -172,15 +166,15 @@ def deck(mode, widths, highs, header, netlist, vdd, data_file):
               "xrs rrbl pre_n rd_en rdone rdone_bus sae saeb vdd 0 replica_sense"]
     for row in range(ROWS):
         lines += [f"xgw{row} wwl{row} 0 decoder_gap_wire", f"xgr{row} rwl{row} 0 decoder_gap_wire",
-                  f"xww{row} wwl{row} 0 word_line_wire", f"xwr{row} rwl{row} 0 read_line_wire"]
-    lines += ["xgrr rwlr 0 rwlr_run_wire", "xwrr rwlr 0 replica_line_wire", "xwrrbl rrbl 0 replica_bit_line_wire"]
+                  f"xww{row} wwl{row} 0 wwl_wire", f"xwr{row} rwl{row} 0 rwl_wire"]
+    lines += ["xgrr rwlr 0 rwlr_run_wire", "xwrr rwlr 0 rwlr_wire", "xwrrbl rrbl 0 rrbl_wire"]
     lines += [f"xw{net} {net} 0 column_bus_wire" for net in ("pre_n", "sae", "saeb", "wde", "rd_en", "rdone_bus")]
 
     lines += ["", "* columns: write driver, rows 0 and 15, the dummy edge row, read column and output load"]
     for bit in range(BITS):
         lines += [f"xwd{bit} din{bit} wde wbl{bit} wblb{bit} vdd 0 write_driver", f"xwdin{bit} din{bit} 0 data_wire",
-                  f"xwbl{bit} wbl{bit} 0 bit_line_wire", f"xwblb{bit} wblb{bit} 0 bit_line_wire",
-                  f"xwrbl{bit} rbl{bit} 0 read_bit_line_wire"]
+                  f"xwbl{bit} wbl{bit} 0 wbl_wire", f"xwblb{bit} wblb{bit} 0 wblb_wire",
+                  f"xwrbl{bit} rbl{bit} 0 rbl_wire"]
         for row in (0, 15):
             lines.append(f"xr{row}c{bit} wbl{bit} wblb{bit} wwl{row} rwl{row} rbl{bit} vdd 0 bitcell")
             value = WORD[start_rows[row]][bit]
