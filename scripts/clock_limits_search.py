@@ -287,11 +287,13 @@ def judge(mode, waves, plan, rises, vdd, count):
             if index + 1 < len(plan) and plan[index + 1][0] == "read":
                 lead = wde_lead(waves, rise, following, row, vdd)
                 if lead is None:
-                    raise SearchError(f"no falling WWL{row} or wde after the write at {rise * 1e9:.3f} ns")
-                leads[test].append(lead)
-                if lead > WDE_WINDOW:
                     passed[test] = False
-                    reasons[test].append(f"wde fell {lead * 1e12:.0f} ps before WWL{row} after {rise * 1e9:.3f} ns")
+                    reasons[test].append(f"WWL{row} or wde did not fall after the write at {rise * 1e9:.3f} ns")
+                else:
+                    leads[test].append(lead)
+                    if lead > WDE_WINDOW:
+                        passed[test] = False
+                        reasons[test].append(f"wde fell {lead * 1e12:.0f} ps before WWL{row} after {rise * 1e9:.3f} ns")
         else:
             if WORD[word] != rows[row]:
                 raise SearchError(f"the read at {rise * 1e9:.3f} ns expects a word that row {row} was not given")
