@@ -203,7 +203,7 @@ The review also worked through, and found sound: the read flip-flop's logic and 
 Fifth review
 ------------
 
-A reading of the landed macro against the macro as it would be built, with the flow's routed controller converted and put in the power bench, and a newcomer's run of the README's two commands on a clean clone. Four cases concern the controller and the way the project is run and are fixed here. The other cases of the same readings (U2 to U4, V2 and V3) are not fixed yet and are not in this table.
+A reading of the landed macro against the macro as it would be built, with the flow's routed controller converted and put in the power bench, and a newcomer's run of the README's two commands on a clean clone. Four cases concern the controller and the way the project is run, and one the loads of the column bench. All five are fixed here. The other cases of the same readings (U2, U4, V2 and V3) are not fixed yet and are not in this table.
 
 .. list-table::
    :header-rows: 1
@@ -219,6 +219,11 @@ A reading of the landed macro against the macro as it would be built, with the f
      - serious
      - The controller's SPICE view is the flow's routed netlist with the SPEF's wire capacitance of each net, built by make, and every whole-macro bench, model deck and timing search simulates it. One clkbuf_4 drives CLK, the data register is clocked only in write cycles through a latch clock gate, and the inputs' hold in the flow's constraints is the datasheet's, so no delay cell sits on an input (doc/design_notes.md, "Supply current of the routed controller").
      - ``supply_current`` on the routed controller, with the power bench printing each block's share; tests/test_ctrl_netlist.py, which checks that the simulated controller holds every instance of the routed netlist; ``ctrl_netlist_same``, which reruns the flow in CI and counts the lines that differ from the netlist the benches simulate; the datasheet's setup and hold tables from ``make timing-table``.
+   * - U3
+     - Replica sense margin: the column bench, which holds column_sense_margin, loaded RBL, RRBL and the write bitlines with 7 fF, RWL and RWLR with 15 fF and each write word line with 40 fF, with 16 tiles a bitline, while the drawn array has 12.5, 12.3, 13.4 and 13.8, 23.4 to 24.7, 25.1 and 27.3 fF and 17 tiles. A data bitline about 30 % heavier against a replica bitline about 3 % heavier moves the data sense later against rdone. With only the bench's capacitors changed to the drawn values, fs, 125 C, 1.35 V gave -18.9 ps at mean minus 3 sigma of 30 samples, against 273 ps in CI.
+     - serious
+     - The drawn loads are typed once from the extraction into spice/array_loads.sp (scripts/gen_array_loads.py), which the column bench, the model's column deck, the write-end bench and the write clock-high search include. The column bench carries the drawn wire on every line and the devices it left out: the dummy row's tile on the data bitlines and RRBL, the read and write gates of row 0's other 15 cells, the dummy row's other read stacks and RWLR's run from the decoder on RWLR (doc/design_notes.md, "Column bench on the drawn array's loads"). Each read of the bench holds rd_en 1.5 ns longer, since with the drawn loads 10 of 30 samples at ss, -40 C, 1.35 V had rdone after its fixed read window. The margin stayed positive at every corner, so the replica is unchanged.
+     - ``column_sense_margin`` at five corners on the new bench (trial runs at 1.35 V, 30 samples: 203 ps at fs, 125 C, the lowest, and 314 ps to 1,028 ps at the other four); ``crossing_sense_margin`` at the four passive crossings (benches/crossings.txt: 40.1 ps at fs, 125 C with low passives, the thinnest, where the old loads gave 101.7 ps); ``array_loads_match`` in signoff/array.toml, which fails when the committed loads deviate from the extraction by more than 0.1 %, and tests/test_gen_array_loads.py.
    * - U5
      - A newcomer on a clean clone with the system Python: ``make check``, the README's test command, stopped at once with "No module named pytest", because only .ci/run installed the Python packages.
      - minor

@@ -4,7 +4,7 @@ sram16x16 is a synchronous SRAM hard macro of 16 words by 16 bits with one read/
 
 The datasheet is doc/datasheet.md.
 
-Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8. The controller is SystemVerilog, placed and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/ctrl/), and every bench simulates that routed netlist, with the wire capacitance of each net from the flow's SPEF, from the kit's cell netlists. The array with its replica column is drawn by a klayout.db script, checked in Magic, KLayout and netgen, and every whole-macro bench simulates it from its extraction. The other blocks are not drawn yet and carry estimated wire loads (spice/wires.sp). A real-number model (rtl/sram16x16_model.sv), whose delays are fitted at each corner from block simulations, runs the controller's RTL in a cocotb bench.
+Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8. The controller is SystemVerilog, placed and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/ctrl/), and every bench simulates that routed netlist, with the wire capacitance of each net from the flow's SPEF, from the kit's cell netlists. The array with its replica column is drawn by a klayout.db script, checked in Magic, KLayout and netgen, and every whole-macro bench simulates it from its extraction. The block benches that stand in for the array's lines take the drawn wire loads from spice/array_loads.sp, which scripts/gen_array_loads.py types from the array's extraction (`make array-loads`) and the row array_loads_match holds to it. The other blocks are not drawn yet and carry estimated wire loads (spice/wires.sp). A real-number model (rtl/sram16x16_model.sv), whose delays are fitted at each corner from block simulations, runs the controller's RTL in a cocotb bench.
 
 ```
  CLK  A[3:0] CS WE          RST_N D[15:0]
@@ -51,7 +51,7 @@ Each figure names the run that made it and says where it comes from. "Extracted"
 | RWLR rise after the addressed RWL, worst read, every corner | 0 ps or more | 71 ps (fs, 125 C, 1.98 V) | extracted | CI, row march_rwl_lead |
 | precharge restart after sae falls, worst read, every corner | 0 ps or more | 368 ps (ff, 125 C, 1.98 V) | extracted | CI, row march_pre_restart |
 | CLK falling after sae rises, worst read, every corner | 0 ps or more | 3,461 ps (ss, -40 C, 1.35 V) | extracted | CI, row march_clk_fall_slack |
-| replica sense margin, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 0 ps or more | 273 ps (fs, 125 C) | schematic | CI, row column_sense_margin |
+| replica sense margin, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 0 ps or more | 203 ps (fs, 125 C) | schematic with the drawn array's loads | trial runs, not CI: `signoff sim signoff/blocks.toml column --corner CORNER --at vdd=1.35 --samples 30 -j 3`, row column_sense_margin |
 | written bits lost as wde falls 300 ps before to 300 ps after WWL, sf, -40 C, 30 samples | 0 | 0 at 1.35 V and 1.98 V | schematic | CI, rows write_end_lost and write_end_unwritten |
 | standby leakage by block, ff, 125 C, 1.98 V: array, periphery, controller | 1, 2 and 2 uA or less | 0.20, 0.055 and 0.073 uA | extracted array | CI, rows leakage_array, leakage_periphery, leakage_controller |
 | row decoder glitch on an unaddressed word line, worst of five corners and ff at -40 C | 200 mV or less | 0.26 mV | schematic | CI, rows row_decoder_glitch and row_decoder_glitch_ff_cold |
@@ -128,9 +128,10 @@ CPU time and peak memory of one run of each bench, and the runs that one CI make
 | wm, one mismatch sample | sram | under 1 s | 0.11 GB | 150 | 43 s |
 | row_decoder | blocks | 200 s to 299 s | 1.2 GB | 6 | 1,429 s |
 | reset_write: controller, decoder and two rows | blocks | 190 s to 196 s | 1.5 GB | 3 | 578 s |
-| column, nominal and mismatch samples | blocks | 19 s to 48 s | 0.6 GB | 155, and 6 for the planted fault | 4,679 s, and 324 s |
+| column, nominal and mismatch samples, with the drawn array's loads | blocks | 36 s to 37 s (trial runs at 1.35 V; 53 s on a busier machine) | 0.67 GB | 155, and 6 for the planted fault | about 5,600 s, and 220 s (reckoned from the trial runs) |
 | write_end, one mismatch sample | blocks | 15 s to 33 s | 0.51 GB | 60 | 1,370 s |
 | DRC, LVS, extraction, three array_read runs and the layout fault | array | about 200 s in all | 2.33 GB | 1 | about 350 s |
+| array_loads: the committed wire loads against the extraction | array | under 1 s | 0.02 GB | 1 | under 1 s |
 
 The whole CI run on a clean clone of 4c4ac80 took 1 h 25 min of wall time (5,089 s) and 32,430 s of CPU (32,067 s user, 363 s system), under the 90-minute bound and the 120-minute limit, against the 60-minute aim; signoff itself took 5,005 s. The 26 whole-macro runs of one CI (12 marches, march8, five standby runs, power, leakage and five model runs) hold about 3.9 GB each, because every kit MOSFET instance keeps its own copy of its binned model cards, so no more than five run at once in 24 GB, and with 12 marches two of the five jobs run three marches each, and the last march ended 4,860 s after signoff started. signoff/sram.toml runs with 5 jobs (`make JOBS=N check` changes it). Beside it one lane runs signoff/blocks.toml and then signoff/array.toml with 2 jobs (`BLOCK_JOBS=N`), whose runs hold 0.5 GB to 2.3 GB; that lane ended about 650 s before sram.toml. The lowest free memory seen during the run was 3.2 GB. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each and the options that were tried and refused). On a machine with 2 cores the 32,430 s of CPU would take about 4 h 30 min, past the 120 minutes that CI allows.
 
@@ -138,12 +139,12 @@ The whole CI run on a clean clone of 4c4ac80 took 1 h 25 min of wall time (5,089
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit a file; sram_array.sp and sram16x16.sp (with sram16x16_blocks, the same top with a supply pin a block, for the power bench) are generated by scripts/gen_netlists.py |
+| spice/ | one subcircuit a file; sram_array.sp and sram16x16.sp (with sram16x16_blocks, the same top with a supply pin a block, for the power bench) are generated by scripts/gen_netlists.py, and array_loads.sp (the drawn array's wire loads) by scripts/gen_array_loads.py from the array's extraction |
 | rtl/sram_ctrl.sv | the controller |
 | rtl/sram16x16_model.sv | the real-number model of the macro, which instantiates the controller |
 | benches/ | ngspice decks; harness, march, march8, power and standby are generated by scripts/gen_benches.py from scripts/patterns.py, leakage by scripts/gen_leakage.py, the model's block decks by scripts/gen_model_decks.py, reset_write by scripts/gen_reset_write.py; benches/ctrl/ holds the cocotb bench and the reset test; crossings.toml and crossings.txt hold the crossings outside CI, datasheet.toml the datasheet's characterisation |
 | flow/ctrl/ | the controller's configuration, constraints and clock buffer for the stock OpenROAD flow, which make runs into build/ctrl/flow and scripts/ctrl_netlist.py converts into build/ctrl/sram_ctrl.sp |
 | scripts/ | netlist and bench generators, the array drawing and its plots, the march checker, the butterfly square, the model bench and its fit, the controller's bench and flow, the access, clock and timing tables and the datasheet's plots |
 | tests/ | pytest tests of the scripts, and tests/faults/ with the planted faults |
-| signoff/ | the configurations (sram.toml with the locked rows, the whole-macro benches, the model and the controller's bench and flow, blocks.toml with the column, write-end, row-decoder and reset-in-write benches, array.toml with the drawn array), the locked limits and the pending list |
+| signoff/ | the configurations (sram.toml with the locked rows, the whole-macro benches, the model and the controller's bench and flow, blocks.toml with the column, write-end, row-decoder and reset-in-write benches, array.toml with the drawn array and the check of its committed wire loads), the locked limits and the pending list |
 | doc/ | the datasheet with its plots and recorded tables, the design review table, the design notes and the layout pictures |

@@ -122,11 +122,11 @@ The leakage bench gives no figure when its two averaging windows differ by more 
 
 `make crossings` runs each block's shortest bench (snm, wm, row_decoder, column, write_end and leakage) once at the crossings that the locked corners leave out: ss, -40 C at 1.35 V and 1.98 V, ff, 125 C at 1.35 V, ff, -40 C at 1.98 V, and the column with the passives at their low corner against ff and fs transistors at 125 C, and at their high corner against ss and sf transistors at -40 C. It was first run before the replica cells became full 10T tiles and before the row decoder bench took the drawn word-line loads, and was run again on the final netlists, with rows added for the column's reads and writes at each of its six crossings. In that run every block worked and every row was met; the results are in benches/crossings.txt.
 
-The thinnest figure is the replica sense margin at fs, 125 C with low passives: 101.7 ps at mean minus 3 sigma of 30 samples at 1.35 V (102.4 ps in the first run), against 250 ps with the passives of fs_hot, because the smaller MIM capacitor makes RRBL fall sooner. It is kept as the crossing row `crossing_sense_margin` in benches/crossings.toml. The other thinnest figures at the crossings: read SNM 472 mV (ff, 125 C, 1.35 V), write margin 366 mV (ss, -40 C, 1.35 V), RWLR lead over the addressed RWL in the decoder 63.5 ps (ff, -40 C, 1.98 V), a decoder glitch of 0.15 mV, no written bit lost at the end of a write, and standby leakage of 0.14, 0.037 and 0.040 uA for array, periphery and controller (ff, 125 C, 1.35 V).
+The thinnest figure is the replica sense margin at fs, 125 C with low passives: 101.7 ps at mean minus 3 sigma of 30 samples at 1.35 V (102.4 ps in the first run), against 250 ps with the passives of fs_hot, because the smaller MIM capacitor makes RRBL fall sooner. It is kept as the crossing row `crossing_sense_margin` in benches/crossings.toml. The column's six crossings were run again on the drawn array's loads, and this figure is now 40.1 ps ("Column bench on the drawn array's loads"); the other blocks' crossings were not rerun. The other thinnest figures at the crossings: read SNM 472 mV (ff, 125 C, 1.35 V), write margin 366 mV (ss, -40 C, 1.35 V), RWLR lead over the addressed RWL in the decoder 63.5 ps (ff, -40 C, 1.98 V), a decoder glitch of 0.15 mV, no written bit lost at the end of a write, and standby leakage of 0.14, 0.037 and 0.040 uA for array, periphery and controller (ff, 125 C, 1.35 V).
 
 ## Write-end deck without its wire loads
 
-In the first whole CI run with the drawn array, all 60 write-end runs gave no figure: ngspice stopped on an unknown subcircuit, word_line_wire. The deck had been written against spice/wires.sp while the array was still estimated, and the word-line and bitline wire estimates left that file when the array was drawn. The deck now defines its own loads with the drawn values (27 fF on WWL, 13.4 fF on a write bitline), and with them no cell lost its value at sf, -40 C at 1.35 V or 1.98 V (30 samples each; a stored 0 rose by at most 0.45 mV and 105 mV).
+In the first whole CI run with the drawn array, all 60 write-end runs gave no figure: ngspice stopped on an unknown subcircuit, word_line_wire. The deck had been written against spice/wires.sp while the array was still estimated, and the word-line and bitline wire estimates left that file when the array was drawn. The deck now defines its own loads with the drawn values (27 fF on WWL, 13.4 fF on a write bitline), and with them no cell lost its value at sf, -40 C at 1.35 V or 1.98 V (30 samples each; a stored 0 rose by at most 0.45 mV and 105 mV). The deck now takes them from spice/array_loads.sp (27.3 fF on WWL, 13.4 fF and 13.8 fF on the two write bitlines, see "Column bench on the drawn array's loads").
 
 ## CI time
 
@@ -285,3 +285,25 @@ The flow now has dlygate4sd3_1 on its don't-use list (flow/ctrl/config.mk), and 
 ## Model decks and the routed controller's reset
 
 In the whole CI run on a3f8ba3 the model bench gave no figure at sf, -40 C, 1.35 V: the decoder deck's read of row 15 at 10 ns never raised its word line. The deck and the macro reference deck of the model bench released the reset synchroniser with two 2 ns clock pulses, the second 4 ns before the first read. On the routed controller rst_ok passes the hold repair's delay cell and a buffer, and at that corner it rises about 3.8 ns after CLK, so the read-enable flip-flop's clear, which needs about 1 ns of recovery, was still held at the read edge. The synthesised controller had released it about 1 ns after CLK. The read was on the third edge after RST_N rose, as the datasheet allows, but with a 4 ns clock period that no corner's clock table allows at 1.35 V. Both decks now give the synchroniser's second edge 6 ns before the first read (pulses of 1.4 ns at 1 ns and 4 ns). The delay of rst_ok itself is listed in signoff/pending with the reset fault that it brings forward.
+
+## Column bench on the drawn array's loads
+
+The column bench, which holds column_sense_margin, kept the schematic's loads after the array was drawn: 7 fF on each bitline, 15 fF on RWL and RWLR, 40 fF on each write word line, and 16 tiles a bitline. The extraction gives 12.5 fF on a read bitline, 12.3 fF on RRBL, 13.4 fF and 13.8 fF on the two write bitlines, 23.4 fF to 24.7 fF on a read word line, 25.1 fF on RWLR and 27.3 fF on a write word line, and every bitline holds 17 tiles. A data bitline about 30 % heavier against a replica bitline about 3 % heavier moves the data sense output later against rdone. With only the bench's capacitors changed to the drawn values (still 16 tiles), the design review measured -18.9 ps at fs, 125 C, 1.35 V (mean minus 3 sigma of 30 samples), where CI had 273 ps. The model's column deck read the drawn values from the extraction at run time, and the write-end bench and the write clock-high search each carried their own typed copies.
+
+The drawn loads are now typed once, by scripts/gen_array_loads.py from the extraction, into spice/array_loads.sp, with one wire subcircuit for each kind of line at the largest value over its lines. The column bench, the model's column deck, the write-end bench and the clock-high search include it, and the row array_loads_match in signoff/array.toml fails when the committed file lies more than 0.1 % from the extraction. The column bench now carries the drawn wire on every line and the devices that it had left out: the dummy row's tile on the data bitlines and on RRBL (read gate on RWLR, write word line low), the read-stack gates of row 0's other 15 cells on RWL, the dummy row's ten other read stacks and RWLR's 16 fF run from the decoder on RWLR, the access gates of row 0's other 15 cells on its write word line, and the column bus estimate on sae, saeb and rdone_bus. Rows 1 to 15 are written only to set up read 3, so their access gates are a 28 fF capacitor each, the charge that 30 such gates took from 0 to 1.35 V at fs, 125 C. As devices they cost 60 % more CPU time (79.7 s against 49.5 s for one run at fs, 125 C, 1.35 V) and 1.02 GB against 0.67 GB, for a margin that did not move by 0.01 ps.
+
+With these loads the bench lost reads at ss, -40 C, 1.35 V. In 10 of 30 samples rdone came 3.6 ns to 4.0 ns after RWL, within about 0.4 ns of the bench's rd_en falling, so sae was too short or never rose and read 2 kept the 1 of read 1. In the macro rdone itself clears rd_en, so this was the bench's fixed read window and not the circuit. Each read of the bench now holds rd_en for 6.5 ns instead of 5 ns.
+
+The margin on the new bench (mean minus 3 sigma of 30 samples at 1.35 V, `signoff sim signoff/blocks.toml column --corner CORNER --at vdd=1.35 --samples 30`), against CI on the old loads:
+
+| Corner | Old loads (CI) | Drawn loads | Sigma | Lowest sample |
+|---|---|---|---|---|
+| tt, 27 C | 534 ps | 558.5 ps | 127 ps | 695 ps |
+| ss, -40 C | 856 ps | 1,028.0 ps | 249 ps | 1,292 ps |
+| ff, 125 C | 321 ps | 313.5 ps | 74 ps | 389 ps |
+| sf, -40 C | 569 ps | 731.9 ps | 154 ps | 854 ps |
+| fs, 125 C | 273 ps | 203.0 ps | 209 ps | 414 ps |
+
+The ff, 125 C figure is from the crossing run ff_hot_1v35, whose corner (ff, 125 C, low passives, 1.35 V) is ff_hot at 1.35 V.
+
+The margin did not fall to the review's -18.9 ps, because the bench's RWLR now carries its run wire and the dummy row's read stacks, and in the nominal run at fs, 125 C, 1.35 V it rises 68 ps after RWL. In the macro RWLR trails the addressed RWL by 144 ps at that corner (march_rwl_lead in CI, before the run wire was added), so the bench's lag is the smaller of the two. With the decoder's rwl_driver on both lines in place of the bench's buf_2 cells, the same nominal run gave 794.6 ps against 841.6 ps, with RWLR 43 ps behind RWL. No change to the replica was needed, and the model's access time at ss, -40 C, 1.62 V stayed at 3.613 ns (model_fit before and after). The thinnest figure is now the crossing at fs, 125 C with the passives at their low corner: 40.1 ps (sigma 206 ps, lowest sample 255 ps), against 101.7 ps on the old loads; the other passive crossings gave 313.5 ps (ff, 125 C, 1.35 V), 1,028.0 ps (ss, -40 C, 1.35 V) and 852.3 ps (sf, -40 C, high passives), in benches/crossings.txt. The periphery is not drawn yet. At about 50 ps of margin for each fF on RBL (reckoned from the design review's runs), the 1 fF to 3 fF that the drawn periphery is expected to add on RBL would take this crossing below zero, so column_sense_margin and the crossings must be rerun with the periphery's extraction.
