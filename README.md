@@ -128,7 +128,7 @@ CPU time and peak memory of one run of each bench, and the runs that one CI make
 | wm, one mismatch sample | sram | under 1 s | 0.11 GB | 150 | 43 s |
 | row_decoder | blocks | 200 s to 299 s | 1.2 GB | 6 | 1,429 s |
 | reset_write: controller, decoder and two rows | blocks | 190 s to 196 s | 1.5 GB | 3 | 578 s |
-| column, nominal and mismatch samples, with the drawn array's loads | blocks | 36 s to 37 s (trial runs at 1.35 V; 53 s on a busier machine) | 0.67 GB | 155, and 6 for the planted fault | about 5,600 s, and 220 s (reckoned from the trial runs) |
+| column, nominal and mismatch samples, with the drawn array's loads | blocks | 33 s to 40 s (trial runs at 1.35 V; 53 s on a busier machine) | 0.67 GB | 155, and 6 for the planted fault | about 5,700 s, and 220 s (reckoned from the trial runs) |
 | write_end, one mismatch sample | blocks | 15 s to 33 s | 0.51 GB | 60 | 1,370 s |
 | DRC, LVS, extraction, three array_read runs and the layout fault | array | about 200 s in all | 2.33 GB | 1 | about 350 s |
 | array_loads: the committed wire loads against the extraction | array | under 1 s | 0.02 GB | 1 | under 1 s |
