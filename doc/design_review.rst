@@ -224,6 +224,11 @@ A reading of the landed macro against the macro as it would be built, with the f
      - moderate
      - The model carries the datasheet's limits at its corner and supply in its parameter file (scripts/model_limits.py, from doc/timing.csv and doc/clock_high.csv, and doc/clock_high_read.csv and doc/clock_low.csv where they exist), takes CLK to sae and CLK to rdone falling from its own fitted delays, and for any broken limit prints one line naming the figure and the pin, drives Q unknown and leaves unknown the word that a write may have taken.
      - The cocotb cases of benches/ctrl/test_model_checks.py, one broken limit each (CLK high of a read and of a write, CLK low, cycle after a read, setup and hold of A, CS, WE and D, recovery and removal of RST_N), each expecting the named line and an unknown Q, run by ``ctrl_bench_failures``; tests/test_model_limits.py and tests/test_model_fit.py.
+   * - U3
+     - Replica sense margin: the column bench, which holds column_sense_margin, loaded RBL, RRBL and the write bitlines with 7 fF, RWL and RWLR with 15 fF and each write word line with 40 fF, with 16 tiles a bitline, while the drawn array has 12.5, 12.3, 13.4 and 13.8, 23.4 to 24.7, 25.1 and 27.3 fF and 17 tiles. A data bitline about 30 % heavier against a replica bitline about 3 % heavier moves the data sense later against rdone. With only the bench's capacitors changed to the drawn values, fs, 125 C, 1.35 V gave -18.9 ps at mean minus 3 sigma of 30 samples, against 273 ps in CI.
+     - serious
+     - The drawn loads are typed once from the extraction into spice/array_loads.sp (scripts/gen_array_loads.py), which the column bench, the model's column deck, the write-end bench and the write clock-high search include. The column bench carries the drawn wire on every line and the devices it left out: the dummy row's tile on the data bitlines and RRBL, the read and write gates of row 0's other 15 cells, the dummy row's other read stacks and RWLR's run from the decoder on RWLR (doc/design_notes.md, "Column bench on the drawn array's loads"). Each read of the bench holds rd_en 1.5 ns longer, since with the drawn loads 10 of 30 samples at ss, -40 C, 1.35 V had rdone after its fixed read window. The margin stayed positive at every corner, so the replica is unchanged.
+     - ``column_sense_margin`` at five corners on the new bench (trial runs at 1.35 V, 30 samples: 203 ps at fs, 125 C, the lowest, and 314 ps to 1,028 ps at the other four); ``crossing_sense_margin`` at the four passive crossings (benches/crossings.txt: 40.1 ps at fs, 125 C with low passives, the thinnest, where the old loads gave 101.7 ps); ``array_loads_match`` in signoff/array.toml, which fails when the committed loads deviate from the extraction by more than 0.1 %, and tests/test_gen_array_loads.py.
    * - U4
      - Row decoder: its netlist had no wire inside it. Each predecode line runs the decoder's height past four rows (about 52 um at the 3.26 um row pitch), the word-line enables and the clock lines run the same height, and the dummy row's nets were local, so the dummy row led the real rows by less than the bench showed, against RWLR leads of 62 ps to 69 ps at the fast corners.
      - moderate
