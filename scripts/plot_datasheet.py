@@ -285,6 +285,35 @@ def plot_timing(doc):
            f"make {target}, timing and clock_high command benches (block level), schematic", top=0.93)
 
 
+CLOCK_LIMITS = [
+    ("clock_high_read.csv", "clock_high_read_min_ns", "minimum CLK high of a read"),
+    ("clock_high.csv", "clock_high_min_ns", "minimum CLK high of a write"),
+    ("clock_low.csv", "clock_low_min_ns", "minimum CLK low"),
+]
+
+
+def plot_clock_limits(doc):
+    figure, panels = plt.subplots(1, 3, figsize=(7.2, 2.8), sharey=True)
+    targets = []
+    for axes, (csv, name, title) in zip(panels, CLOCK_LIMITS):
+        rows, target = read_table(doc / csv, ["corner", "temp_c", "vdd_v", "sample", name])
+        targets.append(target)
+        for corner in CORNERS:
+            mine = sorted((row for row in rows if row["corner"] == corner), key=lambda row: row["vdd_v"])
+            if mine:
+                axes.plot(column(mine, "vdd_v"), column(mine, name), marker="o", markersize=3,
+                          color=CORNER_COLORS[corner], label=CORNER_NAMES[corner])
+        axes.set_title(title, fontsize=7)
+        axes.set_xlabel("supply (V)", fontsize=8)
+        axes.tick_params(labelsize=7)
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("ns at the CLK pin", fontsize=8)
+    handles, labels = panels[0].get_legend_handles_labels()
+    figure.legend(handles, labels, fontsize=7, loc="upper center", ncol=len(labels))
+    finish(figure, doc / "clock_limits.png",
+           f"make {' and make '.join(sorted(set(targets)))}, clock searches (block level), schematic", top=0.82)
+
+
 PLOTS = {
     "access_time.csv": plot_access,
     "butterfly_tt.csv": plot_butterfly,
@@ -296,6 +325,7 @@ PLOTS = {
         "write_margin_samples_ss_cold.png", "wm"),
     "standby_temperature.csv": plot_standby,
     "timing.csv": plot_timing,
+    "clock_low.csv": plot_clock_limits,
 }
 
 
