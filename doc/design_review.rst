@@ -220,10 +220,10 @@ A reading of the landed macro against the macro as it would be built, with the f
      - The controller's SPICE view is the flow's routed netlist with the SPEF's wire capacitance of each net, built by make, and every whole-macro bench, model deck and timing search simulates it. One clkbuf_4 drives CLK, the data register is clocked only in write cycles through a latch clock gate, and the inputs' hold in the flow's constraints is the datasheet's, so no delay cell sits on an input (doc/design_notes.md, "Supply current of the routed controller").
      - ``supply_current`` on the routed controller, with the power bench printing each block's share; tests/test_ctrl_netlist.py, which checks that the simulated controller holds every instance of the routed netlist; ``ctrl_netlist_same``, which reruns the flow in CI and counts the lines that differ from the netlist the benches simulate; the datasheet's setup and hold tables from ``make timing-table``.
    * - U2
-     - A read whose CLK-high phase ends early: the model's read chain never looked at CLK, and the model checked no timing limit, so a bench that broke the datasheet's CLK high, cycle, setup, hold, recovery or removal passed in Icarus. Only the model's part is worked here. The search of a read's minimum CLK high and the read-abort deck below it are not made.
+     - A read whose CLK-high phase ends early. The datasheet's minimum CLK high of a read was CLK to sae from the marches, a guess, and what a read below the real minimum does to the next access was unknown. The model's read chain never looked at CLK and the model checked no timing limit. Searched on a block bench at tt, 1.62 V: a read cut below its minimum lost its word lines with valid while rdone never rose, so rd_en stayed high, precharge stayed off, and 3 reads after such reads came back wrong.
      - moderate
-     - The model carries the datasheet's limits at its corner and supply in its parameter file (scripts/model_limits.py, from doc/timing.csv and doc/clock_high.csv, and doc/clock_high_read.csv and doc/clock_low.csv where they exist), takes CLK to sae and CLK to rdone falling from its own fitted delays, and for any broken limit prints one line naming the figure and the pin, drives Q unknown and leaves unknown the word that a write may have taken.
-     - The cocotb cases of benches/ctrl/test_model_checks.py, one broken limit each (CLK high of a read and of a write, CLK low, cycle after a read, setup and hold of A, CS, WE and D, recovery and removal of RST_N), each expecting the named line and an unknown Q, run by ``ctrl_bench_failures``; tests/test_model_limits.py and tests/test_model_fit.py.
+     - Made. The read-enable flip-flop's clear also takes cut_n, which ends a read when its word lines have fallen in CLK low, whatever rdone did, so precharge returns before the next access (doc/design_notes.md, "A read cut short left precharge off"). The minimum CLK high of a read and the minimum CLK low are searched at every corner and supply and published in the datasheet's clock table. The model carries the datasheet's limits at its corner and supply in its parameter file (scripts/model_limits.py), takes CLK to rdone falling from its own fitted delays, and for any broken limit prints one line naming the figure and the pin, drives Q unknown and leaves unknown the word that a write may have taken.
+     - ``read_abort_next_reads`` and ``read_abort_next_reads_fast`` in signoff/sram.toml (reads after reads cut to 35 %, 25 % and 15 % of CLK to sae, at ss, -40 C, 1.35 V and ff, 125 C, 1.98 V, schematic with the array's drawn loads), with the planted fault read_cut_missing aimed at the first; ``make clock-limits`` (scripts/clock_limits_search.py), whose read search also counts wrong reads after failed ones; the cocotb cases of benches/ctrl/test_model_checks.py, one broken limit each, each expecting the named line and an unknown Q, run by ``ctrl_bench_failures``; tests/test_model_limits.py, tests/test_model_fit.py and tests/test_clock_limits_search.py.
    * - U3
      - Replica sense margin: the column bench, which holds column_sense_margin, loaded RBL, RRBL and the write bitlines with 7 fF, RWL and RWLR with 15 fF and each write word line with 40 fF, with 16 tiles a bitline, while the drawn array has 12.5, 12.3, 13.4 and 13.8, 23.4 to 24.7, 25.1 and 27.3 fF and 17 tiles. A data bitline about 30 % heavier against a replica bitline about 3 % heavier moves the data sense later against rdone. With only the bench's capacitors changed to the drawn values, fs, 125 C, 1.35 V gave -18.9 ps at mean minus 3 sigma of 30 samples, against 273 ps in CI.
      - serious

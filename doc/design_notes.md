@@ -324,7 +324,7 @@ The runs marked now were made on 1aeb8b1 to 52f7eb7, whose macro netlists are th
 
 A read whose CLK high ends before the replica has fired loses its word lines when the dummy row's valid falls, about one gate chain after CLK. rdone then never rises, so the read-enable flip-flop was never cleared: rd_en stayed high until the next edge, the precharge driver held precharge off, and the data bitlines and RRBL stayed where the cut read had left them. The read search (scripts/clock_limits_search.py) at tt, 1.62 V found 3 wrong reads after failed test reads, and a waveform of a read with 0.6 ns of CLK high showed rbl1 held at 0 V and RRBL at 1.40 V into the next cycle, with pre_n high. The next read of a 1 on that bitline came back 0.
 
-The read-enable flip-flop's clear now has a third input, cut_n, low when CLK is low, valid is low and rd_en is still high. It ends such a read as soon as its word lines fall, so precharge returns during CLK low, and it releases itself when rd_en falls. It cannot cut a read's start, because valid is low only before the enables rise, while CLK is still high. The clear gates now form a subcircuit of their own, read_enable, which the timing search instantiates with valid held high, so that the search and the decoder share one netlist. With the cut, the read search found no wrong read after a failed one at tt, 1.62 V, and the shortest CLK high that still returns the word went from 0.84 ns to 1.06 ns, because a read that now ends with its word lines can no longer complete late on a stale rd_en. The read_abort bench in signoff/blocks.toml reads after three reads cut to 35 %, 25 % and 15 % of CLK to sae at ss, -40 C, 1.35 V and ff, 125 C, 1.98 V. At ss, -40 C, 1.35 V all three cut reads lost their word and the reads after them were right (88 s, 2.2 GB). With the planted fault tests/faults/read_cut_missing.patch, which removes cut_n, two of the reads after cut reads came back wrong.
+The read-enable flip-flop's clear now has a third input, cut_n, low when CLK is low, valid is low and rd_en is still high. It ends such a read as soon as its word lines fall, so precharge returns during CLK low, and it releases itself when rd_en falls. It cannot cut a read's start, because valid is low only before the enables rise, while CLK is still high. The clear gates now form a subcircuit of their own, read_enable, which the timing search instantiates with valid held high, so that the search and the decoder share one netlist. With the cut, the read search found no wrong read after a failed one at tt, 1.62 V, and the shortest CLK high that still returns the word went from 0.84 ns to 1.06 ns, because a read that now ends with its word lines can no longer complete late on a stale rd_en. The read_abort bench, at the end of signoff/sram.toml, reads after three reads cut to 35 %, 25 % and 15 % of CLK to sae at ss, -40 C, 1.35 V and ff, 125 C, 1.98 V. At ss, -40 C, 1.35 V all three cut reads lost their word and the reads after them were right (88 s, 2.2 GB). With the planted fault tests/faults/read_cut_missing.patch, which removes cut_n, two of the reads after cut reads came back wrong.
 
 ## Model timing checks and the project's own stimulus
 
