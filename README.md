@@ -124,6 +124,7 @@ CPU time and peak memory of one run of each bench, and the runs that one CI make
 | model_fit: the model's block benches, fit and Icarus alone | sram | 32 s | 1.1 GB | 1, and 2 for the planted fault | 32 s, and 77 s |
 | ctrl_bench: cocotb bench, the model's limit cases, the random mix at two slow points and the reset test in Icarus | sram | 3 s | 0.10 GB | 1, and 2 for the planted fault | 3 s, and 6 s |
 | ctrl_flow: the stock OpenROAD flow, its timing at two corners and the comparison with the benches' netlist | sram | 62 s | 0.60 GB | 1, and 1 in make | 124 s |
+| read_abort: controller, decoder, replica and 16 columns, reads after cut reads | sram | 76 s to 88 s (single runs) | 2.2 GB | 2, and 1 for the planted fault | about 164 s, and 88 s |
 | snm, one mismatch sample | sram | 1 s to 2 s | 0.11 GB | 150 | 215 s |
 | wm, one mismatch sample | sram | under 1 s | 0.11 GB | 150 | 43 s |
 | row_decoder | blocks | 200 s to 299 s | 1.2 GB | 6 | 1,429 s |

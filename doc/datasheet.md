@@ -56,7 +56,7 @@ The SPICE view is the subcircuit `sram16x16 CLK CS WE RST_N A0 A1 A2 A3 D0 .. D1
 | 1 | 1 | 0 | read of word A | word A, one access time after CLK rising |
 | 1 | 1 | 1 | write of D into word A | held |
 
-**Read.** A and the command are captured on CLK rising. Precharge is released, the dummy row starts the addressed RWL and RWLR, and every cell that stores 0 discharges its read bitline. When the replica bitline has fallen past the replica inverter's trip point, rdone rises, sae opens the 16 output latches, and Q takes the word. rdone then ends the read enable, the word line falls and precharge resumes. The read must reach sae before CLK falls, because the word-line enables last only while CLK is high (minimum clock high time, below).
+**Read.** A and the command are captured on CLK rising. Precharge is released, the dummy row starts the addressed RWL and RWLR, and every cell that stores 0 discharges its read bitline. When the replica bitline has fallen past the replica inverter's trip point, rdone rises, sae opens the 16 output latches, and Q takes the word. rdone then ends the read enable, the word line falls and precharge resumes. The word-line enables follow CLK through the dummy row, so they outlast CLK high by about a gate chain. CLK must stay high for at least the minimum clock high of a read (below). A read cut shorter returns no word, Q keeps the previous word without any error, and the decoder ends the read with its word lines, so the next access is unaffected.
 
 **Write.** A and D are captured on CLK rising, and the write drivers drive the write bitlines before any word line rises. The addressed WWL rises a write delay after the dummy row, stays high for the rest of the CLK-high phase and falls with CLK. The write bitlines are held until the next CLK rising edge, so they never release while WWL is high. A write leaves Q unchanged.
 
@@ -100,9 +100,11 @@ tACC in ns, extracted array, from the marches of `make access-table` (doc/access
 
 ### Clock
 
-The clock must stay high until the read has reached sae, because the word-line enables last only while CLK is high: a read whose sae has not risen when CLK falls loses its word line, and Q keeps the previous word without any error. A write needs CLK high until the addressed cells have flipped. After sae the replica bitline is precharged again, and rdone must have fallen at least the rdone recovery time (below, under Setup and hold) before the next CLK rising edge, because it holds the decoder's read-enable flip-flop clear. A read on an edge inside that time starts late or gets no word line at all, and then Q keeps the previous word. The minimum clock high time is the larger of the CLK-to-sae time and the write's figure, and the minimum cycle after a read is the CLK-to-rdone-falling time plus the rdone recovery.
+A read needs CLK high until its replica has fired. The word-line enables fall about a gate chain after CLK, so a read completes within a CLK high well below its CLK-to-sae time, but a read whose word lines fall before rdone returns no word and Q keeps the previous word. The decoder then ends that read as its word lines fall, so precharge returns during CLK low and the next access is right. A write needs CLK high until the addressed cells have flipped. CLK low must be long enough for the controller's write latch to pass the next command, for a written row's word line to fall before the next write's data arrive, and for the write-driver enable (wde, which falls on the next CLK rising edge) to stay up until the word line has fallen, within the 300 ps for which the write-end bench holds the written bits. After sae the replica bitline is precharged again, and rdone must have fallen at least the rdone recovery time (below, under Setup and hold) before the next CLK rising edge, because it holds the decoder's read-enable flip-flop clear. A read on an edge inside that time starts late or gets no word line at all, and then Q keeps the previous word. The minimum clock high is the larger of the read's and the write's figure, and the minimum cycle after a read is the CLK-to-rdone-falling time plus the rdone recovery.
 
-CLK to sae and CLK to rdone falling are the latest over the 32 reads of each march of `make access-table` (doc/clock_times.csv, extracted array, written by scripts/clock_table.py), and the rdone recovery is from the timing table below. They were taken from the 50 MHz marches, not searched by shortening the clock, so margin must be added. Those marches simulated the controller as synthesised, before the routed controller took its place. The controller is on neither path, and only the load that it puts on CLK changed; the marches that CI runs on the routed controller are compared with them under Sources of the figures. The minimum clock high of a write is a bisection of the CLK high time, to about 40 ps, on the controller, the row decoder and one row of cells with their write drivers, from `make timing-table` on the routed controller (doc/clock_high.csv, scripts/clock_high_search.py, schematic); a write passes when every cell of the row has flipped before CLK falls at the pin and still holds 3 ns later.
+The three minimum clock times are bisections of CLK high or CLK low on block benches with the routed controller, the row decoder, the precharge driver and the replica column, with the array's drawn wire loads (schematic), measured at the CLK pin after the bench's clock buffer. The read's and the low searches (`make clock-limits`, scripts/clock_limits_search.py, doc/clock_high_read.csv and doc/clock_low.csv) hold all 16 write drivers and read columns, rows 0 and 15 and the rest of column 0. A read passes when every Q holds the addressed word at the next CLK rising edge, after a read of the complement word. A CLK low passes when a chain of eight accesses with that CLK low after each of the first seven (read then read once, and read then write, write then read and write then write twice each) returns every word and leaves every row with its word, and when wde falls no more than 300 ps before the word line of every write that a read follows. The read search closes to about 55 ps and the low search to about 40 ps. The read search also counts reads that come back wrong after a failed test read, and found none at any point. The minimum clock high of a write is the same kind of bisection on the controller, the row decoder and one row of cells with their write drivers (`make timing-table`, doc/clock_high.csv, scripts/clock_high_search.py); a write passes when every cell of the row has flipped before CLK falls at the pin and still holds 3 ns later.
+
+CLK to rdone falling is the latest over the 32 reads of each march of `make access-table` (doc/clock_times.csv, extracted array, written by scripts/clock_table.py), and the rdone recovery is from the timing table below. The marches were taken at 50 MHz, not searched by shortening the clock, on the netlists of 1d7cf86, before the decoder's own wires, RWLR's run and the corrected column bus; CI's marches on the present netlists are compared with them under Sources of the figures.
 
 | Corner | Supply | CLK to sae (ns) | Minimum clock high of a write (ns) | CLK to rdone falling (ns) | rdone recovery (ns) | Minimum cycle after a read (ns) |
 |---|---|---|---|---|---|---|
