@@ -107,7 +107,7 @@ The tests, which .ci/run calls after installing the system packages (the pytest 
 
 Both build what they need first: the controller through the stock flow, the netlists, the array's GDS and the benches.
 
-Other targets: `make layout` builds build/gds/sram_array.gds, `make ctrl` the routed controller and its SPICE view, `make access-table` runs the march at every corner at 1.35 V, 1.62 V and 1.98 V (15 marches, about 71 minutes with five jobs on 8 cores) and writes doc/access_time.csv and doc/clock_times.csv, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the locked corners leave out (benches/crossings.txt), `make timing` prints the CPU time and peak memory of the 8-cycle and 64-cycle march at tt, and `make timing-table`, `make cell-curves` and `make standby-temperature` write the datasheet's setup and hold, cell curves and standby CSVs in doc/ (benches/datasheet.toml), from which `make plots` draws its PNGs.
+Other targets: `make layout` builds build/gds/sram_array.gds, `make ctrl` the routed controller and its SPICE view, `make access-table` runs the march at every corner at 1.35 V, 1.62 V and 1.98 V (15 marches, about 71 minutes with five jobs on 8 cores) and writes doc/access_time.csv and doc/clock_times.csv, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges that the locked corners leave out (benches/crossings.txt), `make timing` prints the CPU time and peak memory of the 8-cycle and 64-cycle march at tt, and `make timing-table`, `make clock-limits`, `make cell-curves` and `make standby-temperature` write the datasheet's setup and hold, minimum clock times, cell curves and standby CSVs in doc/ (benches/datasheet.toml), from which `make plots` draws its PNGs.
 
 ## Run time
 
