@@ -286,17 +286,18 @@ def plot_timing(doc):
 
 
 CLOCK_LIMITS = [
-    ("clock_high_read.csv", "clock_high_read_min_ns", "minimum CLK high of a read"),
-    ("clock_high.csv", "clock_high_min_ns", "minimum CLK high of a write"),
-    ("clock_low.csv", "clock_low_min_ns", "minimum CLK low"),
+    ("clock_high_read.csv", ["clock_high_read_min_ns", "clock_high_read_wrong_next_reads"], "minimum CLK high of a read"),
+    ("clock_high.csv", ["clock_high_min_ns"], "minimum CLK high of a write"),
+    ("clock_low.csv", ["clock_low_min_ns", "clock_low_wde_lead_ps"], "minimum CLK low"),
 ]
 
 
 def plot_clock_limits(doc):
     figure, panels = plt.subplots(1, 3, figsize=(7.2, 2.8), sharey=True)
     targets = []
-    for axes, (csv, name, title) in zip(panels, CLOCK_LIMITS):
-        rows, target = read_table(doc / csv, ["corner", "temp_c", "vdd_v", "sample", name])
+    for axes, (csv, names, title) in zip(panels, CLOCK_LIMITS):
+        rows, target = read_table(doc / csv, ["corner", "temp_c", "vdd_v", "sample", *names])
+        name = names[0]
         targets.append(target)
         for corner in CORNERS:
             mine = sorted((row for row in rows if row["corner"] == corner), key=lambda row: row["vdd_v"])

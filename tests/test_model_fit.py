@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -228,7 +229,7 @@ def test_model_reads_at_the_equation(tmp_path):
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("i_replica_ua")),
     lambda text: text + "c_rwl_ff 40\n",
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("t_hold_d_ns")),
-    lambda text: text.replace("t_clock_high_write_ns 2.0781", "t_clock_high_write_ns 0"),
+    lambda text: re.sub(r"t_clock_high_write_ns \S+", "t_clock_high_write_ns 0", text),
     lambda text: text + "t_clock_low_ns -1\n",
 ])
 def test_model_stops_on_a_bad_parameter_file(tmp_path, change):

@@ -106,25 +106,27 @@ The three minimum clock times are bisections of CLK high or CLK low on block ben
 
 CLK to rdone falling is the latest over the 32 reads of each march of `make access-table` (doc/clock_times.csv, extracted array, written by scripts/clock_table.py), and the rdone recovery is from the timing table below. The marches were taken at 50 MHz, not searched by shortening the clock, on the netlists of 1d7cf86, before the decoder's own wires, RWLR's run and the corrected column bus; CI's marches on the present netlists are compared with them under Sources of the figures.
 
-| Corner | Supply | CLK to sae (ns) | Minimum clock high of a write (ns) | CLK to rdone falling (ns) | rdone recovery (ns) | Minimum cycle after a read (ns) |
-|---|---|---|---|---|---|---|
-| tt, 27 C | 1.35 V | 4.54 | 3.66 | 8.45 | 0.76 | 9.21 |
-| tt, 27 C | 1.62 V | 2.69 | 2.08 | 5.03 | 0.46 | 5.49 |
-| tt, 27 C | 1.98 V | 1.80 | 1.35 | 3.38 | 0.28 | 3.66 |
-| ss, -40 C | 1.35 V | 6.89 | 5.42 | 13.24 | 1.16 | 14.40 |
-| ss, -40 C | 1.62 V | 3.37 | 2.42 | 6.44 | 0.51 | 6.95 |
-| ss, -40 C | 1.98 V | 2.05 | 1.46 | 3.90 | 0.36 | 4.26 |
-| ff, 125 C | 1.35 V | 3.20 | 2.66 | 5.90 | 0.56 | 6.46 |
-| ff, 125 C | 1.62 V | 2.17 | 1.77 | 4.06 | 0.40 | 4.46 |
-| ff, 125 C | 1.98 V | 1.59 | 1.29 | 2.99 | 0.26 | 3.25 |
-| sf, -40 C | 1.35 V | 5.90 | 5.79 | 11.86 | 0.99 | 12.85 |
-| sf, -40 C | 1.62 V | 2.73 | 2.32 | 5.44 | 0.51 | 5.96 |
-| sf, -40 C | 1.98 V | 1.67 | 1.31 | 3.30 | 0.32 | 3.62 |
-| fs, 125 C | 1.35 V | 4.42 | 3.05 | 7.66 | 0.64 | 8.30 |
-| fs, 125 C | 1.62 V | 2.85 | 2.00 | 5.07 | 0.43 | 5.49 |
-| fs, 125 C | 1.98 V | 2.02 | 1.44 | 3.64 | 0.31 | 3.94 |
+| Corner | Supply | Minimum CLK high of a read (ns) | Minimum CLK high of a write (ns) | Minimum CLK low (ns) | CLK to rdone falling (ns) | rdone recovery (ns) | Minimum cycle after a read (ns) |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C | 1.35 V | 1.52 | 3.97 | 0.79 | 8.45 | 0.74 | 9.20 |
+| tt, 27 C | 1.62 V | 1.00 | 2.23 | 0.42 | 5.03 | 0.46 | 5.49 |
+| tt, 27 C | 1.98 V | 0.72 | 1.45 | 0.28 | 3.38 | 0.31 | 3.69 |
+| ss, -40 C | 1.35 V | 2.20 | 5.77 | 1.43 | 13.24 | 1.08 | 14.32 |
+| ss, -40 C | 1.62 V | 1.24 | 2.62 | 0.53 | 6.44 | 0.51 | 6.95 |
+| ss, -40 C | 1.98 V | 0.84 | 1.56 | 0.31 | 3.90 | 0.33 | 4.23 |
+| ff, 125 C | 1.35 V | 1.17 | 2.91 | 0.52 | 5.90 | 0.54 | 6.44 |
+| ff, 125 C | 1.62 V | 0.83 | 1.97 | 0.35 | 4.06 | 0.39 | 4.44 |
+| ff, 125 C | 1.98 V | 0.61 | 1.40 | 0.29 | 2.99 | 0.28 | 3.26 |
+| sf, -40 C | 1.35 V | 1.05 | 6.00 | 1.49 | 11.86 | 1.23 | 13.08 |
+| sf, -40 C | 1.62 V | 0.81 | 2.47 | 0.53 | 5.44 | 0.51 | 5.96 |
+| sf, -40 C | 1.98 V | 0.57 | 1.41 | 0.31 | 3.30 | 0.33 | 3.63 |
+| fs, 125 C | 1.35 V | 2.08 | 3.36 | 0.57 | 7.66 | 0.62 | 8.29 |
+| fs, 125 C | 1.62 V | 1.31 | 2.22 | 0.40 | 5.07 | 0.43 | 5.49 |
+| fs, 125 C | 1.98 V | 0.92 | 1.59 | 0.26 | 3.64 | 0.31 | 3.94 |
 
-At 50 MHz with a 50 % duty cycle the clock is high for 10 ns, so the slowest read, at ss, -40 C, 1.35 V, leaves about 3.1 ns between sae and CLK falling.
+At 50 MHz with a 50 % duty cycle the clock is high and low for 10 ns each, which covers every minimum clock high (at most 6.00 ns, a write at sf, -40 C, 1.35 V) and every minimum clock low (at most 1.49 ns, at the same point), and the slowest cycle after a read, 14.32 ns at ss, -40 C, 1.35 V, fits the 20 ns period.
+
+![minimum clock high of a read and of a write, and minimum clock low](clock_limits.png)
 
 ### Setup and hold
 
@@ -132,23 +134,23 @@ Setup and hold of the sampled inputs and the recovery and removal of RST_N, in n
 
 | Corner | Supply | A setup | A hold | CS setup | CS hold | WE setup | WE hold | D setup | D hold | RST_N recovery | RST_N removal | rdone recovery |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C | 1.35 V | 0.43 | -0.04 | 0.55 | -0.07 | 0.72 | -0.08 | -0.46 | 0.57 | -0.39 | 0.54 | 0.76 |
-| tt, 27 C | 1.62 V | 0.21 | -0.04 | 0.30 | -0.03 | 0.39 | -0.03 | -0.30 | 0.35 | -0.25 | 0.32 | 0.46 |
-| tt, 27 C | 1.98 V | 0.12 | -0.03 | 0.20 | -0.02 | 0.24 | -0.02 | -0.21 | 0.24 | -0.19 | 0.23 | 0.28 |
-| ss, -40 C | 1.35 V | 0.72 | -0.07 | 1.09 | -0.14 | 1.11 | -0.19 | -0.72 | 0.97 | -0.66 | 0.99 | 1.16 |
-| ss, -40 C | 1.62 V | 0.33 | -0.04 | 0.43 | -0.05 | 0.49 | -0.06 | -0.38 | 0.46 | -0.35 | 0.46 | 0.51 |
-| ss, -40 C | 1.98 V | 0.16 | -0.04 | 0.23 | -0.02 | 0.28 | -0.03 | -0.25 | 0.29 | -0.23 | 0.27 | 0.36 |
-| ff, 125 C | 1.35 V | 0.25 | -0.04 | 0.37 | -0.04 | 0.45 | -0.04 | -0.38 | 0.44 | -0.29 | 0.36 | 0.56 |
-| ff, 125 C | 1.62 V | 0.16 | -0.03 | 0.24 | -0.02 | 0.30 | -0.02 | -0.27 | 0.32 | -0.21 | 0.25 | 0.40 |
-| ff, 125 C | 1.98 V | 0.10 | -0.03 | 0.16 | -0.01 | 0.20 | -0.01 | -0.21 | 0.24 | -0.17 | 0.20 | 0.26 |
-| sf, -40 C | 1.35 V | 0.68 | -0.03 | 1.15 | -0.08 | 1.22 | -0.12 | -0.49 | 0.88 | -0.39 | 0.91 | 0.99 |
-| sf, -40 C | 1.62 V | 0.30 | -0.03 | 0.42 | -0.04 | 0.45 | -0.05 | -0.26 | 0.40 | -0.27 | 0.40 | 0.51 |
-| sf, -40 C | 1.98 V | 0.13 | -0.02 | 0.24 | -0.00 | 0.24 | -0.01 | -0.18 | 0.25 | -0.19 | 0.23 | 0.32 |
-| fs, 125 C | 1.35 V | 0.31 | -0.04 | 0.46 | -0.00 | 0.61 | -0.00 | -0.50 | 0.59 | -0.41 | 0.48 | 0.64 |
-| fs, 125 C | 1.62 V | 0.20 | -0.02 | 0.29 | -0.01 | 0.38 | -0.02 | -0.33 | 0.39 | -0.28 | 0.32 | 0.43 |
-| fs, 125 C | 1.98 V | 0.14 | -0.02 | 0.20 | -0.01 | 0.27 | -0.01 | -0.24 | 0.28 | -0.20 | 0.24 | 0.31 |
+| tt, 27 C | 1.35 V | 0.29 | -0.01 | 0.50 | -0.06 | 0.59 | -0.07 | -0.47 | 0.57 | -0.40 | 0.54 | 0.74 |
+| tt, 27 C | 1.62 V | 0.14 | -0.00 | 0.30 | -0.03 | 0.31 | -0.03 | -0.30 | 0.35 | -0.27 | 0.33 | 0.46 |
+| tt, 27 C | 1.98 V | 0.10 | -0.01 | 0.20 | -0.02 | 0.21 | -0.02 | -0.21 | 0.25 | -0.18 | 0.23 | 0.31 |
+| ss, -40 C | 1.35 V | 0.64 | -0.05 | 1.07 | -0.10 | 1.08 | -0.17 | -0.74 | 0.98 | -0.66 | 1.01 | 1.08 |
+| ss, -40 C | 1.62 V | 0.25 | -0.03 | 0.43 | -0.05 | 0.42 | -0.06 | -0.38 | 0.45 | -0.36 | 0.45 | 0.51 |
+| ss, -40 C | 1.98 V | 0.12 | -0.01 | 0.26 | -0.03 | 0.27 | -0.03 | -0.24 | 0.29 | -0.22 | 0.27 | 0.33 |
+| ff, 125 C | 1.35 V | 0.18 | -0.00 | 0.33 | -0.04 | 0.38 | -0.04 | -0.36 | 0.42 | -0.30 | 0.36 | 0.54 |
+| ff, 125 C | 1.62 V | 0.11 | 0.01 | 0.23 | -0.02 | 0.25 | -0.02 | -0.27 | 0.32 | -0.21 | 0.27 | 0.39 |
+| ff, 125 C | 1.98 V | 0.08 | -0.01 | 0.17 | -0.01 | 0.17 | -0.01 | -0.21 | 0.24 | -0.17 | 0.20 | 0.28 |
+| sf, -40 C | 1.35 V | 0.62 | -0.03 | 1.12 | -0.08 | 1.17 | -0.10 | -0.46 | 0.88 | -0.49 | 0.94 | 1.23 |
+| sf, -40 C | 1.62 V | 0.22 | -0.02 | 0.42 | -0.04 | 0.45 | -0.03 | -0.26 | 0.41 | -0.24 | 0.42 | 0.51 |
+| sf, -40 C | 1.98 V | 0.09 | -0.01 | 0.24 | -0.02 | 0.24 | -0.01 | -0.18 | 0.25 | -0.19 | 0.23 | 0.33 |
+| fs, 125 C | 1.35 V | 0.27 | 0.02 | 0.37 | -0.00 | 0.49 | -0.00 | -0.50 | 0.59 | -0.40 | 0.48 | 0.62 |
+| fs, 125 C | 1.62 V | 0.17 | 0.02 | 0.25 | -0.01 | 0.30 | -0.02 | -0.33 | 0.39 | -0.27 | 0.32 | 0.43 |
+| fs, 125 C | 1.98 V | 0.12 | 0.00 | 0.18 | -0.01 | 0.21 | -0.01 | -0.24 | 0.28 | -0.20 | 0.24 | 0.31 |
 
-D is taken by the data flip-flops on the gated data clock, which reaches them through the clock buffer and the kit's integrated clock gate, so D's setup is negative and its hold positive, up to 0.97 ns at ss, -40 C, 1.35 V. The controller's flow is constrained with the macro's hold of 0.7 ns on CS and WE and 2.2 ns on D, at its slow and fast Liberty corners, and these are the holds that a design using the macro must meet. They cover every figure of the table with margin. CS and WE set up against the clock gate's enable and the write command register, at most 1.22 ns (WE at sf, -40 C, 1.35 V). In a block deck at sf, -40 C, 1.35 V a write after a read wrote right with 1.0 ns of CLK low and was lost with 0.8 ns, where the write latch had no time to pass the command. No minimum CLK low time is searched at every corner yet, so keep CLK low for at least half the cycle.
+D is taken by the data flip-flops on the gated data clock, which reaches them through the clock buffer and the kit's integrated clock gate, so D's setup is negative and its hold positive, up to 0.98 ns at ss, -40 C, 1.35 V. The controller's flow is constrained with the macro's hold of 0.7 ns on CS and WE and 2.2 ns on D, at its slow and fast Liberty corners, and these are the holds that a design using the macro must meet. They cover every figure of the table with margin. CS and WE set up against the clock gate's enable and the write command register, at most 1.17 ns (WE at sf, -40 C, 1.35 V). The CLK low that the write latch needs to pass the next command is part of the minimum CLK low of the clock table.
 
 ![setup, hold and minimum clock high](timing.png)
 
