@@ -355,3 +355,9 @@ The margin on the new bench (mean minus 3 sigma of 30 samples at 1.35 V, `signof
 The ff, 125 C figure is from the crossing run ff_hot_1v35, whose corner (ff, 125 C, low passives, 1.35 V) is ff_hot at 1.35 V.
 
 The margin did not fall to the review's -18.9 ps, because the bench's RWLR now carries its run wire and the dummy row's read stacks, and in the nominal run at fs, 125 C, 1.35 V it rises 68 ps after RWL. In the macro RWLR trails the addressed RWL by 144 ps at that corner (march_rwl_lead in CI, before the run wire was added), so the bench's lag is the smaller of the two. With the decoder's rwl_driver on both lines in place of the bench's buf_2 cells, the same nominal run gave 794.6 ps against 841.6 ps, with RWLR 43 ps behind RWL. No change to the replica was needed, and the model's access time at ss, -40 C, 1.62 V stayed at 3.613 ns (model_fit before and after). The thinnest figure is now the crossing at fs, 125 C with the passives at their low corner: 40.1 ps (sigma 206 ps, lowest sample 255 ps), against 101.7 ps on the old loads; the other passive crossings gave 313.5 ps (ff, 125 C, 1.35 V), 1,028.0 ps (ss, -40 C, 1.35 V) and 852.3 ps (sf, -40 C, high passives), in benches/crossings.txt. The periphery is not drawn yet. At about 50 ps of margin for each fF on RBL (reckoned from the design review's runs), the 1 fF to 3 fF that the drawn periphery is expected to add on RBL would take this crossing below zero, so column_sense_margin and the crossings must be rerun with the periphery's extraction.
+
+## Minimum clock times
+
+The datasheet gave CLK to sae as the minimum CLK high of a read, because the word-line enables were thought to fall with CLK. The read search (`make clock-limits`, block bench with the drawn loads) found the shortest CLK high that still returns the word at 0.57 ns to 2.20 ns over the 15 points, against CLK to sae of 1.59 ns to 6.89 ns in the marches, since the dummy row holds the enables for its own delay after CLK falls. The datasheet's minimum CLK high is now the larger of the read's and the write's searched figures, and the write binds at every point.
+
+The low search found 0.26 ns to 1.49 ns. At 1.35 V at ss and sf, -40 C, the figure is set by the write-end window, not by a wrong word. At sf, -40 C, 1.35 V, a CLK low 40 ps shorter than the minimum let wde fall 357 ps before the word line of a write followed by a read, beyond the 300 ps for which the write-end bench holds every written bit over 30 samples, and about 0.2 ns shorter still a read returned a wrong word. At the minimum, wde falls 299 ps before the word line there and 269 ps at ss, -40 C. At 1.98 V wde falls after the word line at every corner.
