@@ -360,4 +360,4 @@ The margin did not fall to the review's -18.9 ps, because the bench's RWLR now c
 
 The datasheet gave CLK to sae as the minimum CLK high of a read, because the word-line enables were thought to fall with CLK. The read search (`make clock-limits`, block bench with the drawn loads) found the shortest CLK high that still returns the word at 0.57 ns to 2.20 ns over the 15 points, against CLK to sae of 1.59 ns to 6.89 ns in the marches, since the dummy row holds the enables for its own delay after CLK falls. The datasheet's minimum CLK high is now the larger of the read's and the write's searched figures, and the write binds at every point.
 
-The low search found 0.26 ns to 1.49 ns. At 1.35 V at ss and sf, -40 C, the figure is set by the write-end window, not by a wrong word. At sf, -40 C, 1.35 V, a CLK low 40 ps shorter than the minimum let wde fall 357 ps before the word line of a write followed by a read, beyond the 300 ps for which the write-end bench holds every written bit over 30 samples, and about 0.2 ns shorter still a read returned a wrong word. At the minimum, wde falls 299 ps before the word line there and 269 ps at ss, -40 C. At 1.98 V wde falls after the word line at every corner.
+The low search found 0.26 ns to 1.49 ns. At 1.35 V at ss and sf, -40 C, the figure is set by the write-end window, not by a wrong word. At ss, -40 C, 1.35 V, a CLK low 38 ps shorter than the minimum (1.39 ns at the pin) let wde fall 357 ps before the word line of a write followed by a read, beyond the 300 ps for which the write-end bench holds every written bit over 30 samples, and at 1.31 ns a read returned a wrong word. At sf, -40 C, 1.35 V, 1.45 ns gave 338 ps, and at 1.30 ns a write's wde never fell before the next access and a row lost its word. At the minimum, wde falls 269 ps before the word line at ss and 299 ps at sf. At 1.98 V wde falls after the word line at every corner.
