@@ -33,35 +33,36 @@ Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8
 
 Each figure names the run that made it and says where it comes from. "Extracted" means the array from its drawn layout (capacitance extracted by Magic) with the other blocks as schematics and estimated wires and the controller from its routed netlist; "schematic" means block netlists alone; "model" means rtl/sram16x16_model.sv with the parameters that the model bench fitted at that corner. signoff's table says "met on the schematic" for the whole-macro rows as well, because most of their blocks are schematics. The full list of what is not met or not built is signoff/pending.
 
-"CI" is the whole .ci/run on a clean clone of commit 4c4ac80 on 8 cores, with an empty HOME. It passed (exit 0) in 1 h 25 min: signoff/array.toml, signoff/blocks.toml and signoff/sram.toml each ended SIGNOFF PASS, every planted fault was caught, and only the stretch access row is missed.
+"CI" is the whole .ci/run on a clean clone of commit 21793fe on 8 cores, with an empty HOME. It passed (exit 0) in 1 h 31 min, 0.8 minutes over the 90-minute bound (signoff/pending): signoff/array.toml, signoff/blocks.toml and signoff/sram.toml each ended SIGNOFF PASS, every planted fault was caught, and only the stretch access row is missed.
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
 | march bits read back, every corner, 1.35 V and 1.98 V, and tt at 1.8 V | 512 of 512 | 512 in each of the 12 runs | extracted | CI, rows march_tt and march_all |
-| access time, ss, -40 C, 1.62 V | 5.0 ns or less | 3.76 ns | extracted | CI, row access_1v62 |
-| access time, ss, -40 C, 1.35 V | 12.0 ns or less | 7.62 ns | extracted | CI, row access_1v35 |
-| access time, ss, -40 C, 1.62 V (stretch) | 3.5 ns or less | 3.76 ns, not met | extracted | CI, row access_1v62_stretch |
+| access time, ss, -40 C, 1.62 V | 5.0 ns or less | 4.04 ns | extracted | CI, row access_1v62 |
+| access time, ss, -40 C, 1.35 V | 12.0 ns or less | 8.19 ns | extracted | CI, row access_1v35 |
+| access time, ss, -40 C, 1.62 V (stretch) | 3.5 ns or less | 4.04 ns, not met | extracted | CI, row access_1v62_stretch |
 | read SNM, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 250 mV or more | 397 mV (sf, -40 C) | schematic | CI, row read_snm |
 | write margin, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 300 mV or more | 366 mV (ss, -40 C) | schematic | CI, row write_margin |
 | standby current, ff, 125 C, 1.98 V | 20 uA or less | 0.33 uA | extracted | CI, row standby_current |
 | standby current, 125 C, 1.98 V, worst of five corners (stretch) | 5 uA or less | 0.33 uA (ff, 125 C) | extracted | CI, row standby_current_stretch |
-| supply current, 50 MHz, tt, 1.8 V | 150 uA or less | 139.3 uA | extracted | CI, row supply_current |
-| the same by block: decoder, controller, array, write drivers, read side | | 33.6, 21.7, 3.8, 34.5 and 45.7 uA | extracted | CI, bench power |
-| precharge off before the addressed RWL rises, worst read, every corner | 0 ps or more | 279 ps (sf, -40 C, 1.98 V); 518 ps at ss, -40 C, 1.62 V | extracted | CI, rows march_pre_lead and march_pre_lead_1v62 |
-| RWLR rise after the addressed RWL, worst read, every corner | 0 ps or more | 71 ps (fs, 125 C, 1.98 V) | extracted | CI, row march_rwl_lead |
-| precharge restart after sae falls, worst read, every corner | 0 ps or more | 368 ps (ff, 125 C, 1.98 V) | extracted | CI, row march_pre_restart |
-| CLK falling after sae rises, worst read, every corner | 0 ps or more | 3,461 ps (ss, -40 C, 1.35 V) | extracted | CI, row march_clk_fall_slack |
-| replica sense margin, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 0 ps or more | 203 ps (fs, 125 C) | schematic with the drawn array's loads | trial runs, not CI: `signoff sim signoff/blocks.toml column --corner CORNER --at vdd=1.35 --samples 30 -j 3`, row column_sense_margin |
+| supply current, 50 MHz, tt, 1.8 V | 150 uA or less | 146.1 uA | extracted | CI, row supply_current |
+| the same by block: decoder, controller, array, write drivers, read side | | 39.6, 22.0, 3.8, 34.3 and 46.4 uA | extracted | CI, bench power |
+| precharge off before the addressed RWL rises, worst read, every corner | 0 ps or more | 320 ps (sf, -40 C, 1.98 V); 586 ps at ss, -40 C, 1.62 V | extracted | CI, rows march_pre_lead and march_pre_lead_1v62 |
+| RWLR rise after the addressed RWL, worst read, every corner | 0 ps or more | 94 ps (fs, 125 C, 1.98 V) | extracted | CI, row march_rwl_lead |
+| precharge restart after sae falls, worst read, every corner | 0 ps or more | 425 ps (ff, 125 C, 1.98 V) | extracted | CI, row march_pre_restart |
+| CLK falling after sae rises, worst read, every corner | 0 ps or more | 2,864 ps (ss, -40 C, 1.35 V) | extracted | CI, row march_clk_fall_slack |
+| replica sense margin, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 0 ps or more | 203 ps (fs, 125 C) | schematic with the drawn array's loads | CI, row column_sense_margin |
+| reads after a read cut to 35, 25 and 15 % of CLK to sae, ss, -40 C, 1.35 V and ff, 125 C, 1.98 V | 0 wrong | 0 | schematic with the drawn array's loads | CI, rows read_abort_next_reads and read_abort_next_reads_fast |
 | written bits lost as wde falls 300 ps before to 300 ps after WWL, sf, -40 C, 30 samples | 0 | 0 at 1.35 V and 1.98 V | schematic | CI, rows write_end_lost and write_end_unwritten |
 | standby leakage by block, ff, 125 C, 1.98 V: array, periphery, controller | 1, 2 and 2 uA or less | 0.20, 0.055 and 0.073 uA | extracted array | CI, rows leakage_array, leakage_periphery, leakage_controller |
-| row decoder glitch on an unaddressed word line, worst of five corners and ff at -40 C | 200 mV or less | 0.26 mV | schematic | CI, rows row_decoder_glitch and row_decoder_glitch_ff_cold |
+| row decoder glitch on an unaddressed word line, worst of five corners and ff at -40 C | 200 mV or less | 0.24 mV | schematic | CI, rows row_decoder_glitch and row_decoder_glitch_ff_cold |
 | write word line from 1.5 ns after reset is asserted in a write's clock-high phase, worst of five corners | 200 mV or less | 0.0002 mV | schematic | CI, row row_decoder_reset_wwl |
 | bits changed when RST_N falls at six points of a write's clock-high phase, ff and fs at 125 C, sf at -40 C | 0 | 0 | schematic | CI, row reset_write_changed |
-| write word line falling ahead of din and wde clearing, same runs | 0 ps or more | 169 ps (ff, 125 C, 1.98 V) | schematic | CI, row reset_write_order |
+| write word line falling ahead of din and wde clearing, same runs | 0 ps or more | 138 ps (ff, 125 C, 1.98 V) | schematic | CI, row reset_write_order |
 | array, DRC errors in Magic and KLayout, LVS | 0, 0, match | 0, 0, match | layout | CI, signoff/array.toml |
 | read through the extracted array and one column, tt, ss, -40 C and ff, 125 C | 4 of 4 | 4 | extracted | CI, row array_reads |
-| model against transistors on access time, every corner at its own supply | 15 % or less | 3.4 % to 5.6 % (5.6 % at sf, -40 C, 1.35 V) | model and extracted | CI, row model_agreement |
-| access time of the model, ss, -40 C, 1.62 V | 5 ns or less | 3.58 ns | model | CI, row model_access |
+| model against transistors on access time, every corner at its own supply | 15 % or less | 4.8 % to 7.0 % (7.0 % at sf, -40 C, 1.35 V) | model and extracted | CI, row model_agreement |
+| access time of the model, ss, -40 C, 1.62 V | 5 ns or less | 3.79 ns | model | CI, row model_access |
 | failed checks of the cocotb bench around the model | 0 | 0 | model and controller RTL | CI, row ctrl_bench_failures |
 | controller outputs unknown after reset, Icarus | 0 | 0 | controller RTL | CI, row ctrl_reset_unknown |
 | setup slack of the routed controller, ss_n40C_1v35 and ff_n40C_1v95, 5 % derate | 0 ns or more | 0.17 ns | routed layout | CI, row ctrl_setup_slack |
@@ -73,7 +74,7 @@ The access time at every corner and supply is in the datasheet (doc/datasheet.md
 
 An earlier routed controller took the standby current at ss, 125 C, 1.98 V to 4.27 uA. The cause was an artefact of the kit's ss model in one pFET geometry of the flow's dlygate4sd3_1 hold buffer, which the flow no longer uses (doc/design_notes.md, "Delay cell leakage at the slow corner"); the same point now reads 0.054 uA.
 
-The stretch access row is not met: 3.76 ns against 3.5 ns at ss, -40 C, 1.62 V. About 1.5 ns of it is the replica bitline's fall from RWLR to rdone, which the MIM capacitor slows for the sense margin against mismatch (doc/design_notes.md).
+The stretch access row is not met: 4.04 ns against 3.5 ns at ss, -40 C, 1.62 V. About 1.5 ns of it is the replica bitline's fall from RWLR to rdone, which the MIM capacitor slows for the sense margin against mismatch (doc/design_notes.md).
 
 The kit's standard-cell netlists carry no junction areas (ad, as, pd, ps), so the controller's junction capacitance is left out. Every device of the analog blocks has them.
 
@@ -111,30 +112,30 @@ Other targets: `make layout` builds build/gds/sram_array.gds, `make ctrl` the ro
 
 ## Run time
 
-CPU time and peak memory of one run of each bench, and the runs that one CI makes of it. The times are those of the CI run on 4c4ac80: each run's wall time on one core, from its deck's start to its last output, with up to seven runs beside each other; a run's CPU time is close to it, as every run is one thread. Peak memory is from single `signoff sim` runs under `/usr/bin/time` on the routed controller (march8, model, model_fit, reset_write, row_decoder) or from earlier runs of the same benches. The ctrl_bench row is from one `signoff sim` run under `/usr/bin/time` after the bench took the model's limit cases. The model bench's shorter stimulus (35 ns in place of 42 ns) took 6 % fewer transient time points and iterations at ss_cold, but no CPU saving could be told from the load of the shared machine, so its row is CI's.
+CPU time and peak memory of one run of each bench, and the runs that one CI makes of it. The times are those of the CI run on 21793fe, except where a row says otherwise: each run's wall time on one core, from its deck's start to its last output, with up to seven runs beside each other; a run's CPU time is close to it, as every run is one thread. Peak memory is from single `signoff sim` runs under `/usr/bin/time` on the routed controller (march8, model, model_fit, reset_write, row_decoder) or from earlier runs of the same benches. The ctrl_bench row is from one `signoff sim` run under `/usr/bin/time` after the bench took the model's limit cases. The model bench's shorter stimulus (35 ns in place of 42 ns) took 6 % fewer transient time points and iterations at ss_cold, but no CPU saving could be told from the load of the shared machine, so its row is CI's.
 
 | Bench | Configuration | Time a run | Peak memory | Runs in one CI | Time in one CI |
 |---|---|---|---|---|---|
-| march, 64 cycles, extracted array | sram | 1,450 s to 1,785 s | 3.9 GB | 12 | 19,156 s |
-| march8, 8 cycles, extracted array | sram | 337 s | 3.9 GB | 1 | 337 s |
-| standby, extracted array | sram | 155 s to 177 s | 3.9 GB | 5 | 825 s |
-| power, a supply a block, extracted array | sram | 468 s | 3.8 GB | 1 | 468 s |
-| leakage, extracted array | sram | 414 s | 4.0 GB | 1 | 414 s |
-| model: block benches, fit, Icarus and two reads of the macro with the extracted array | sram | 282 s to 622 s | 3.9 GB | 5 | 2,224 s |
+| march, 64 cycles, extracted array | sram | 1,575 s to 1,964 s | 3.9 GB | 12 | 20,925 s |
+| march8, 8 cycles, extracted array | sram | 332 s | 3.9 GB | 1 | 337 s |
+| standby, extracted array | sram | 160 s to 284 s | 3.9 GB | 5 | 1,110 s |
+| power, a supply a block, extracted array | sram | 451 s | 3.8 GB | 1 | 451 s |
+| leakage, extracted array | sram | 449 s | 4.0 GB | 1 | 449 s |
+| model: block benches, fit, Icarus and two reads of the macro with the extracted array | sram | 230 s to 378 s | 3.9 GB | 5 | 1,597 s |
 | model_fit: the model's block benches, fit and Icarus alone | sram | 32 s | 1.1 GB | 1, and 2 for the planted fault | 32 s, and 77 s |
 | ctrl_bench: cocotb bench, the model's limit cases, the random mix at two slow points and the reset test in Icarus | sram | 3 s | 0.10 GB | 1, and 2 for the planted fault | 3 s, and 6 s |
 | ctrl_flow: the stock OpenROAD flow, its timing at two corners and the comparison with the benches' netlist | sram | 62 s | 0.60 GB | 1, and 1 in make | 124 s |
-| read_abort: controller, decoder, replica and 16 columns, reads after cut reads | sram | 76 s to 88 s (single runs) | 2.2 GB | 2, and 1 for the planted fault | about 164 s, and 88 s |
+| read_abort: controller, decoder, replica and 16 columns, reads after cut reads | sram | 83 s to 92 s | 2.2 GB | 2, and 2 for the planted fault | 175 s, and 180 s |
 | snm, one mismatch sample | sram | 1 s to 2 s | 0.11 GB | 150 | 215 s |
 | wm, one mismatch sample | sram | under 1 s | 0.11 GB | 150 | 43 s |
-| row_decoder | blocks | 200 s to 299 s | 1.2 GB | 6 | 1,429 s |
-| reset_write: controller, decoder and two rows | blocks | 190 s to 196 s | 1.5 GB | 3 | 578 s |
-| column, nominal and mismatch samples, with the drawn array's loads | blocks | 33 s to 40 s (trial runs at 1.35 V; 53 s on a busier machine) | 0.67 GB | 155, and 6 for the planted fault | about 5,700 s, and 220 s (reckoned from the trial runs) |
-| write_end, one mismatch sample | blocks | 15 s to 33 s | 0.51 GB | 60 | 1,370 s |
+| row_decoder | blocks | 245 s to 290 s | 1.27 GB | 6 | 1,568 s |
+| reset_write: controller, decoder and two rows | blocks | 165 s to 171 s | 1.5 GB | 3 | 505 s |
+| column, nominal and mismatch samples, with the drawn array's loads | blocks | 28 s to 53 s | 0.67 GB | 155, and 6 for the planted fault | 6,380 s, and 312 s |
+| write_end, one mismatch sample | blocks | 18 s to 29 s | 0.51 GB | 60 | 1,344 s |
 | DRC, LVS, extraction, three array_read runs and the layout fault | array | about 200 s in all | 2.33 GB | 1 | about 350 s |
 | array_loads: the committed wire loads against the extraction | array | under 1 s | 0.02 GB | 1 | under 1 s |
 
-The whole CI run on a clean clone of 4c4ac80 took 1 h 25 min of wall time (5,089 s) and 32,430 s of CPU (32,067 s user, 363 s system), under the 90-minute bound and the 120-minute limit, against the 60-minute aim; signoff itself took 5,005 s. The 26 whole-macro runs of one CI (12 marches, march8, five standby runs, power, leakage and five model runs) hold about 3.9 GB each, because every kit MOSFET instance keeps its own copy of its binned model cards, so no more than five run at once in 24 GB, and with 12 marches two of the five jobs run three marches each, and the last march ended 4,860 s after signoff started. signoff/sram.toml runs with 5 jobs (`make JOBS=N check` changes it). Beside it one lane runs signoff/blocks.toml and then signoff/array.toml with 2 jobs (`BLOCK_JOBS=N`), whose runs hold 0.5 GB to 2.3 GB; that lane ended about 650 s before sram.toml. The lowest free memory seen during the run was 3.2 GB. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each and the options that were tried and refused). On a machine with 2 cores the 32,430 s of CPU would take about 4 h 30 min, past the 120 minutes that CI allows.
+The whole CI run on a clean clone of 21793fe took 1 h 31 min of wall time (5,449 s), 0.8 minutes over the 90-minute bound and under the 120-minute limit, against the 60-minute aim; signoff itself took 5,349 s, and its runs add up to about 36,000 s of CPU (their wall times on one core each, summed). The block lane now ends with sram.toml, because the column bench on the drawn loads takes 6,380 s. The 26 whole-macro runs of one CI (12 marches, march8, five standby runs, power, leakage and five model runs) hold about 3.9 GB each, because every kit MOSFET instance keeps its own copy of its binned model cards, so no more than five run at once in 24 GB, and with 12 marches two of the five jobs run three marches each, and the last march ended 4,860 s after signoff started. signoff/sram.toml runs with 5 jobs (`make JOBS=N check` changes it). Beside it one lane runs signoff/blocks.toml and then signoff/array.toml with 2 jobs (`BLOCK_JOBS=N`), whose runs hold 0.5 GB to 2.3 GB; that lane ended about 650 s before sram.toml. The lowest free memory seen during the run was 3.2 GB. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each and the options that were tried and refused). On a machine with 2 cores the 32,430 s of CPU would take about 4 h 30 min, past the 120 minutes that CI allows.
 
 ## Layout of the project
 

@@ -263,7 +263,7 @@ Both the model and the macro run read with 8 ns of CLK high and a 16 ns cycle, a
 | sf, -40 C, 1.35 V | 6.246 | 6.616 | 5.6 % |
 | fs, 125 C, 1.98 V | 2.145 | 2.257 | 5.0 % |
 
-Every row is CI's, on the netlists of 4c4ac80. With the present stimulus and the wire estimates of RWLR's run and the column bus lines since then, single `signoff sim` runs gave 3.613 ns against 3.847 ns (6.09 %) at ss, -40 C, 1.62 V and 6.393 ns against 6.900 ns (7.35 %) at sf, -40 C, 1.35 V, while the earlier stimulus on the same netlists gave 6.09 % and 7.40 %. The model's own access at ss, -40 C, 1.62 V is also held to 5 ns by the model_fit bench, which runs the same block benches and fit without the macro run (3.577 ns in CI).
+Every row is from the CI run on 4c4ac80. CI on 21793fe, with the decoder's wires, RWLR's run, the drawn loads in the model's column deck and the present stimulus, gave 5.97 % at tt, 5.80 % at ss, -40 C, 5.25 % at ff, 125 C, 7.00 % at sf, -40 C, 1.35 V and 4.82 % at fs, 125 C, and the model's own access at ss, -40 C, 1.62 V is held to 5 ns by the model_fit bench, which runs the same block benches and fit without the macro run (3.794 ns in CI).
 
 The specification allows 15 %. The model reads slightly fast at every corner, because its replica term takes a constant current from the rise of RWL, while RWLR rises later and the keeper opposes the read stacks until rdone. The transistor access of two reads is shorter than the march's, which is the slowest of 32 reads.
 
@@ -302,4 +302,4 @@ The design reviews (doc/design_review.rst) found 28 failing cases in the plan, t
 
 ## Sources of the figures
 
-"Extracted" means the drawn array, its capacitance extracted by Magic, simulated with the other blocks as schematics and estimated wires. "Schematic" means block netlists alone. "Model" means rtl/sram16x16_model.sv with its parameters fitted at the corner. "CI" is the whole `.ci/run` on a clean clone of commit 4c4ac80, with the routed controller in every bench; all three configurations ended SIGNOFF PASS. The currents, the cell margins, the area and the model table are CI's figures. `make access-table` ran the 15 marches of the access and clock tables on the netlists of 1d7cf86, with the controller as synthesised, before the write word-line enable gate took rst_ok; on the routed controller the 10 marches of CI at the same points read 23 ps to 160 ps sooner, and their CLK to sae and CLK to rdone falling came 22 ps to 150 ps sooner, because CLK now drives one clock buffer in the controller in place of 20 flip-flop clock pins. The setup, hold and clock-high tables are from `make timing-table` on the routed controller.
+"Extracted" means the drawn array, its capacitance extracted by Magic, simulated with the other blocks as schematics and estimated wires. "Schematic" means block netlists alone. "Model" means rtl/sram16x16_model.sv with its parameters fitted at the corner. "CI" is the whole `.ci/run` on a clean clone of commit 21793fe, with the routed controller in every bench; all three configurations ended SIGNOFF PASS. The currents, the cell margins, the area and the model table are CI's figures. `make access-table` ran the 15 marches of the access and clock tables on the netlists of 1d7cf86, with the controller as synthesised, before the write word-line enable gate took rst_ok; on the routed controller the 10 marches of CI at the same points read 23 ps to 160 ps sooner, and their CLK to sae and CLK to rdone falling came 22 ps to 150 ps sooner, because CLK now drives one clock buffer in the controller in place of 20 flip-flop clock pins. The setup, hold and clock-high tables are from `make timing-table` on the routed controller.

@@ -146,6 +146,8 @@ The next CI, on a clean clone of 5d9b658, passed in 1 h 55 min on the machine th
 
 The whole CI run on a clean clone of 4c4ac80, with those changes, the reset_write bench and the controller with its integrated clock gate, took 1 h 25 min (5,089 s), with 32,430 s of CPU, and passed. The 12 marches took 19,156 s. The last march ended 4,860 s after signoff started, and sram.toml's faults took 42 s after it. The lane of blocks.toml and array.toml ended 650 s before sram.toml. The lower bound now is the three marches that two of the five jobs run one after another, so the CI time follows the marches' own cost; a sixth whole-macro job would need about 3.9 GB more than the 24 GB allow. An option trial on the 8-cycle march with the largest time step raised from 0.5 ns to 2 ns (`.tran 0.5n 240n 0 2n`) kept every printed edge within 4 ps at tt, 1.8 V and at ss, -40 C, 1.35 V, but saved 9 % of the time points and only 1.6 % of the CPU time at ss, -40 C (316 s against 321 s), because the idle points it removes are cheap, so it is not adopted.
 
+The whole CI run on a clean clone of 21793fe, with the column bench on the drawn loads, the decoder's wires, the read cut, the read-abort rows and the model's checks, passed in 1 h 31 min (5,449 s, signoff 5,349 s), 0.8 minutes over the 90-minute bound. The 12 marches took 20,925 s, and sram.toml's last run ended at about the same time as the lane. The lane became the longer path: its 155 column runs took 6,380 s of CPU against 4,679 s, and with write_end, the row decoder, reset_write, the planted fault and array.toml it held two jobs for the whole run. The memory left free fell to 2.0 GB while the lane ran the row decoder beside five whole-macro runs, so a third lane job fits only for the column and write-end benches (0.67 GB a run); splitting those into a configuration of their own run on three jobs is the next step, not built yet.
+
 ## Model writes at the clock edge
 
 The first cut of the real-number model wrote the array while wr_en was high. wr_en rises in the same simulation time step as CLK, before the address and data registers take their new values, so every write also stored the old data at the old address. In Icarus this showed as a stale word surviving a write with an unknown address. The model now writes one decoder delay (t_clk_rwl) after wr_en rises, as the macro's WWL does.
