@@ -12,8 +12,6 @@ VENV := build/venv
 PYTHON_PACKAGES := numpy scipy matplotlib pytest klayout cocotb==2.1.0
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-# kit cells that signoff supplies to the benches itself
-BENCH_CELLS := sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_2
 
 .PHONY: all venv ctrl array array-loads layout benches test march access-table crossings timing signoff check clean \
 	plots cell-curves standby-temperature timing-table clock-limits model-limits
@@ -40,9 +38,16 @@ build/ctrl/flow.txt: rtl/sram_ctrl.sv flow/ctrl/config.mk flow/ctrl/constraint.s
 	bash scripts/ctrl_flow.sh $(CTRL_FLOW) > $@.part
 	mv $@.part $@
 
-build/ctrl/sram_ctrl.sp: build/ctrl/flow.txt scripts/ctrl_netlist.py | $(VENV)/installed
+# every kit cell of the controller from Magic's extraction of its layout in the kit, with its
+# junctions and internal wiring, which the kit's cell netlists lack; the suffix keeps them
+# apart from the bench cells that signoff supplies from those netlists
+build/ctrl/hd_cells_layout.spice: build/ctrl/flow.txt scripts/extract_kit_cells.py scripts/ctrl_netlist.py | $(VENV)/installed
+	python3 scripts/extract_kit_cells.py $(CTRL_RESULTS)/6_final.v $(HD)/spice/sky130_fd_sc_hd.spice $(HD)/mag \
+	    $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $@ --work build/ctrl/cells
+
+build/ctrl/sram_ctrl.sp: build/ctrl/hd_cells_layout.spice scripts/ctrl_netlist.py | $(VENV)/installed
 	python3 scripts/ctrl_netlist.py rtl/sram_ctrl.sv $(CTRL_RESULTS)/6_final.v $(CTRL_RESULTS)/6_final.spef \
-	    $(HD)/spice/sky130_fd_sc_hd.spice $@ --skip $(BENCH_CELLS)
+	    build/ctrl/hd_cells_layout.spice $@ --suffix _layout
 
 array: spice/sram_array.sp spice/sram16x16.sp
 
@@ -107,17 +112,20 @@ model-limits:
 	python3 scripts/model_limits.py scripts/sram16x16_model_sf_cold_1v35.params --corner sf_cold --temp -40
 
 # every configuration in signoff/, then the list of what is still open
-# The five whole-macro runs of sram.toml at once hold 19.3 GB of the 24 GB. The block benches
-# (0.6 GB a run, the row decoder's 1.2 GB) run two at a time beside them, and the drawn array's
-# configuration (2.3 GB at most) follows them in the same lane.
+# The five whole-macro runs of sram.toml at once hold 19.5 GB of the 24 GB. Beside them one
+# lane runs the column and write-end benches (0.7 GB a run) three at a time on the other three
+# cores, then the row decoder and reset-in-write benches (1.2 GB to 1.5 GB) two at a time, then
+# the drawn array's configuration (2.3 GB at most).
+COLUMN_JOBS ?= 3
 BLOCK_JOBS ?= 2
-CONFIGS := signoff/array.toml signoff/blocks.toml signoff/sram.toml
+CONFIGS := signoff/array.toml signoff/blocks.toml signoff/columns.toml signoff/sram.toml
 
 signoff: all
 	@found=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | tr '\n' ' '); \
 	[ "$$found" = "$(CONFIGS) " ] || { echo "signoff: configurations $$found, expected $(CONFIGS)"; exit 1; }
 	@status=0; start=$$(date +%s); mkdir -p build; \
 	( lane=0; \
+	  signoff run signoff/columns.toml -j $(COLUMN_JOBS) || lane=1; \
 	  signoff run signoff/blocks.toml -j $(BLOCK_JOBS) || lane=1; \
 	  signoff run signoff/array.toml -j $(BLOCK_JOBS) || lane=1; \
 	  exit $$lane ) > build/lane.signoff.log 2>&1 & lane=$$!; \

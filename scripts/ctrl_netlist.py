@@ -3,8 +3,8 @@
 
 The output is generated: sram_ctrl as a subcircuit of kit standard cells in
 the RTL's port order, with the wire capacitance of every net from the flow's
-SPEF lumped to ground, followed by the kit cells that it uses, read from the
-kit's SPICE library at build time.
+SPEF lumped to ground, followed by the kit cells that it uses, read at build
+time from a library in the form of the kit's SPICE library.
 """
 import argparse
 import re
@@ -129,7 +129,7 @@ def read_spef(text):
     return caps
 
 
-def write(rtl, routed, spef, kit, top, skip):
+def write(rtl, routed, spef, kit, top, skip, suffix=""):
     bits = rtl_ports(rtl, top)
     port_nets = [name if bit is None else f"{name}[{bit}]" for name, bit, _ in bits]
     ports, instances = read_routed(routed, top)
@@ -172,7 +172,7 @@ def write(rtl, routed, spef, kit, top, skip):
         unknown = set(connections) - set(kit[kind]["ports"])
         if unknown:
             raise NetlistError(f"{name} ({kind}) connects pins that the kit cell lacks: {sorted(unknown)}")
-        out.append(f"{instance} {' '.join(nodes)} {kind}")
+        out.append(f"{instance} {' '.join(nodes)} {kind}{suffix}")
         if kind not in used:
             used.append(kind)
 
@@ -191,7 +191,9 @@ def write(rtl, routed, spef, kit, top, skip):
 
     for kind in sorted(used):
         if kind not in skip:
-            out += [""] + kit[kind]["lines"]
+            lines = kit[kind]["lines"]
+            out += ["", re.sub(rf"^(\.subckt\s+){kind}\b", rf"\g<1>{kind}{suffix}", lines[0], flags=re.IGNORECASE)]
+            out += lines[1:]
     return "\n".join(out) + "\n", instances
 
 
@@ -200,16 +202,19 @@ def main():
     parser.add_argument("rtl", help="the controller's RTL, for its port order")
     parser.add_argument("routed", help="the flow's final Verilog netlist")
     parser.add_argument("spef", help="the flow's final SPEF")
-    parser.add_argument("kit", help="the kit's standard-cell SPICE library")
+    parser.add_argument("kit", help="the standard-cell SPICE library: the kit's, or one extracted from the kit's layouts")
     parser.add_argument("output")
     parser.add_argument("--top", default="sram_ctrl")
     parser.add_argument("--skip", nargs="*", default=[],
                         help="kit cells that the simulator supplies itself")
+    parser.add_argument("--suffix", default="",
+                        help="added to every cell's name, so that the library's cells never meet the simulator's own")
     args = parser.parse_args()
 
     try:
         text, instances = write(Path(args.rtl).read_text(), Path(args.routed).read_text(),
-                                Path(args.spef).read_text(), read_kit(args.kit), args.top, set(args.skip))
+                                Path(args.spef).read_text(), read_kit(args.kit), args.top, set(args.skip),
+                                args.suffix)
     except (OSError, NetlistError) as error:
         sys.exit(f"ctrl_netlist: {error}")
     Path(args.output).write_text(text)

@@ -63,10 +63,10 @@ OUTPUTS = {
 CONTROLLER_PORTS = ["clk", "rst_n", "cs", "we", *[f"d{bit}" for bit in range(16)], "rst_ok", "wr_en", "wde",
                     *[f"din{bit}" for bit in range(16)], "vdd", "vss"]
 
-# kit cells by role, any drive strength
-RESET_FLOP = re.compile(r"sky130_fd_sc_hd__dfrtp_\d+$")
-TIE = re.compile(r"sky130_fd_sc_hd__conb_\d+$")
-PASS_THROUGH = re.compile(r"sky130_fd_sc_hd__(buf|bufbuf|clkbuf|clkdlybuf4s\d+|dlygate4sd\d|dlymetal6s\d+s)_\d+$")
+# kit cells by role, any drive strength, from the kit's netlists or from their layouts
+RESET_FLOP = re.compile(r"sky130_fd_sc_hd__dfrtp_\d+(_layout)?$")
+TIE = re.compile(r"sky130_fd_sc_hd__conb_\d+(_layout)?$")
+PASS_THROUGH = re.compile(r"sky130_fd_sc_hd__(buf|bufbuf|clkbuf|clkdlybuf4s\d+|dlygate4sd\d|dlymetal6s\d+s)_\d+(_layout)?$")
 OUTPUT_PINS = {"x", "y", "q", "q_n", "hi", "lo", "gclk"}
 
 

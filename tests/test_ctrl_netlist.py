@@ -120,9 +120,16 @@ def test_simulated_controller_is_the_routed_one():
     assert ROUTED.is_file(), f"no routed netlist at {ROUTED}; run make ctrl"
     assert SIMULATED.is_file(), f"no controller netlist at {SIMULATED}; run make ctrl"
     routed = Counter(re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s", ROUTED.read_text(), re.MULTILINE))
-    head, body = subcircuit(SIMULATED.read_text(), "sram_ctrl")
+    text = SIMULATED.read_text()
+    head, body = subcircuit(text, "sram_ctrl")
     simulated = Counter(line.split()[-1] for line in body if line.startswith("x"))
-    assert simulated == routed
+    assert all(cell.endswith("_layout") for cell in simulated), "a cell of the controller is not from its layout"
+    assert Counter({cell.removesuffix("_layout"): count for cell, count in simulated.items()}) == routed
+    cells = ctrl_netlist.read_kit(SIMULATED)
+    for cell in simulated:
+        devices = [line for line in cells[cell]["lines"] if line.startswith("X")]
+        assert devices, f"{cell} holds no device"
+        assert all(" ad=" in line and " pd=" in line for line in devices if "__res" not in line)
     rtl = ctrl_netlist.rtl_ports((ROOT / "rtl/sram_ctrl.sv").read_text(), "sram_ctrl")
     expected = ["clk", "rst_n", "cs", "we", *[f"d{bit}" for bit in range(16)], "rst_ok", "wr_en", "wde",
                 *[f"din{bit}" for bit in range(16)], "vdd", "vss"]
@@ -135,3 +142,14 @@ def test_macro_instance_matches_the_port_order():
     line = next(line for line in top.splitlines() if line.endswith(" sram_ctrl"))
     assert line.split()[1:-1] == ["CLK", "RST_N", "CS", "WE", *[f"D{bit}" for bit in range(16)], "rst_ok", "wr_en",
                                   "wde", *[f"din{bit}" for bit in range(16)], "VDD", "VSS"]
+
+
+def test_suffix_renames_instances_and_their_subcircuits(kit):
+    rtl = (CASES / "ctrl_tiny.sv").read_text()
+    routed = (CASES / "ctrl_tiny_routed.v").read_text()
+    spef = (CASES / "ctrl_tiny_spef.txt").read_text()
+    text, _ = ctrl_netlist.write(rtl, routed, spef, kit, "tiny", set(), "_layout")
+    _, body = subcircuit(text, "tiny")
+    assert "xq_0___DFF_P_ clknet_0_clk d0 vss vss vdd vdd q0 sky130_fd_sc_hd__dfxtp_1_layout" in body
+    assert ".subckt sky130_fd_sc_hd__dfxtp_1_layout CLK D VGND VNB VPB VPWR Q" in text
+    assert ".subckt sky130_fd_sc_hd__dfxtp_1 " not in text
