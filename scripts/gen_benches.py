@@ -138,9 +138,10 @@ def power():
     start = pat.cycle_start_ns(len(warm_up))
     stop = pat.cycle_start_ns(len(operations))
     end_ns = stop + 1.0
-    deck = ["sram16x16 power: writes and reads alternating at 50 MHz, each block on its own supply", HEADER]
+    deck = ["sram16x16 power: reads and writes alternating at 50 MHz over every row, each block on its own supply", HEADER]
     deck += harness(split=True)
     deck += stimulus(operations, pat.RESET_CYCLES + len(operations) + 1, end_ns)
+    deck += pat.checkerboard_ic("xsram.xarr.xr{row}c{col}_{side}")
     deck.append(".save " + " ".join(f"i(v{block})" for block in BLOCK_SUPPLIES))
     deck.append(f".tran 0.1n {end_ns:g}n")
 

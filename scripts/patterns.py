@@ -49,13 +49,15 @@ SHORT_MARCH_ROWS = 2
 
 
 def power():
-    """Warm-up, then writes and reads alternating over changing rows with 0000 and FFFF, so cells, D and Q toggle."""
-    warm_up = [("write", 0, 0x0000), ("write", 1, ALL_ONES), ("write", 2, 0x0000), ("write", 3, ALL_ONES),
-               ("read", 1, ALL_ONES), ("read", 2, 0x0000)]
+    """Warm-up, then every row in turn read and rewritten with its inverse, over a checkerboard held from the start.
+
+    Every measured read flips all 16 outputs, every write all 16 data inputs and the
+    cells of its row, and the address walks every row.
+    """
+    warm_up = [("write", 0, checkerboard(0)), ("read", 1, checkerboard(1))]
     measured = []
-    for row in range(4):
-        word = ALL_ONES if row % 2 == 0 else 0x0000
-        measured += [("write", row, word), ("read", row, word)]
+    for row in range(ROWS):
+        measured += [("read", row, checkerboard(row)), ("write", row, inverse(checkerboard(row)))]
     return warm_up, measured
 
 

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import gen_benches  # noqa: E402
+import patterns  # noqa: E402
 
 SCRIPT = ROOT / "scripts" / "gen_benches.py"
 DECKS = ["harness.sp", "march.sp", "march8.sp", "power.sp", "standby.sp", "standby_settled.sp"]
@@ -110,3 +111,23 @@ def test_power_measure_without_a_supply_prints_no_figure(tmp_path):
     figures, output = measure(tmp_path, [block for block in gen_benches.BLOCK_SUPPLIES if block != "controller"])
     assert "error: no current average for controller" in output
     assert figures == {}
+
+
+def test_power_pattern_walks_every_row_and_toggles_every_bit():
+    warm_up, measured = patterns.power()
+    assert [kind for kind, _, _ in measured] == ["read", "write"] * patterns.ROWS
+    assert sorted({row for _, row, _ in measured}) == list(range(patterns.ROWS))
+    reads = [warm_up[-1][2]] + [word for kind, _, word in measured if kind == "read"]
+    writes = [warm_up[0][2]] + [word for kind, _, word in measured if kind == "write"]
+    for words in (reads, writes):
+        assert all(after == patterns.inverse(before) for before, after in zip(words, words[1:]))
+
+
+def test_power_pattern_reads_what_the_held_checkerboard_and_the_writes_leave():
+    warm_up, measured = patterns.power()
+    rows = {row: patterns.checkerboard(row) for row in range(patterns.ROWS)}
+    for kind, row, word in warm_up + measured:
+        if kind == "write":
+            rows[row] = word
+        else:
+            assert word == rows[row]
