@@ -114,11 +114,11 @@ model-limits:
 # every configuration in signoff/, then the list of what is still open
 # The five whole-macro runs of sram.toml at once hold 19.5 GB of the 24 GB. Beside them one
 # lane runs the column and write-end benches (0.7 GB a run) three at a time on the other three
-# cores, then the row decoder and reset-in-write benches (1.2 GB to 1.5 GB) two at a time, then
-# the drawn array's configuration (2.3 GB at most).
+# cores, then the row decoder and reset-in-write benches (1.2 GB to 1.5 GB) two at a time, the
+# read-abort bench (2.2 GB) alone, and the drawn array's configuration (2.3 GB at most).
 COLUMN_JOBS ?= 3
 BLOCK_JOBS ?= 2
-CONFIGS := signoff/array.toml signoff/blocks.toml signoff/columns.toml signoff/sram.toml
+CONFIGS := signoff/abort.toml signoff/array.toml signoff/blocks.toml signoff/columns.toml signoff/sram.toml
 
 signoff: all
 	@found=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | tr '\n' ' '); \
@@ -127,6 +127,7 @@ signoff: all
 	( lane=0; \
 	  signoff run signoff/columns.toml -j $(COLUMN_JOBS) || lane=1; \
 	  signoff run signoff/blocks.toml -j $(BLOCK_JOBS) || lane=1; \
+	  signoff run signoff/abort.toml -j 1 || lane=1; \
 	  signoff run signoff/array.toml -j $(BLOCK_JOBS) || lane=1; \
 	  exit $$lane ) > build/lane.signoff.log 2>&1 & lane=$$!; \
 	signoff run signoff/sram.toml -j $(JOBS) || status=1; \
@@ -136,7 +137,14 @@ signoff: all
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-check: test signoff
+# the script tests run on a core of their own beside signoff, which they cannot disturb, since
+# they write only in their own temporary folders
+check: all
+	@( python3 -m pytest -q tests > build/test.log 2>&1; echo $$? > build/test.status ) & tests=$$!; \
+	status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	wait $$tests; echo "--- make test"; cat build/test.log; \
+	[ "$$(cat build/test.status)" = 0 ] || { echo "check: the script tests failed"; status=1; }; \
+	exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges that the
 # locked corners leave out, outside CI; make -j 2 crossings runs two at a time

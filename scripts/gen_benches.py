@@ -138,10 +138,10 @@ def power():
     start = pat.cycle_start_ns(len(warm_up))
     stop = pat.cycle_start_ns(len(operations))
     end_ns = stop + 1.0
-    deck = ["sram16x16 power: reads and writes alternating at 50 MHz over every row, each block on its own supply", HEADER]
+    deck = ["sram16x16 power: reads and writes alternating at 50 MHz, one row a cycle, each block on its own supply", HEADER]
     deck += harness(split=True)
     deck += stimulus(operations, pat.RESET_CYCLES + len(operations) + 1, end_ns)
-    deck += pat.checkerboard_ic("xsram.xarr.xr{row}c{col}_{side}")
+    deck += pat.held_ic("xsram.xarr.xr{row}c{col}_{side}", pat.power_word)
     deck.append(".save " + " ".join(f"i(v{block})" for block in BLOCK_SUPPLIES))
     deck.append(f".tran 0.1n {end_ns:g}n")
 
@@ -158,7 +158,7 @@ def standby(settle_ns=100.0, window_ns=100.0, max_step_ns=None):
     deck += stimulus([], clock_cycles, end_ns)
     # the array is simulated from its flat extraction, where xr0c0's q is the net xr0c0_q;
     # signoff renames a probe only when the extracted cell is instantiated in the deck itself
-    deck += pat.checkerboard_ic("xsram.xarr.xr{row}c{col}_{side}")
+    deck += pat.held_ic("xsram.xarr.xr{row}c{col}_{side}")
     deck.append(".save i(vmacro)")
     deck.append(f".tran 1n {end_ns:g}n" + (f" 0 {max_step_ns:g}n" if max_step_ns else ""))
     # the current counts as settled only when the later, longer window agrees with the first within 5 %

@@ -61,7 +61,7 @@ def bench():
     rwl = " ".join("low" for _ in range(pat.ROWS))
     bitlines = " ".join("vdd_array" for _ in range(3 * pat.WORD_BITS))
     lines.append(f"xarr {wwl} {rwl} low {bitlines} vdd_array vdd_array 0 sram_array")
-    lines += pat.checkerboard_ic("xarr.xr{row}c{col}.{side}")
+    lines += pat.held_ic("xarr.xr{row}c{col}.{side}")
 
     lines += ["", "* row decoder, address 0, CS low, reset released, clock stopped low and high"]
     wordlines = " ".join(f"wl_{{side}}{index}" for index in range(2 * pat.ROWS + 1))

@@ -76,7 +76,7 @@ def macro_deck(environment):
     for bit in range(WORD_BITS):
         deck.append(f"vd{bit} in_d{bit} 0 0")
 
-    deck += patterns.checkerboard_ic("xsram.xarr.xr{row}c{col}_{side}")
+    deck += patterns.held_ic("xsram.xarr.xr{row}c{col}_{side}")
     # the latches start at the inverse of the first word read, so each read flips every output
     start = patterns.inverse(rows[0])
     for bit in range(WORD_BITS):

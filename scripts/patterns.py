@@ -15,13 +15,12 @@ def checkerboard(row):
     return CHECKER_EVEN if row % 2 == 0 else CHECKER_ODD
 
 
-def checkerboard_ic(node):
-    """.ic lines that start every cell in its checkerboard state; node names a storage node from row, col and side."""
+def held_ic(node, word=checkerboard):
+    """.ic lines that start every cell in the state of its row's word; node names a storage node from row, col and side."""
     lines = []
     for row in range(ROWS):
-        word = checkerboard(row)
         for col in range(WORD_BITS):
-            high = (word >> col) & 1
+            high = (word(row) >> col) & 1
             lines.append(f".ic v({node.format(row=row, col=col, side='q')})={'{vdd}' if high else '0'} "
                          f"v({node.format(row=row, col=col, side='qb')})={'0' if high else '{vdd}'}")
     return lines
@@ -48,16 +47,21 @@ def march(rows=ROWS):
 SHORT_MARCH_ROWS = 2
 
 
+def power_word(row):
+    """The word that the power bench holds in a row from the start: pairs of rows alternate, so even rows read in turn differ."""
+    return CHECKER_EVEN if (row // 2) % 2 == 0 else CHECKER_ODD
+
+
 def power():
-    """Warm-up, then every row in turn read and rewritten with its inverse, over a checkerboard held from the start.
+    """Warm-up, then every row in turn, even rows read and odd rows rewritten with their inverse.
 
     Every measured read flips all 16 outputs, every write all 16 data inputs and the
-    cells of its row, and the address walks every row.
+    cells of its row, and the address walks every row, one a cycle.
     """
-    warm_up = [("write", 0, checkerboard(0)), ("read", 1, checkerboard(1))]
+    warm_up = [("write", 0, power_word(0)), ("read", 2, power_word(2))]
     measured = []
-    for row in range(ROWS):
-        measured += [("read", row, checkerboard(row)), ("write", row, inverse(checkerboard(row)))]
+    for row in range(0, ROWS, 2):
+        measured += [("read", row, power_word(row)), ("write", row + 1, inverse(power_word(row + 1)))]
     return warm_up, measured
 
 

@@ -115,19 +115,21 @@ def test_power_measure_without_a_supply_prints_no_figure(tmp_path):
 
 def test_power_pattern_walks_every_row_and_toggles_every_bit():
     warm_up, measured = patterns.power()
-    assert [kind for kind, _, _ in measured] == ["read", "write"] * patterns.ROWS
-    assert sorted({row for _, row, _ in measured}) == list(range(patterns.ROWS))
+    assert [kind for kind, _, _ in measured] == ["read", "write"] * (patterns.ROWS // 2)
+    assert [row for _, row, _ in measured] == list(range(patterns.ROWS))
     reads = [warm_up[-1][2]] + [word for kind, _, word in measured if kind == "read"]
     writes = [warm_up[0][2]] + [word for kind, _, word in measured if kind == "write"]
     for words in (reads, writes):
         assert all(after == patterns.inverse(before) for before, after in zip(words, words[1:]))
 
 
-def test_power_pattern_reads_what_the_held_checkerboard_and_the_writes_leave():
+def test_power_pattern_reads_what_the_held_words_and_the_writes_leave():
     warm_up, measured = patterns.power()
-    rows = {row: patterns.checkerboard(row) for row in range(patterns.ROWS)}
-    for kind, row, word in warm_up + measured:
+    rows = {row: patterns.power_word(row) for row in range(patterns.ROWS)}
+    for index, (kind, row, word) in enumerate(warm_up + measured):
         if kind == "write":
+            if index >= len(warm_up):
+                assert word == patterns.inverse(rows[row]), "a measured write that does not flip its row"
             rows[row] = word
         else:
             assert word == rows[row]
