@@ -143,6 +143,8 @@ def power():
     deck += stimulus(operations, pat.RESET_CYCLES + len(operations) + 1, end_ns)
     deck += pat.held_ic("xsram.xarr.xr{row}c{col}_{side}", pat.power_word)
     deck.append(".save " + " ".join(f"i(v{block})" for block in BLOCK_SUPPLIES))
+    # bypass=1, as in the marches: at tt it moved the supply current by 0.07 uA in 87 % of the CPU time
+    deck.append(".option bypass=1")
     deck.append(f".tran 0.1n {end_ns:g}n")
 
     deck += control(["run"] + power_measure(start, stop))
