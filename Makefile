@@ -137,14 +137,8 @@ signoff: all
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# the script tests run on a core of their own beside signoff, which they cannot disturb, since
-# they write only in their own temporary folders
-check: all
-	@( python3 -m pytest -q tests > build/test.log 2>&1; echo $$? > build/test.status ) & tests=$$!; \
-	status=0; $(MAKE) --no-print-directory signoff || status=1; \
-	wait $$tests; echo "--- make test"; cat build/test.log; \
-	[ "$$(cat build/test.status)" = 0 ] || { echo "check: the script tests failed"; status=1; }; \
-	exit $$status
+# the script tests first, then signoff
+check: test signoff
 
 # each block's shortest bench at the crossings of the specification's ranges that the
 # locked corners leave out, outside CI; make -j 2 crossings runs two at a time

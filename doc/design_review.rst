@@ -291,3 +291,21 @@ The routed controller, its clock gates, its flow constraints and the converter w
      - test_assign_fails and test_port_that_no_cell_connects_fails in tests/test_ctrl_netlist.py.
 
 The same decks found sound: a write on the edge where rst_ok rises is ignored and the next is right; no glitch on the data clock or wr_en when a read turns into a write; WWL falls before din and wde move at a 50 % duty cycle; the clock buffer and the data clock come 0.10 to 0.36 ns and 0.26 to 0.97 ns after CLK, inside the 0.7 ns and 2.2 ns holds, which also cover the decoder's flip-flops.
+
+Supply current on every row
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Rows 0 to 3 and bare kit cells gave 146.1 uA; every row with extracted cells gives 171.4 uA.
+     - serious
+     - Not met; one attempt reached 152.9 uA.
+     - ``supply_current_every_row``

@@ -20,17 +20,17 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * stimulus, 100 ps edges into kit buffers
-* Two short clock pulses release the reset synchroniser, then row 15 is read at 10 ns
-* and row 0 at 30 ns, so every address bit changes before each read, and row 0 is
-* written at 50 ns. rdone stands in for the replica late in each read, only to end it.
-* The second pulse comes 6 ns before the first read, because at sf, -40 C, 1.35 V rst_ok
-* rises about 3.8 ns after it and the read flip-flop's clear needs about 1 ns of recovery.
-vclk in_clk 0 pwl(0 0 1n 0 1.1n {vdd} 2.5n {vdd} 2.6n 0 4n 0 4.1n {vdd} 5.5n {vdd} 5.6n 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0)
+* Two short clock pulses release the reset synchroniser, then row 15 is read at 14 ns
+* and row 0 at 34 ns, so every address bit changes before each read, and row 0 is
+* written at 54 ns. rdone stands in for the replica late in each read, only to end it.
+* The second pulse comes 10 ns before the first read, because at sf, -40 C, 1.35 V rst_ok
+* rises about 5.6 ns after it and the read flip-flop's clear needs about 1 ns of recovery.
+vclk in_clk 0 pwl(0 0 1n 0 1.1n {vdd} 2.5n {vdd} 2.6n 0 4n 0 4.1n {vdd} 5.5n {vdd} 5.6n 0 14n 0 14.1n {vdd} 24n {vdd} 24.1n 0 34n 0 34.1n {vdd} 44n {vdd} 44.1n 0 54n 0 54.1n {vdd} 64n {vdd} 64.1n 0)
 vrst_n in_rst_n 0 pwl(0 0 0.5n 0 0.6n {vdd})
-vcs in_cs 0 pwl(0 0 8n 0 8.1n {vdd} 60n {vdd} 60.1n 0)
-vwe in_we 0 pwl(0 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0)
-va in_a 0 pwl(0 0 8n 0 8.1n {vdd} 20n {vdd} 20.1n 0)
-vrdone in_rdone 0 pwl(0 0 16n 0 16.1n {vdd} 18n {vdd} 18.1n 0 36n 0 36.1n {vdd} 38n {vdd} 38.1n 0)
+vcs in_cs 0 pwl(0 0 12n 0 12.1n {vdd} 64n {vdd} 64.1n 0)
+vwe in_we 0 pwl(0 0 44n 0 44.1n {vdd} 64n {vdd} 64.1n 0)
+va in_a 0 pwl(0 0 12n 0 12.1n {vdd} 24n {vdd} 24.1n 0)
+vrdone in_rdone 0 pwl(0 0 20n 0 20.1n {vdd} 22n {vdd} 22.1n 0 40n 0 40.1n {vdd} 42n {vdd} 42.1n 0)
 xbclk in_clk 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4
 xbrst in_rst_n 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
 xbcs in_cs 0 0 vbench vbench cs sky130_fd_sc_hd__buf_2
@@ -38,7 +38,7 @@ xbwe in_we 0 0 vbench vbench we sky130_fd_sc_hd__buf_2"""
 
 DECODER_CONTROL = """\
 .save v(vdd) v(clk) v(rwl0) v(rwl15) v(rwlr) v(pre_n) v(rd_en) v(rdone) v(wwl0)
-.tran 0.1n 60n
+.tran 0.1n 64n
 .control
 run
 let supply = v(vdd)[0]
@@ -58,20 +58,20 @@ let done1 = -1
 let done2 = -1
 let end1 = -1
 let end2 = -1
-meas tran clk1 when v(clk)=half rise=1 from=9n to=12n
-meas tran clk2 when v(clk)=half rise=1 from=29n to=32n
-meas tran rwl1 when v(rwl15)=half rise=1 from=10n to=20n
-meas tran rwl2 when v(rwl0)=half rise=1 from=30n to=40n
-meas tran rwlr1 when v(rwlr)=half rise=1 from=10n to=20n
-meas tran rwlr2 when v(rwlr)=half rise=1 from=30n to=40n
-meas tran pre1 when v(pre_n)=high rise=1 from=10n to=20n
-meas tran pre2 when v(pre_n)=high rise=1 from=30n to=40n
-meas tran clk3 when v(clk)=half rise=1 from=49n to=52n
-meas tran wwl3 when v(wwl0)=half rise=1 from=50n to=60n
-meas tran done1 when v(rdone)=half rise=1 from=10n to=20n
-meas tran done2 when v(rdone)=half rise=1 from=30n to=40n
-meas tran end1 when v(rd_en)=half fall=1 from=10n to=20n
-meas tran end2 when v(rd_en)=half fall=1 from=30n to=40n
+meas tran clk1 when v(clk)=half rise=1 from=13n to=16n
+meas tran clk2 when v(clk)=half rise=1 from=33n to=36n
+meas tran rwl1 when v(rwl15)=half rise=1 from=14n to=24n
+meas tran rwl2 when v(rwl0)=half rise=1 from=34n to=44n
+meas tran rwlr1 when v(rwlr)=half rise=1 from=14n to=24n
+meas tran rwlr2 when v(rwlr)=half rise=1 from=34n to=44n
+meas tran pre1 when v(pre_n)=high rise=1 from=14n to=24n
+meas tran pre2 when v(pre_n)=high rise=1 from=34n to=44n
+meas tran clk3 when v(clk)=half rise=1 from=53n to=56n
+meas tran wwl3 when v(wwl0)=half rise=1 from=54n to=64n
+meas tran done1 when v(rdone)=half rise=1 from=14n to=24n
+meas tran done2 when v(rdone)=half rise=1 from=34n to=44n
+meas tran end1 when v(rd_en)=half fall=1 from=14n to=24n
+meas tran end2 when v(rd_en)=half fall=1 from=34n to=44n
 if clk1 lt 0 or clk2 lt 0 or rwl1 lt 0 or rwl2 lt 0 or rwlr1 lt 0 or rwlr2 lt 0 or pre1 lt 0 or pre2 lt 0
   echo "error: a read word line, RWLR or the precharge release is missing"
 else

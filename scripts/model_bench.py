@@ -23,18 +23,18 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# clock: two short pulses release the reset synchroniser, then reads at 10 ns and 26 ns
-# The synchroniser's second edge is 6 ns before the first read, as in the decoder deck. The
+# clock: two short pulses release the reset synchroniser, then reads at 14 ns and 30 ns
+# The synchroniser's second edge is 10 ns before the first read, as in the decoder deck. The
 # first two edges take no command, so the access limits do not bear on their short pulses. Each
 # read has 8 ns of CLK high and a 16 ns cycle, above the datasheet's CLK to sae (6.89 ns) and
 # minimum cycle after a read (14.40 ns) at ss, -40 C, 1.35 V, the slowest point, and CS and A
 # change at CLK falling.
-CLOCK_EDGES_NS = [(1, 1), (2.5, 0), (4, 1), (5.5, 0), (10, 1), (18, 0), (26, 1), (34, 0)]
-READ_EDGES_NS = (10, 26)
-ADDRESS_CHANGE_NS = (5.5, 18)
+CLOCK_EDGES_NS = [(1, 1), (2.5, 0), (4, 1), (5.5, 0), (14, 1), (22, 0), (30, 1), (38, 0)]
+READ_EDGES_NS = (14, 30)
+ADDRESS_CHANGE_NS = (5.5, 22)
 # Q is read 8.5 ns after CLK rising, beyond the slowest access of the corners that CI runs
 LEVEL_AFTER_NS = 8.5
-END_NS = 35
+END_NS = 39
 
 
 class BenchError(Exception):

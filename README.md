@@ -4,7 +4,7 @@ sram16x16 is a synchronous SRAM hard macro of 16 words by 16 bits with one read/
 
 The datasheet is doc/datasheet.md.
 
-Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8. The controller is SystemVerilog, placed and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/ctrl/), and every bench simulates that routed netlist, with the wire capacitance of each net from the flow's SPEF, from the kit's cell netlists. The array with its replica column is drawn by a klayout.db script, checked in Magic, KLayout and netgen, and every whole-macro bench simulates it from its extraction. The block benches that stand in for the array's lines take the drawn wire loads from spice/array_loads.sp, which scripts/gen_array_loads.py types from the array's extraction (`make array-loads`) and the row array_loads_match holds to it. The other blocks are not drawn yet and carry estimated wire loads (spice/wires.sp). A real-number model (rtl/sram16x16_model.sv), whose delays are fitted at each corner from block simulations and which checks the datasheet's timing limits, runs the controller's RTL in a cocotb bench.
+Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8. The controller is SystemVerilog, placed and routed by the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/ctrl/), and every bench simulates that routed netlist, with the wire capacitance of each net from the flow's SPEF and each kit cell from Magic's extraction of its own layout in the kit (scripts/extract_kit_cells.py), so that the cells carry their junction areas and their internal wiring. The array with its replica column is drawn by a klayout.db script, checked in Magic, KLayout and netgen, and every whole-macro bench simulates it from its extraction. The block benches that stand in for the array's lines take the drawn wire loads from spice/array_loads.sp, which scripts/gen_array_loads.py types from the array's extraction (`make array-loads`) and the row array_loads_match holds to it. The other blocks are not drawn yet and carry estimated wire loads (spice/wires.sp). A real-number model (rtl/sram16x16_model.sv), whose delays are fitted at each corner from block simulations and which checks the datasheet's timing limits, runs the controller's RTL in a cocotb bench.
 
 ```
  CLK  A[3:0] CS WE          RST_N D[15:0]
@@ -31,7 +31,7 @@ Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8
 
 ## Results
 
-Each figure names the run that made it and says where it comes from. "Extracted" means the array from its drawn layout (capacitance extracted by Magic) with the other blocks as schematics and estimated wires and the controller from its routed netlist; "schematic" means block netlists alone; "model" means rtl/sram16x16_model.sv with the parameters that the model bench fitted at that corner. signoff's table says "met on the schematic" for the whole-macro rows as well, because most of their blocks are schematics. The full list of what is not met or not built is signoff/pending.
+Each figure names the run that made it and says where it comes from. "Extracted" means the array from its drawn layout (capacitance extracted by Magic) with the other blocks as schematics and estimated wires and the controller from its routed netlist, its kit cells from their extracted layouts; "schematic" means block netlists alone; "model" means rtl/sram16x16_model.sv with the parameters that the model bench fitted at that corner. signoff's table says "met on the schematic" for the whole-macro rows as well, because most of their blocks are schematics. The full list of what is not met or not built is signoff/pending.
 
 "CI" is the whole .ci/run on a clean clone of commit 21793fe on 8 cores, with an empty HOME. It passed (exit 0) in 1 h 31 min, 0.8 minutes over the 90-minute bound (signoff/pending): signoff/array.toml, signoff/blocks.toml and signoff/sram.toml each ended SIGNOFF PASS, every planted fault was caught, and only the stretch access row is missed.
 
@@ -45,8 +45,8 @@ Each figure names the run that made it and says where it comes from. "Extracted"
 | write margin, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 300 mV or more | 366 mV (ss, -40 C) | schematic | CI, row write_margin |
 | standby current, ff, 125 C, 1.98 V | 20 uA or less | 0.33 uA | extracted | CI, row standby_current |
 | standby current, 125 C, 1.98 V, worst of five corners (stretch) | 5 uA or less | 0.33 uA (ff, 125 C) | extracted | CI, row standby_current_stretch |
-| supply current, 50 MHz, tt, 1.8 V | 150 uA or less | 146.1 uA | extracted | CI, row supply_current |
-| the same by block: decoder, controller, array, write drivers, read side | | 39.6, 22.0, 3.8, 34.3 and 46.4 uA | extracted | CI, bench power |
+| supply current, 50 MHz, tt, 1.8 V: rows 0 to 15 one a cycle, even rows read and odd rows rewritten with their inverse | 150 uA or less | 171.4 uA, not met | extracted, controller cells from their layouts | `signoff sim` power at tt, rows supply_current and supply_current_every_row |
+| the same by block: decoder, controller, array, write drivers, read side | | 44.2, 41.0, 4.4, 34.7 and 47.2 uA | extracted, controller cells from their layouts | the same run |
 | precharge off before the addressed RWL rises, worst read, every corner | 0 ps or more | 320 ps (sf, -40 C, 1.98 V); 586 ps at ss, -40 C, 1.62 V | extracted | CI, rows march_pre_lead and march_pre_lead_1v62 |
 | RWLR rise after the addressed RWL, worst read, every corner | 0 ps or more | 94 ps (fs, 125 C, 1.98 V) | extracted | CI, row march_rwl_lead |
 | precharge restart after sae falls, worst read, every corner | 0 ps or more | 425 ps (ff, 125 C, 1.98 V) | extracted | CI, row march_pre_restart |
@@ -76,7 +76,7 @@ An earlier routed controller took the standby current at ss, 125 C, 1.98 V to 4.
 
 The stretch access row is not met: 4.04 ns against 3.5 ns at ss, -40 C, 1.62 V. About 1.5 ns of it is the replica bitline's fall from RWLR to rdone, which the MIM capacitor slows for the sense margin against mismatch (doc/design_notes.md).
 
-The kit's standard-cell netlists carry no junction areas (ad, as, pd, ps), so the controller's junction capacitance is left out. Every device of the analog blocks has them.
+The kit's standard-cell netlists carry no junction areas (ad, as, pd, ps) and none of the cells' internal wiring, so the benches simulate each cell of the routed controller from Magic's extraction of the kit's own layout of that cell (`extract do local`, capacitance only), renamed with the suffix _layout. The harness's input buffers and Q loads stay the kit's netlists, as the specification's load. Every device of the analog blocks has its junction areas.
 
 ## Layout
 
@@ -119,23 +119,23 @@ CPU time and peak memory of one run of each bench, and the runs that one CI make
 | march, 64 cycles, extracted array | sram | 1,575 s to 1,964 s | 3.9 GB | 12 | 20,925 s |
 | march8, 8 cycles, extracted array | sram | 332 s | 3.9 GB | 1 | 337 s |
 | standby, extracted array | sram | 160 s to 284 s | 3.9 GB | 5 | 1,110 s |
-| power, a supply a block, extracted array | sram | 451 s | 3.8 GB | 1 | 451 s |
+| power, a supply a block, extracted array, rows 0 to 15 (one `signoff sim` run under `/usr/bin/time` beside four others, bypass=1) | sram | 633 s | 3.9 GB | 1 | 633 s |
 | leakage, extracted array | sram | 449 s | 4.0 GB | 1 | 449 s |
 | model: block benches, fit, Icarus and two reads of the macro with the extracted array | sram | 230 s to 378 s | 3.9 GB | 5 | 1,597 s |
 | model_fit: the model's block benches, fit and Icarus alone | sram | 32 s | 1.1 GB | 1, and 2 for the planted fault | 32 s, and 77 s |
 | ctrl_bench: cocotb bench, the model's limit cases, the random mix at two slow points and the reset test in Icarus | sram | 3 s | 0.10 GB | 1, and 2 for the planted fault | 3 s, and 6 s |
 | ctrl_flow: the stock OpenROAD flow, its timing at two corners and the comparison with the benches' netlist | sram | 62 s | 0.60 GB | 1, and 1 in make | 124 s |
-| read_abort: controller, decoder, replica and 16 columns, reads after cut reads | sram | 83 s to 92 s | 2.2 GB | 2, and 2 for the planted fault | 175 s, and 180 s |
+| read_abort: controller, decoder, replica and 16 columns, reads after cut reads | abort | 83 s to 92 s | 2.2 GB | 2, and 2 for the planted fault | 175 s, and 180 s |
 | snm, one mismatch sample | sram | 1 s to 2 s | 0.11 GB | 150 | 215 s |
 | wm, one mismatch sample | sram | under 1 s | 0.11 GB | 150 | 43 s |
 | row_decoder | blocks | 245 s to 290 s | 1.27 GB | 6 | 1,568 s |
 | reset_write: controller, decoder and two rows | blocks | 165 s to 171 s | 1.5 GB | 3 | 505 s |
-| column, nominal and mismatch samples, with the drawn array's loads | blocks | 28 s to 53 s | 0.67 GB | 155, and 6 for the planted fault | 6,380 s, and 312 s |
-| write_end, one mismatch sample | blocks | 18 s to 29 s | 0.51 GB | 60 | 1,344 s |
+| column, nominal and mismatch samples, with the drawn array's loads | columns | 28 s to 53 s | 0.67 GB | 155, and 6 for the planted fault | 6,380 s, and 312 s |
+| write_end, one mismatch sample | columns | 18 s to 29 s | 0.51 GB | 60 | 1,344 s |
 | DRC, LVS, extraction, three array_read runs and the layout fault | array | about 200 s in all | 2.33 GB | 1 | about 350 s |
 | array_loads: the committed wire loads against the extraction | array | under 1 s | 0.02 GB | 1 | under 1 s |
 
-The whole CI run on a clean clone of 21793fe took 1 h 31 min of wall time (5,449 s), 0.8 minutes over the 90-minute bound and under the 120-minute limit, against the 60-minute aim; signoff itself took 5,349 s, and its runs add up to about 36,000 s of CPU (their wall times on one core each, summed). The block lane now ends with sram.toml, because the column bench on the drawn loads takes 6,380 s. The 26 whole-macro runs of one CI (12 marches, march8, five standby runs, power, leakage and five model runs) hold about 3.9 GB each, because every kit MOSFET instance keeps its own copy of its binned model cards, so no more than five run at once in 24 GB, and with 12 marches two of the five jobs run three marches each, and the last march ended 4,860 s after signoff started. signoff/sram.toml runs with 5 jobs (`make JOBS=N check` changes it). Beside it one lane runs signoff/blocks.toml and then signoff/array.toml with 2 jobs (`BLOCK_JOBS=N`), whose runs hold 0.5 GB to 2.3 GB; that lane ended about 650 s before sram.toml. The lowest free memory seen during the run was 3.2 GB. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each and the options that were tried and refused). On a machine with 2 cores the 32,430 s of CPU would take about 4 h 30 min, past the 120 minutes that CI allows.
+The whole CI run on a clean clone of 21793fe took 1 h 31 min of wall time (5,449 s), 0.8 minutes over the 90-minute bound and under the 120-minute limit, against the 60-minute aim; signoff itself took 5,349 s, and its runs add up to about 36,000 s of CPU (their wall times on one core each, summed). The block lane now ends with sram.toml, because the column bench on the drawn loads takes 6,380 s. The 26 whole-macro runs of one CI (12 marches, march8, five standby runs, power, leakage and five model runs) hold about 3.9 GB each, because every kit MOSFET instance keeps its own copy of its binned model cards, so no more than five run at once in 24 GB, and with 12 marches two of the five jobs run three marches each, and the last march ended 4,860 s after signoff started. signoff/sram.toml runs with 5 jobs (`make JOBS=N check` changes it). Beside it one lane runs signoff/columns.toml with 3 jobs (`COLUMN_JOBS=N`), then signoff/blocks.toml with 2 (`BLOCK_JOBS=N`), signoff/abort.toml with 1 and signoff/array.toml with 2, whose runs hold 0.5 GB to 2.3 GB. The lowest free memory seen during the run was 3.2 GB. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each and the options that were tried and refused). On a machine with 2 cores the 32,430 s of CPU would take about 4 h 30 min, past the 120 minutes that CI allows.
 
 ## Layout of the project
 
@@ -145,8 +145,8 @@ The whole CI run on a clean clone of 21793fe took 1 h 31 min of wall time (5,449
 | rtl/sram_ctrl.sv | the controller |
 | rtl/sram16x16_model.sv | the real-number model of the macro, which instantiates the controller |
 | benches/ | ngspice decks; harness, march, march8, power and standby are generated by scripts/gen_benches.py from scripts/patterns.py, leakage by scripts/gen_leakage.py, the model's block decks by scripts/gen_model_decks.py, reset_write by scripts/gen_reset_write.py; benches/ctrl/ holds the cocotb bench and the reset test; crossings.toml and crossings.txt hold the crossings outside CI, datasheet.toml the datasheet's characterisation |
-| flow/ctrl/ | the controller's configuration, constraints and clock buffer for the stock OpenROAD flow, which make runs into build/ctrl/flow and scripts/ctrl_netlist.py converts into build/ctrl/sram_ctrl.sp |
+| flow/ctrl/ | the controller's configuration, constraints and clock buffer for the stock OpenROAD flow, which make runs into build/ctrl/flow; scripts/extract_kit_cells.py extracts its kit cells from their layouts and scripts/ctrl_netlist.py converts it into build/ctrl/sram_ctrl.sp |
 | scripts/ | netlist and bench generators, the array drawing and its plots, the march checker, the butterfly square, the model bench and its fit, the controller's bench and flow, the access, clock and timing tables and the datasheet's plots |
 | tests/ | pytest tests of the scripts, and tests/faults/ with the planted faults |
-| signoff/ | the configurations (sram.toml with the locked rows, the whole-macro benches, the model and the controller's bench and flow, blocks.toml with the column, write-end, row-decoder and reset-in-write benches, array.toml with the drawn array and the check of its committed wire loads), the locked limits and the pending list |
+| signoff/ | the configurations (sram.toml with the locked rows, the whole-macro benches, the model and the controller's bench and flow, columns.toml with the column and write-end benches, blocks.toml with the row-decoder and reset-in-write benches, abort.toml with the reads after a cut read, array.toml with the drawn array and the check of its committed wire loads), the locked limits and the pending list |
 | doc/ | the datasheet with its plots and recorded tables, the design review table, the design notes and the layout pictures |

@@ -164,8 +164,10 @@ RST_N may fall at any time. It cuts the write enable directly, so the write word
 
 | Figure | Condition | Value | Source and run |
 |---|---|---|---|
-| supply current, reads and writes alternating | 50 MHz, tt, 27 C, 1.8 V | 139.3 uA (limit 150 uA): row decoder 33.6, controller 21.7, array 3.8, write drivers 34.5, read columns with replica sense and precharge driver 45.7 | extracted array, CI (row supply_current, each block on its own supply) |
+| supply current, reads and writes alternating over rows 0 to 15, one a cycle: even rows read and odd rows rewritten with their inverse, so every address bit, data input and output switches | 50 MHz, tt, 27 C, 1.8 V | 171.4 uA, not met (limit 150 uA): row decoder 44.2, controller 41.0, array 4.4, write drivers 34.7, read columns with replica sense and precharge driver 47.2 | extracted array, the controller's kit cells from their extracted layouts, each block on its own supply; `signoff sim signoff/sram.toml power --corner tt` (rows supply_current and supply_current_every_row) |
 | standby current, CS low, CLK stopped, data held | ff, 125 C, 1.98 V | 0.33 uA (limit 20 uA) | extracted array, CI (row standby_current) |
+
+The supply current misses the specification's 150 uA on this pattern, and signoff/pending lists it. The controller draws about 15 uA more with its cells' junctions and internal wiring than with the kit's bare cell netlists.
 
 Standby current at 125 C and 1.98 V at every corner, extracted array, from CI (row standby_current_stretch, whose stretch limit is 5 uA):
 
@@ -302,4 +304,4 @@ The design reviews (doc/design_review.rst) found 28 failing cases in the plan, t
 
 ## Sources of the figures
 
-"Extracted" means the drawn array, its capacitance extracted by Magic, simulated with the other blocks as schematics and estimated wires. "Schematic" means block netlists alone. "Model" means rtl/sram16x16_model.sv with its parameters fitted at the corner. "CI" is the whole `.ci/run` on a clean clone of commit 21793fe, with the routed controller in every bench; all three configurations ended SIGNOFF PASS. The currents, the cell margins, the area and the model table are CI's figures. `make access-table` ran the 15 marches of the access and clock tables on the netlists of 1d7cf86, with the controller as synthesised, before the write word-line enable gate took rst_ok; on the routed controller the 10 marches of CI at the same points read 23 ps to 160 ps sooner, and their CLK to sae and CLK to rdone falling came 22 ps to 150 ps sooner, because CLK now drives one clock buffer in the controller in place of 20 flip-flop clock pins. The setup, hold and clock-high tables are from `make timing-table` on the routed controller.
+"Extracted" means the drawn array, its capacitance extracted by Magic, simulated with the other blocks as schematics and estimated wires, and the routed controller with each kit cell from Magic's extraction of its layout in the kit. "Schematic" means block netlists alone. "Model" means rtl/sram16x16_model.sv with its parameters fitted at the corner. "CI" is the whole `.ci/run` on a clean clone of commit 21793fe, with the routed controller in every bench; all three configurations ended SIGNOFF PASS. The currents, the cell margins, the area and the model table are CI's figures. `make access-table` ran the 15 marches of the access and clock tables on the netlists of 1d7cf86, with the controller as synthesised, before the write word-line enable gate took rst_ok; on the routed controller the 10 marches of CI at the same points read 23 ps to 160 ps sooner, and their CLK to sae and CLK to rdone falling came 22 ps to 150 ps sooner, because CLK now drives one clock buffer in the controller in place of 20 flip-flop clock pins. The setup, hold and clock-high tables are from `make timing-table` on the routed controller with its cells from the kit's netlists, and were not rerun after the benches took the cells from their extracted layouts.

@@ -148,6 +148,8 @@ The whole CI run on a clean clone of 4c4ac80, with those changes, the reset_writ
 
 The whole CI run on a clean clone of 21793fe, with the column bench on the drawn loads, the decoder's wires, the read cut, the read-abort rows and the model's checks, passed in 1 h 31 min (5,449 s, signoff 5,349 s), 0.8 minutes over the 90-minute bound. The 12 marches took 20,925 s, and sram.toml's last run ended at about the same time as the lane. The lane became the longer path: its 155 column runs took 6,380 s of CPU against 4,679 s, and with write_end, the row decoder, reset_write, the planted fault and array.toml it held two jobs for the whole run. The memory left free fell to 2.0 GB while the lane ran the row decoder beside five whole-macro runs, so a third lane job fits only for the column and write-end benches (0.67 GB a run); splitting those into a configuration of their own run on three jobs is the next step, not built yet.
 
+The column and write-end benches now form signoff/columns.toml, which the lane runs first on three jobs, then blocks.toml and array.toml on two, and the read-abort bench moved from sram.toml into signoff/abort.toml, run on one job in the same lane, because each of its runs holds 2.2 GB. The power bench over every row took 633 s and 985 s of CPU in two single runs at tt, against 451 s in CI for the old pattern. The CI run of d082118, with these changes, the controller's cells from their layouts and the script tests run beside signoff, did not finish within the 120 minutes of the machine that takes each landing; its log ends with the first lines of sram.toml and then both make processes stopping on 'wait: No child processes', so which run took the time is not known. On 8 cores here, the march8 with the layout cells took 0 % to 4 % more CPU than with the kit's netlists at tt, ss, -40 C, 1.35 V and ff, 125 C, 1.98 V (see "Supply current over every row"). The script tests run before signoff again, as they did before d082118.
+
 ## Model writes at the clock edge
 
 The first cut of the real-number model wrote the array while wr_en was high. wr_en rises in the same simulation time step as CLK, before the address and data registers take their new values, so every write also stored the old data at the old address. In Icarus this showed as a stale word surviving a write with an unknown address. The model now writes one decoder delay (t_clk_rwl) after wr_en rises, as the macro's WWL does.
@@ -288,6 +290,8 @@ The flow now has dlygate4sd3_1 on its don't-use list (flow/ctrl/config.mk), and 
 
 In the whole CI run on a3f8ba3 the model bench gave no figure at sf, -40 C, 1.35 V: the decoder deck's read of row 15 at 10 ns never raised its word line. The deck and the macro reference deck of the model bench released the reset synchroniser with two 2 ns clock pulses, the second 4 ns before the first read. On the routed controller rst_ok passes the hold repair's delay cell and a buffer, and at that corner it rises about 3.8 ns after CLK, so the read-enable flip-flop's clear, which needs about 1 ns of recovery, was still held at the read edge. The synthesised controller had released it about 1 ns after CLK. The read was on the third edge after RST_N rose, as the datasheet allows, but with a 4 ns clock period that no corner's clock table allows at 1.35 V. Both decks now give the synchroniser's second edge 6 ns before the first read (pulses of 1.4 ns at 1 ns and 4 ns). The delay of rst_ok itself is listed in signoff/pending with the reset fault that it brings forward.
 
+With the controller's kit cells from their extracted layouts, rst_ok rose 5.63 ns after the second edge at that corner (`signoff sim signoff/sram.toml model --corner sf_cold`, its decoder deck rerun with rst_ok measured), and the decoder deck's read at 10 ns again raised no word line. Both decks now read at 14 ns and 30 ns (the decoder deck at 14 ns and 34 ns, with its write at 54 ns), 10 ns after the second edge; the macro reference deck is 39 ns long.
+
 ## Decoder wires and the RWLR run
 
 The row decoder's netlist had no wire inside it. Each predecode line runs the decoder's height past four rows, the word-line enables and the clock lines run the same height, and the dummy row's nets were local, so the dummy row had none of the wire that slows a real row, and the bench could not show how much of the RWLR lead was real. RWLR had the 0.75 fF of an ordinary word line's gap, but its only pin is at the array's bottom edge under the replica column (x = 88.6 um), about 88 um across the periphery, and every column-bus line was 14 fF for 93 um.
@@ -363,3 +367,28 @@ The margin did not fall to the review's -18.9 ps, because the bench's RWLR now c
 The datasheet gave CLK to sae as the minimum CLK high of a read, because the word-line enables were thought to fall with CLK. The read search (`make clock-limits`, block bench with the drawn loads) found the shortest CLK high that still returns the word at 0.57 ns to 2.20 ns over the 15 points, against CLK to sae of 1.59 ns to 6.89 ns in the marches, since the dummy row holds the enables for its own delay after CLK falls. The datasheet's minimum CLK high is now the larger of the read's and the write's searched figures, and the write binds at every point.
 
 The low search found 0.26 ns to 1.49 ns. At 1.35 V at ss and sf, -40 C, the figure is set by the write-end window, not by a wrong word. At ss, -40 C, 1.35 V, a CLK low 38 ps shorter than the minimum (1.39 ns at the pin) let wde fall 357 ps before the word line of a write followed by a read, beyond the 300 ps for which the write-end bench holds every written bit over 30 samples, and at 1.31 ns a read returned a wrong word. At sf, -40 C, 1.35 V, 1.45 ns gave 338 ps, and at 1.30 ns a write's wde never fell before the next access and a row lost its word. At the minimum, wde falls 269 ps before the word line at ss and 299 ps at sf. At 1.98 V wde falls after the word line at every corner.
+
+## Supply current over every row
+
+The power bench had addressed rows 0 to 3 with the words 0000 and FFFF, a write then a read of the same row, and simulated the controller's kit cells from the kit's cell netlists, which carry no junction areas and none of the cells' internal wiring. CI on 21793fe gave 146.1 uA at tt, 1.8 V, 27 C against the specification's 150 uA. A2, A3 and half the predecoder never switched, and the controller's flip-flops, clock buffer and gates charged only their wires and gates.
+
+Each kit cell of the routed controller is now extracted by Magic from the kit's own layout (scripts/extract_kit_cells.py, `extract do local`, capacitance only, ports in the order of the kit's netlist), renamed with the suffix _layout, and every bench that holds the controller simulates it. The power bench now walks every row, one a cycle: rows 0 to 15 start from a held pattern whose pairs of rows alternate 5555 and AAAA, even rows are read and odd rows rewritten with their inverse, so every address bit, every data input, every output and the cells of each written row switch, over 16 cycles after two cycles of warm-up. The project row supply_current_every_row holds the same figure.
+
+Runs at tt, 1.8 V, 27 C, extracted array, `signoff sim signoff/sram.toml power --corner tt`, in uA:
+
+| Pattern and controller view | Macro | Decoder | Controller | Array | Write drivers | Read side |
+|---|---|---|---|---|---|---|
+| rows 0 to 3, kit netlists (CI on 21793fe) | 146.1 | 39.6 | 22.0 | 3.8 | 34.3 | 46.4 |
+| the march's 32 alternating cycles, kit netlists | 152.66 | 40.38 | 25.54 | 4.01 | 36.26 | 46.48 |
+| the same, cells from their layouts | 168.74 | 40.28 | 40.98 | 4.25 | 36.01 | 47.23 |
+| rows 0 to 15 one a cycle, cells from their layouts (the power bench) | 171.37 | 44.19 | 40.96 | 4.35 | 34.70 | 47.17 |
+
+The cells' parasitics add about 15 uA, all of it in the controller. A trial deck outside the project, with each group of the controller's cells on a supply of its own and the march's alternating cycles, put the data flip-flops at 22.4 uA (about 56 fC a bit for each write), the data clock gate at 4.5 uA, the wde and wr_en paths at 4.5 uA and 4.0 uA, the clock buffer at 3.1 uA and the reset synchroniser at 2.4 uA. With the layout cells the march8 at tt took the same CPU time as with the kit's netlists (329 s against 329 s, access 2.5896 ns against 2.5886 ns); at ss, -40 C, 1.35 V it took 400 s against 386 s (access 8.1615 ns against 8.1733 ns) and at ff, 125 C, 1.98 V 388 s against 375 s (access 1.9469 ns against 1.9472 ns).
+
+Attempt 1, on the decoder, the write drivers and the read side, in three separate trees, each checked on its own block benches:
+
+- Row decoder: the write delay's first stage became a NAND2 of valid and wr_en, the wr_en input nFET went from 4.5 um to 3.0 um, the write word-line driver to 0.6/1.2 um and 3.0/5.0 um, the NOR3's pFETs from 1.5 um to 1.0 um, and the cut and valid gates to 0.64/0.42 um and 0.7/1.4 um. It saved about 51 fC a cycle, kept the read path within 20 ps, and slowed WWL's rise by 116 ps at ss, -40 C, 1.35 V; the row decoder and reset_write rows held. A pFET of 1.5 um on the read enable was too slow and was put back to 3.0 um, and a first write delay too fast let precharge fall late.
+- Read side: the sense latch took its input through a transmission gate, with the smallest loop, the sense-enable buffers became smaller (sae 5.0/2.0 um, saeb 1.5/1.5 um), and the precharge driver's pull-down went from 2.0 um to 1.0 um. It saved about 295 fC a read and brought Q 60 ps to 100 ps sooner, and column_sense_margin gave 60.7 ps at fs, 125 C (30 samples, against 203 ps in CI; the changed netlist draws other samples, and on the same draws the margin grew by 66 ps to 93 ps), 665.7 ps at ss, -40 C and 263.9 ps at ff, 125 C. An output inverter too large for the narrow gate, and a gate too narrow at 1.35 V, had failed first.
+- Write drivers: NAND2 gates of wde with each data polarity on a shared foot, smaller inverters to the bitlines. Its column_writes and write_end checks were started but not finished.
+
+With the decoder and read changes the power bench gave 161.11 uA (decoder 41.39, controller 40.89, read side 39.94), and with all three 152.91 uA (write drivers 26.32), still above 150 uA. The power bench with the decoder and read changes took 1,360 s of CPU against 985 s, and three marches on all three changes (sf, -40 C and ff, 125 C at 1.98 V, ss, -40 C at 1.35 V) had not ended after 41 minutes of CPU each, against 26 to 33 minutes in CI, with no cause found. None of the three is in the macro: CI has no room for slower whole-macro runs (see "CI time"), and the rows of each change were not run at every corner on the whole macro. The largest single share left is the controller's data register, 16 of the kit's flip-flops clocked on every write.
