@@ -113,12 +113,13 @@ model-limits:
 
 # every configuration in signoff/, then the list of what is still open
 # The five whole-macro runs of sram.toml at once hold 19.5 GB of the 24 GB. Beside them one
-# lane runs the column and write-end benches (0.7 GB a run) three at a time on the other three
-# cores, then the row decoder and reset-in-write benches (1.2 GB to 1.5 GB) two at a time, the
-# read-abort bench (2.2 GB) alone, and the drawn array's configuration (2.3 GB at most).
-COLUMN_JOBS ?= 3
+# lane runs the column and write-end benches (0.7 GB a run), then the row decoder and
+# reset-in-write benches (1.2 GB to 1.5 GB), then the drawn array's configuration (2.3 GB at
+# most), two at a time. A third lane job would fit in memory, but with eight runs at once each
+# run took about a quarter longer (column runs 71 s to 84 s against 58 s to 67 s with four).
+COLUMN_JOBS ?= 2
 BLOCK_JOBS ?= 2
-CONFIGS := signoff/abort.toml signoff/array.toml signoff/blocks.toml signoff/columns.toml signoff/sram.toml
+CONFIGS := signoff/array.toml signoff/blocks.toml signoff/columns.toml signoff/sram.toml
 
 signoff: all
 	@found=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | tr '\n' ' '); \
@@ -127,7 +128,6 @@ signoff: all
 	( lane=0; \
 	  signoff run signoff/columns.toml -j $(COLUMN_JOBS) || lane=1; \
 	  signoff run signoff/blocks.toml -j $(BLOCK_JOBS) || lane=1; \
-	  signoff run signoff/abort.toml -j 1 || lane=1; \
 	  signoff run signoff/array.toml -j $(BLOCK_JOBS) || lane=1; \
 	  exit $$lane ) > build/lane.signoff.log 2>&1 & lane=$$!; \
 	signoff run signoff/sram.toml -j $(JOBS) || status=1; \

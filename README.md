@@ -125,7 +125,7 @@ CPU time and peak memory of one run of each bench, and the runs that one CI make
 | model_fit: the model's block benches, fit and Icarus alone | sram | 32 s | 1.1 GB | 1, and 2 for the planted fault | 32 s, and 77 s |
 | ctrl_bench: cocotb bench, the model's limit cases, the random mix at two slow points and the reset test in Icarus | sram | 3 s | 0.10 GB | 1, and 2 for the planted fault | 3 s, and 6 s |
 | ctrl_flow: the stock OpenROAD flow, its timing at two corners and the comparison with the benches' netlist | sram | 62 s | 0.60 GB | 1, and 1 in make | 124 s |
-| read_abort: controller, decoder, replica and 16 columns, reads after cut reads | abort | 83 s to 92 s | 2.2 GB | 2, and 2 for the planted fault | 175 s, and 180 s |
+| read_abort: controller, decoder, replica and 16 columns, reads after cut reads | sram | 83 s to 92 s | 2.2 GB | 2, and 2 for the planted fault | 175 s, and 180 s |
 | snm, one mismatch sample | sram | 1 s to 2 s | 0.11 GB | 150 | 215 s |
 | wm, one mismatch sample | sram | under 1 s | 0.11 GB | 150 | 43 s |
 | row_decoder | blocks | 245 s to 290 s | 1.27 GB | 6 | 1,568 s |
@@ -135,7 +135,7 @@ CPU time and peak memory of one run of each bench, and the runs that one CI make
 | DRC, LVS, extraction, three array_read runs and the layout fault | array | about 200 s in all | 2.33 GB | 1 | about 350 s |
 | array_loads: the committed wire loads against the extraction | array | under 1 s | 0.02 GB | 1 | under 1 s |
 
-The whole CI run on a clean clone of 21793fe took 1 h 31 min of wall time (5,449 s), 0.8 minutes over the 90-minute bound and under the 120-minute limit, against the 60-minute aim; signoff itself took 5,349 s, and its runs add up to about 36,000 s of CPU (their wall times on one core each, summed). The block lane now ends with sram.toml, because the column bench on the drawn loads takes 6,380 s. The 26 whole-macro runs of one CI (12 marches, march8, five standby runs, power, leakage and five model runs) hold about 3.9 GB each, because every kit MOSFET instance keeps its own copy of its binned model cards, so no more than five run at once in 24 GB, and with 12 marches two of the five jobs run three marches each, and the last march ended 4,860 s after signoff started. signoff/sram.toml runs with 5 jobs (`make JOBS=N check` changes it). Beside it one lane runs signoff/columns.toml with 3 jobs (`COLUMN_JOBS=N`), then signoff/blocks.toml with 2 (`BLOCK_JOBS=N`), signoff/abort.toml with 1 and signoff/array.toml with 2, whose runs hold 0.5 GB to 2.3 GB. The lowest free memory seen during the run was 3.2 GB. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each and the options that were tried and refused). On a machine with 2 cores the 32,430 s of CPU would take about 4 h 30 min, past the 120 minutes that CI allows.
+The whole CI run on a clean clone of 21793fe took 1 h 31 min of wall time (5,449 s), 0.8 minutes over the 90-minute bound and under the 120-minute limit, against the 60-minute aim; signoff itself took 5,349 s, and its runs add up to about 36,000 s of CPU (their wall times on one core each, summed). The block lane now ends with sram.toml, because the column bench on the drawn loads takes 6,380 s. The 26 whole-macro runs of one CI (12 marches, march8, five standby runs, power, leakage and five model runs) hold about 3.9 GB each, because every kit MOSFET instance keeps its own copy of its binned model cards, so no more than five run at once in 24 GB, and with 12 marches two of the five jobs run three marches each, and the last march ended 4,860 s after signoff started. signoff/sram.toml runs with 5 jobs (`make JOBS=N check` changes it). Beside it one lane runs signoff/columns.toml (`COLUMN_JOBS=N`), then signoff/blocks.toml and signoff/array.toml (`BLOCK_JOBS=N`), each with 2 jobs, whose runs hold 0.5 GB to 2.3 GB. The lowest free memory seen during the run was 3.2 GB. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each and the options that were tried and refused). On a machine with 2 cores the 32,430 s of CPU would take about 4 h 30 min, past the 120 minutes that CI allows.
 
 ## Layout of the project
 
@@ -148,5 +148,5 @@ The whole CI run on a clean clone of 21793fe took 1 h 31 min of wall time (5,449
 | flow/ctrl/ | the controller's configuration, constraints and clock buffer for the stock OpenROAD flow, which make runs into build/ctrl/flow; scripts/extract_kit_cells.py extracts its kit cells from their layouts and scripts/ctrl_netlist.py converts it into build/ctrl/sram_ctrl.sp |
 | scripts/ | netlist and bench generators, the array drawing and its plots, the march checker, the butterfly square, the model bench and its fit, the controller's bench and flow, the access, clock and timing tables and the datasheet's plots |
 | tests/ | pytest tests of the scripts, and tests/faults/ with the planted faults |
-| signoff/ | the configurations (sram.toml with the locked rows, the whole-macro benches, the model and the controller's bench and flow, columns.toml with the column and write-end benches, blocks.toml with the row-decoder and reset-in-write benches, abort.toml with the reads after a cut read, array.toml with the drawn array and the check of its committed wire loads), the locked limits and the pending list |
+| signoff/ | the configurations (sram.toml with the locked rows, the whole-macro benches, the model and the controller's bench and flow, columns.toml with the column and write-end benches, blocks.toml with the row-decoder and reset-in-write benches, array.toml with the drawn array and the check of its committed wire loads), the locked limits and the pending list |
 | doc/ | the datasheet with its plots and recorded tables, the design review table, the design notes and the layout pictures |

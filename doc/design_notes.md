@@ -148,7 +148,7 @@ The whole CI run on a clean clone of 4c4ac80, with those changes, the reset_writ
 
 The whole CI run on a clean clone of 21793fe, with the column bench on the drawn loads, the decoder's wires, the read cut, the read-abort rows and the model's checks, passed in 1 h 31 min (5,449 s, signoff 5,349 s), 0.8 minutes over the 90-minute bound. The 12 marches took 20,925 s, and sram.toml's last run ended at about the same time as the lane. The lane became the longer path: its 155 column runs took 6,380 s of CPU against 4,679 s, and with write_end, the row decoder, reset_write, the planted fault and array.toml it held two jobs for the whole run. The memory left free fell to 2.0 GB while the lane ran the row decoder beside five whole-macro runs, so a third lane job fits only for the column and write-end benches (0.67 GB a run); splitting those into a configuration of their own run on three jobs is the next step, not built yet.
 
-The column and write-end benches now form signoff/columns.toml, which the lane runs first on three jobs, then blocks.toml and array.toml on two, and the read-abort bench moved from sram.toml into signoff/abort.toml, run on one job in the same lane, because each of its runs holds 2.2 GB. The power bench over every row took 633 s and 985 s of CPU in two single runs at tt, against 451 s in CI for the old pattern. The CI run of d082118, with these changes, the controller's cells from their layouts and the script tests run beside signoff, did not finish within the 120 minutes of the machine that takes each landing; its log ends with the first lines of sram.toml and then both make processes stopping on 'wait: No child processes', so which run took the time is not known. On 8 cores here, the march8 with the layout cells took 0 % to 4 % more CPU than with the kit's netlists at tt, ss, -40 C, 1.35 V and ff, 125 C, 1.98 V (see "Supply current over every row"). The script tests run before signoff again, as they did before d082118.
+The column and write-end benches then formed signoff/columns.toml, run first in the lane on three jobs, and the read-abort bench moved from sram.toml into a configuration of its own, run on one job in the same lane. The power bench over every row took 633 s and 985 s of CPU in two single runs at tt, against 451 s in CI for the old pattern. The CI run of d082118, with these changes, the controller's cells from their layouts and the script tests run beside signoff, did not finish within the 120 minutes of the machine that takes each landing; its log ends with the first lines of sram.toml and then both make processes stopping on 'wait: No child processes', so which run took the time is not known. On 8 cores here, the march8 with the layout cells took 0 % to 4 % more CPU than with the kit's netlists at tt, ss, -40 C, 1.35 V and ff, 125 C, 1.98 V (see "Supply current over every row"). A whole CI run here on the next commit, with eight runs at once, had five marches still running after 38 minutes of CPU each, against 26 to 33 minutes in CI on 21793fe, and its column runs took 62 s to 78 s; it was stopped. Eight column runs at once (`signoff sim signoff/columns.toml column --corner tt --at vdd=1.35 --samples 8 -j 8`) took 71 s to 84 s each, against 58 s to 67 s with four, so the cores of this machine slow each other when all eight are busy. The lane is back on two jobs, with read_abort in sram.toml as on 21793fe, and columns.toml stays a configuration of its own. The script tests run before signoff again, as they did before d082118.
 
 ## Model writes at the clock edge
 
