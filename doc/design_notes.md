@@ -148,7 +148,7 @@ The whole CI run on a clean clone of 4c4ac80, with those changes, the reset_writ
 
 The whole CI run on a clean clone of 21793fe, with the column bench on the drawn loads, the decoder's wires, the read cut, the read-abort rows and the model's checks, passed in 1 h 31 min (5,449 s, signoff 5,349 s), 0.8 minutes over the 90-minute bound. The 12 marches took 20,925 s, and sram.toml's last run ended at about the same time as the lane. The lane became the longer path: its 155 column runs took 6,380 s of CPU against 4,679 s, and with write_end, the row decoder, reset_write, the planted fault and array.toml it held two jobs for the whole run. The memory left free fell to 2.0 GB while the lane ran the row decoder beside five whole-macro runs, so a third lane job fits only for the column and write-end benches (0.67 GB a run); splitting those into a configuration of their own run on three jobs is the next step, not built yet.
 
-The column and write-end benches then formed signoff/columns.toml, run first in the lane on three jobs, and the read-abort bench moved from sram.toml into a configuration of its own, run on one job in the same lane. The power bench over every row took 633 s and 985 s of CPU in two single runs at tt, against 451 s in CI for the old pattern. The CI run of d082118, with these changes, the controller's cells from their layouts and the script tests run beside signoff, did not finish within the 120 minutes of the machine that takes each landing; its log ends with the first lines of sram.toml and then both make processes stopping on 'wait: No child processes', so which run took the time is not known. On 8 cores here, the march8 with the layout cells took 0 % to 4 % more CPU than with the kit's netlists at tt, ss, -40 C, 1.35 V and ff, 125 C, 1.98 V (see "Supply current over every row"). A whole CI run here on the next commit, with eight runs at once, had five marches still running after 38 minutes of CPU each, against 26 to 33 minutes in CI on 21793fe, and its column runs took 62 s to 78 s; it was stopped. Eight column runs at once (`signoff sim signoff/columns.toml column --corner tt --at vdd=1.35 --samples 8 -j 8`) took 71 s to 84 s each, against 58 s to 67 s with four, so the cores of this machine slow each other when all eight are busy. The lane is back on two jobs, with read_abort in sram.toml as on 21793fe, and columns.toml stays a configuration of its own. A whole CI run here on that layout, seven runs at once, was stopped after 49 minutes: its first marches took 2,608 s to 2,644 s (tt at 1.8 V and 1.98 V, ss, -40 C, 1.35 V) and two more were still running at 2,700 s, against 1,575 s to 1,964 s in CI on 21793fe, and its column runs took 46 s to 67 s. Five march8 runs at tt at once, three with the controller's cells from their layouts and two with the kit's netlists, took 386 s to 398 s and 389 s to 411 s over 2,453 and 2,490 time points, against about 290 s for one such run beside one other, with the same edges as before. So the layout view costs little (0 % to 4 %), and the runs slow each other; each whole-macro run keeps its own copy of every model card, so the memory bandwidth that the five runs share is the likely cause, not measured. At that pace a whole CI run needs about 140 minutes, for the three marches that two of the five jobs run one after another; on 21793fe the same layout of jobs took 91 minutes. The script tests run before signoff again, as they did before d082118.
+The column and write-end benches then formed signoff/columns.toml, run first in the lane on three jobs, and the read-abort bench moved from sram.toml into a configuration of its own, run on one job in the same lane. The power bench over every row took 633 s and 985 s of CPU in two single runs at tt, against 451 s in CI for the old pattern. The CI run of d082118, with these changes, the controller's cells from their layouts and the script tests run beside signoff, did not finish within the 120 minutes of the machine that takes each landing; its log ends with the first lines of sram.toml and then both make processes stopping on 'wait: No child processes', so which run took the time is not known. On 8 cores here, the march8 with the layout cells took 0 % to 4 % more CPU than with the kit's netlists at tt, ss, -40 C, 1.35 V and ff, 125 C, 1.98 V (see "Supply current over every row"). A whole CI run here on the next commit, with eight runs at once, had five marches still running after 38 minutes of CPU each, against 26 to 33 minutes in CI on 21793fe, and its column runs took 62 s to 78 s; it was stopped. Eight column runs at once (`signoff sim signoff/columns.toml column --corner tt --at vdd=1.35 --samples 8 -j 8`) took 71 s to 84 s each, against 58 s to 67 s with four, so the cores of this machine slow each other when all eight are busy. The lane is back on two jobs, with read_abort in sram.toml as on 21793fe, and columns.toml stays a configuration of its own. A whole CI run here on that layout, seven runs at once, was stopped after 49 minutes: its first marches took 2,608 s to 2,644 s (tt at 1.8 V and 1.98 V, ss, -40 C, 1.35 V) and two more were still running at 2,700 s, against 1,575 s to 1,964 s in CI on 21793fe, and its column runs took 46 s to 67 s. Five march8 runs at tt at once, three with the controller's cells from their layouts and two with the kit's netlists, took 386 s to 398 s and 389 s to 411 s over 2,453 and 2,490 time points, against about 290 s for one such run beside one other, with the same edges as before. So the layout view costs little (0 % to 4 %), and the runs slow each other; each whole-macro run keeps its own copy of every model card, so the memory bandwidth that the five runs share is the likely cause, not measured. The whole CI run on a clean clone of 0ff9d26, with that layout of jobs, then took 2 h 11 min (7,874 s), past the 120 minutes that CI allows, and exited 0: sram.toml ended SIGNOFF OPEN with only supply_current and supply_current_every_row failing, both in signoff/pending, and columns.toml, blocks.toml and array.toml SIGNOFF PASS. Its 12 marches took 1,996 s to 2,499 s each (27,501 s in all), sram.toml 6,983 s with its faults, columns.toml 6,100 s, and the power bench 635 s; the lowest free memory seen was 2.1 GB. On 21793fe the same layout of jobs took 91 minutes. The script tests run before signoff again, as they did before d082118.
 
 ## Model writes at the clock edge
 
