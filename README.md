@@ -112,14 +112,14 @@ Other targets: `make layout` builds build/gds/sram_array.gds, `make ctrl` the ro
 
 ## Run time
 
-CPU time and peak memory of one run of each bench, and the runs that one CI makes of it. The times are those of the CI run on 21793fe, except where a row says otherwise: each run's wall time on one core, from its deck's start to its last output, with up to seven runs beside each other; a run's CPU time is close to it, as every run is one thread. Peak memory is from single `signoff sim` runs under `/usr/bin/time` on the routed controller (march8, model, model_fit, reset_write, row_decoder) or from earlier runs of the same benches. The ctrl_bench row is from one `signoff sim` run under `/usr/bin/time` after the bench took the model's limit cases. The model bench's shorter stimulus (35 ns in place of 42 ns) took 6 % fewer transient time points and iterations at ss_cold, but no CPU saving could be told from the load of the shared machine, so its row is CI's.
+CPU time and peak memory of one run of each bench, and the runs that one CI makes of it. The times are those of the CI run on 21793fe, except the rows that name the CI run on 0ff9d26, whose per-run times of the other benches were not kept: each run's wall time on one core, from its deck's start to its last output, with up to seven runs beside each other; a run's CPU time is close to it, as every run is one thread. Peak memory is from single `signoff sim` runs under `/usr/bin/time` on the routed controller (march8, model, model_fit, reset_write, row_decoder) or from earlier runs of the same benches. The ctrl_bench row is from one `signoff sim` run under `/usr/bin/time` after the bench took the model's limit cases. The model bench's shorter stimulus (35 ns in place of 42 ns) took 6 % fewer transient time points and iterations at ss_cold, but no CPU saving could be told from the load of the shared machine, so its row is CI's.
 
 | Bench | Configuration | Time a run | Peak memory | Runs in one CI | Time in one CI |
 |---|---|---|---|---|---|
-| march, 64 cycles, extracted array | sram | 1,575 s to 1,964 s | 3.9 GB | 12 | 20,925 s |
+| march, 64 cycles, extracted array (CI on 0ff9d26) | sram | 1,996 s to 2,499 s | 3.9 GB | 12 | 27,501 s |
 | march8, 8 cycles, extracted array | sram | 332 s | 3.9 GB | 1 | 337 s |
 | standby, extracted array | sram | 160 s to 284 s | 3.9 GB | 5 | 1,110 s |
-| power, a supply a block, extracted array, rows 0 to 15 (one `signoff sim` run under `/usr/bin/time` beside four others, bypass=1) | sram | 633 s | 3.9 GB | 1 | 633 s |
+| power, a supply a block, extracted array, rows 0 to 15, bypass=1 (CI on 0ff9d26) | sram | 635 s | 3.9 GB | 1 | 635 s |
 | leakage, extracted array | sram | 449 s | 4.0 GB | 1 | 449 s |
 | model: block benches, fit, Icarus and two reads of the macro with the extracted array | sram | 230 s to 378 s | 3.9 GB | 5 | 1,597 s |
 | model_fit: the model's block benches, fit and Icarus alone | sram | 32 s | 1.1 GB | 1, and 2 for the planted fault | 32 s, and 77 s |
@@ -130,6 +130,7 @@ CPU time and peak memory of one run of each bench, and the runs that one CI make
 | wm, one mismatch sample | sram | under 1 s | 0.11 GB | 150 | 43 s |
 | row_decoder | blocks | 245 s to 290 s | 1.27 GB | 6 | 1,568 s |
 | reset_write: controller, decoder and two rows | blocks | 165 s to 171 s | 1.5 GB | 3 | 505 s |
+| column and write_end runs of columns.toml together, two jobs (CI on 0ff9d26) | columns | not kept | 0.67 GB | 155 column and 60 write_end, and 6 for the planted fault | 5,944 s of wall time, and 156 s |
 | column, nominal and mismatch samples, with the drawn array's loads | columns | 28 s to 53 s | 0.67 GB | 155, and 6 for the planted fault | 6,380 s, and 312 s |
 | write_end, one mismatch sample | columns | 18 s to 29 s | 0.51 GB | 60 | 1,344 s |
 | DRC, LVS, extraction, three array_read runs and the layout fault | array | about 200 s in all | 2.33 GB | 1 | about 350 s |
