@@ -5,6 +5,10 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 # a whole-macro run holds 3.9 GB, so five at once leave room in 24 GB for the small benches
 JOBS ?= 5
 export TMPDIR := /tmp
+# glibc's malloc on transparent huge pages: a whole-macro run's 3.9 GB is spread over every
+# kit MOSFET's copy of its model cards, and huge pages cut the march8's CPU time by 14 %
+# with the same figures; where the kernel gives no huge pages it changes nothing
+SIM_ENV := GLIBC_TUNABLES=glibc.malloc.hugetlb=1
 
 # the project's own Python, built on first use from the system's, so that a clean clone
 # and an empty HOME serve
@@ -126,11 +130,11 @@ signoff: all
 	[ "$$found" = "$(CONFIGS) " ] || { echo "signoff: configurations $$found, expected $(CONFIGS)"; exit 1; }
 	@status=0; start=$$(date +%s); mkdir -p build; \
 	( lane=0; \
-	  signoff run signoff/columns.toml -j $(COLUMN_JOBS) || lane=1; \
-	  signoff run signoff/blocks.toml -j $(BLOCK_JOBS) || lane=1; \
-	  signoff run signoff/array.toml -j $(BLOCK_JOBS) || lane=1; \
+	  $(SIM_ENV) signoff run signoff/columns.toml -j $(COLUMN_JOBS) || lane=1; \
+	  $(SIM_ENV) signoff run signoff/blocks.toml -j $(BLOCK_JOBS) || lane=1; \
+	  $(SIM_ENV) signoff run signoff/array.toml -j $(BLOCK_JOBS) || lane=1; \
 	  exit $$lane ) > build/lane.signoff.log 2>&1 & lane=$$!; \
-	signoff run signoff/sram.toml -j $(JOBS) || status=1; \
+	$(SIM_ENV) signoff run signoff/sram.toml -j $(JOBS) || status=1; \
 	wait $$lane || status=1; \
 	cat build/lane.signoff.log; \
 	echo "signoff wall time: $$(( $$(date +%s) - start )) s"; \

@@ -150,6 +150,11 @@ The whole CI run on a clean clone of 21793fe, with the column bench on the drawn
 
 The column and write-end benches then formed signoff/columns.toml, run first in the lane on three jobs, and the read-abort bench moved from sram.toml into a configuration of its own, run on one job in the same lane. The power bench over every row took 633 s and 985 s of CPU in two single runs at tt, against 451 s in CI for the old pattern. The CI run of d082118, with these changes, the controller's cells from their layouts and the script tests run beside signoff, did not finish within the 120 minutes of the machine that takes each landing; its log ends with the first lines of sram.toml and then both make processes stopping on 'wait: No child processes', so which run took the time is not known. On 8 cores here, the march8 with the layout cells took 0 % to 4 % more CPU than with the kit's netlists at tt, ss, -40 C, 1.35 V and ff, 125 C, 1.98 V (see "Supply current over every row"). A whole CI run here on the next commit, with eight runs at once, had five marches still running after 38 minutes of CPU each, against 26 to 33 minutes in CI on 21793fe, and its column runs took 62 s to 78 s; it was stopped. Eight column runs at once (`signoff sim signoff/columns.toml column --corner tt --at vdd=1.35 --samples 8 -j 8`) took 71 s to 84 s each, against 58 s to 67 s with four, so the cores of this machine slow each other when all eight are busy. The lane is back on two jobs, with read_abort in sram.toml as on 21793fe, and columns.toml stays a configuration of its own. A whole CI run here on that layout, seven runs at once, was stopped after 49 minutes: its first marches took 2,608 s to 2,644 s (tt at 1.8 V and 1.98 V, ss, -40 C, 1.35 V) and two more were still running at 2,700 s, against 1,575 s to 1,964 s in CI on 21793fe, and its column runs took 46 s to 67 s. Five march8 runs at tt at once, three with the controller's cells from their layouts and two with the kit's netlists, took 386 s to 398 s and 389 s to 411 s over 2,453 and 2,490 time points, against about 290 s for one such run beside one other, with the same edges as before. So the layout view costs little (0 % to 4 %), and the runs slow each other; each whole-macro run keeps its own copy of every model card, so the memory bandwidth that the five runs share is the likely cause, not measured. The whole CI run on a clean clone of 0ff9d26, with that layout of jobs, then took 2 h 11 min (7,874 s), past the 120 minutes that CI allows, and exited 0: sram.toml ended SIGNOFF OPEN with only supply_current and supply_current_every_row failing, both in signoff/pending, and columns.toml, blocks.toml and array.toml SIGNOFF PASS. Its 12 marches took 1,996 s to 2,499 s each (27,501 s in all), sram.toml 6,983 s with its faults, columns.toml 6,100 s, and the power bench 635 s; the lowest free memory seen was 2.1 GB. On 21793fe the same layout of jobs took 91 minutes. The script tests run before signoff again, as they did before d082118.
 
+The CI run of a0b9717, whose netlists and jobs are those of 0ff9d26, did not finish within the 120 minutes of the machine that takes each landing either. On this machine that day a march8 at tt took 400 s to 448 s of CPU with two to five runs at once, against 332 s in CI on 21793fe, and a march8 with the kit's bare cell netlists took 320 s against 331 s for the layout view beside it, so most of the change is the machine's speed on the day, not the netlist. Since the sram.toml path is three marches one after another on two of its five jobs, two changes cut the cost of a run without touching any tolerance of the marches:
+
+- Every `signoff run` of `make signoff` starts with `GLIBC_TUNABLES=glibc.malloc.hugetlb=1`, so that glibc's malloc asks the kernel for transparent huge pages. A whole-macro run's 3.9 GB is spread over every kit MOSFET's copy of its model cards, and the live data of its devices lies scattered through it, so every iteration's device evaluation touches pages all over it. Three march8 runs at tt with huge pages beside two without took 384 s to 389 s of CPU against 447 s to 450 s, with every printed figure the same to the last digit (bits_ok 64, access 2.5896 ns, sae 2.2951 ns). Raising the Newton iteration limit of a time step (itl4=40) left the march8's 3,259 time points, 806 rejected, and 12,894 iterations unchanged, so the rejected points are truncation-error rejections, and it is not used.
+- The column bench gave its step argument of 20 ps as the largest time step too, which forced 4,925 steps through 98.5 ns that are mostly idle. With a largest step of 50 ps (`tran 20p 98.5n 0 50p`) a nominal column run at 1.35 V took 35 s in place of 88 s to 91 s at tt and ss, -40 C, with sense_margin_ps within 0.8 ps and t_rwl_q_ns within 5 ps; 30 mismatch samples at fs, 125 C, 1.35 V took 1,309 s of CPU in place of 2,193 s and gave 204.4 ps against 203.0 ps at mean minus 3 sigma. A largest step of 0.1 ns moved t_rwl_q_ns by 17 ps and one of 0.5 ns by 270 ps. The planted fault on the read stack still voids column_reads at tt. The lane stays on two jobs.
+
 ## Model writes at the clock edge
 
 The first cut of the real-number model wrote the array while wr_en was high. wr_en rises in the same simulation time step as CLK, before the address and data registers take their new values, so every write also stored the old data at the old address. In Icarus this showed as a stale word surviving a write with an unknown address. The model now writes one decoder delay (t_clk_rwl) after wr_en rises, as the macro's WWL does.
