@@ -397,3 +397,5 @@ Attempt 1, on the decoder, the write drivers and the read side, in three separat
 - Write drivers: NAND2 gates of wde with each data polarity on a shared foot, smaller inverters to the bitlines. Its column_writes and write_end checks were started but not finished.
 
 With the decoder and read changes the power bench gave 161.11 uA (decoder 41.39, controller 40.89, read side 39.94), and with all three 152.91 uA (write drivers 26.32), still above 150 uA. The power bench with the decoder and read changes took 1,360 s of CPU against 985 s, and three marches on all three changes (sf, -40 C and ff, 125 C at 1.98 V, ss, -40 C at 1.35 V) had not ended after 41 minutes of CPU each, against 26 to 33 minutes in CI, with no cause found. None of the three is in the macro: CI has no room for slower whole-macro runs (see "CI time"), and the rows of each change were not run at every corner on the whole macro. The largest single share left is the controller's data register, 16 of the kit's flip-flops clocked on every write.
+
+Attempt 2, on the controller's data register, the largest share left: its 16 flip-flops lost their reset (`always_ff @(posedge data_clk) din <= d;`), since din reaches the bitlines only through wde, which the reset still clears, so a flip-flop without its reset path and its reset-gated stages would switch less charge on every write. In a trial copy outside the project the flow placed sky130_fd_sc_hd__dfxtp_4 for all 16, and the power bench gave 174.76 uA (controller 43.47 uA). With dfxtp_2 and dfxtp_4 added to the flow's cells not to use, it placed dfxtp_1, missed setup at the slow corner by 10 ps, and the power bench gave 170.04 uA (decoder 44.18, controller 40.39, array 4.13, write drivers 34.12, read side 47.22), 1.35 uA below the present macro and 20 uA above the limit. The flip-flop's own clock and data stages, not its reset, carry the charge of a write, so the attempt is not kept.
