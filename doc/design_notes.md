@@ -155,6 +155,8 @@ The CI run of a0b9717, whose netlists and jobs are those of 0ff9d26, did not fin
 - Every `signoff run` of `make signoff` starts with `GLIBC_TUNABLES=glibc.malloc.hugetlb=1`, so that glibc's malloc asks the kernel for transparent huge pages. A whole-macro run's 3.9 GB is spread over every kit MOSFET's copy of its model cards, and the live data of its devices lies scattered through it, so every iteration's device evaluation touches pages all over it. Three march8 runs at tt with huge pages beside two without took 384 s to 389 s of CPU against 447 s to 450 s, with every printed figure the same to the last digit (bits_ok 64, access 2.5896 ns, sae 2.2951 ns). Raising the Newton iteration limit of a time step (itl4=40) left the march8's 3,259 time points, 806 rejected, and 12,894 iterations unchanged, so the rejected points are truncation-error rejections, and it is not used.
 - The column bench gave its step argument of 20 ps as the largest time step too, which forced 4,925 steps through 98.5 ns that are mostly idle. With a largest step of 50 ps (`tran 20p 98.5n 0 50p`) a nominal column run at 1.35 V took 35 s in place of 88 s to 91 s at tt and ss, -40 C, with sense_margin_ps within 0.8 ps and t_rwl_q_ns within 5 ps; 30 mismatch samples at fs, 125 C, 1.35 V took 1,309 s of CPU in place of 2,193 s and gave 204.4 ps against 203.0 ps at mean minus 3 sigma. A largest step of 0.1 ns moved t_rwl_q_ns by 17 ps and one of 0.5 ns by 270 ps. The planted fault on the read stack still voids column_reads at tt. The lane stays on two jobs.
 
+The whole CI run on a clean clone of 2b1a42c, with both changes, exited 0 in 1 h 56 min (6,951 s; signoff 6,815 s), against 2 h 11 min on 0ff9d26 on the same kind of machine: sram.toml ended SIGNOFF OPEN with only supply_current and supply_current_every_row failing, both pending, and columns.toml, blocks.toml and array.toml SIGNOFF PASS, with 260 script tests passed. columns.toml took 3,750 s against 6,100 s, blocks.toml 1,520 s, and the lane ended about 1,200 s before sram.toml. The first five marches ended 1,950 s to 2,200 s after signoff started, and the last (ss, -40 C, 1.62 V) at about 6,680 s, so the three marches a job are still the whole of the time, and the run is still past the 90-minute bound. The lowest free memory seen, sampled each minute, was 1.7 GB.
+
 ## Model writes at the clock edge
 
 The first cut of the real-number model wrote the array while wr_en was high. wr_en rises in the same simulation time step as CLK, before the address and data registers take their new values, so every write also stored the old data at the old address. In Icarus this showed as a stale word surviving a write with an unknown address. The model now writes one decoder delay (t_clk_rwl) after wr_en rises, as the macro's WWL does.
