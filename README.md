@@ -51,7 +51,7 @@ Each figure names the run that made it and says where it comes from. "Extracted"
 | RWLR rise after the addressed RWL, worst read, every corner | 0 ps or more | 94 ps (fs, 125 C, 1.98 V) | extracted | CI, row march_rwl_lead |
 | precharge restart after sae falls, worst read, every corner | 0 ps or more | 425 ps (ff, 125 C, 1.98 V) | extracted | CI, row march_pre_restart |
 | CLK falling after sae rises, worst read, every corner | 0 ps or more | 2,864 ps (ss, -40 C, 1.35 V) | extracted | CI, row march_clk_fall_slack |
-| replica sense margin, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 0 ps or more | 203 ps (fs, 125 C) | schematic with the drawn array's loads | CI, row column_sense_margin |
+| replica sense margin, mean minus 3 sigma, 30 samples, 1.35 V, worst of five corners | 0 ps or more | 204 ps (fs, 125 C) | schematic with the drawn array's loads | CI on 2b1a42c, row column_sense_margin |
 | reads after a read cut to 35, 25 and 15 % of CLK to sae, ss, -40 C, 1.35 V and ff, 125 C, 1.98 V | 0 wrong | 0 | schematic with the drawn array's loads | CI, rows read_abort_next_reads and read_abort_next_reads_fast |
 | written bits lost as wde falls 300 ps before to 300 ps after WWL, sf, -40 C, 30 samples | 0 | 0 at 1.35 V and 1.98 V | schematic | CI, rows write_end_lost and write_end_unwritten |
 | standby leakage by block, ff, 125 C, 1.98 V: array, periphery, controller | 1, 2 and 2 uA or less | 0.20, 0.055 and 0.073 uA | extracted array | CI, rows leakage_array, leakage_periphery, leakage_controller |
@@ -112,31 +112,31 @@ Other targets: `make layout` builds build/gds/sram_array.gds, `make ctrl` the ro
 
 ## Run time
 
-CPU time and peak memory of one run of each bench, and the runs that one CI makes of it. The times are those of the CI run on 21793fe, except the rows that name the CI run on 0ff9d26, whose per-run times of the other benches were not kept: each run's wall time on one core, from its deck's start to its last output, with up to seven runs beside each other; a run's CPU time is close to it, as every run is one thread. Peak memory is from single `signoff sim` runs under `/usr/bin/time` on the routed controller (march8, model, model_fit, reset_write, row_decoder) or from earlier runs of the same benches. The ctrl_bench row is from one `signoff sim` run under `/usr/bin/time` after the bench took the model's limit cases. The model bench's shorter stimulus (35 ns in place of 42 ns) took 6 % fewer transient time points and iterations at ss_cold, but no CPU saving could be told from the load of the shared machine, so its row is CI's.
+CPU time and peak memory of one run of each bench, and the runs that one CI makes of it. The times of the march, march8, standby, power, leakage, snm, wm, row_decoder, reset_write, column and write_end rows are those of the CI run on 2b1a42c, read from the times of each run folder's files (its deck written to its last output); the model, model_fit, ctrl_bench, ctrl_flow, read_abort and array rows are those of the CI run on 21793fe: each run's wall time on one core, with up to seven runs beside each other; a run's CPU time is close to it, as every run is one thread. Peak memory is from single `signoff sim` runs under `/usr/bin/time` on the routed controller (march8, model, model_fit, reset_write, row_decoder) or from earlier runs of the same benches. The ctrl_bench row is from one `signoff sim` run under `/usr/bin/time` after the bench took the model's limit cases. The model bench's shorter stimulus (35 ns in place of 42 ns) took 6 % fewer transient time points and iterations at ss_cold, but no CPU saving could be told from the load of the shared machine, so its row is CI's.
 
 | Bench | Configuration | Time a run | Peak memory | Runs in one CI | Time in one CI |
 |---|---|---|---|---|---|
-| march, 64 cycles, extracted array (CI on 0ff9d26) | sram | 1,996 s to 2,499 s | 3.9 GB | 12 | 27,501 s |
-| march8, 8 cycles, extracted array | sram | 332 s | 3.9 GB | 1 | 337 s |
-| standby, extracted array | sram | 160 s to 284 s | 3.9 GB | 5 | 1,110 s |
-| power, a supply a block, extracted array, rows 0 to 15, bypass=1 (CI on 0ff9d26) | sram | 635 s | 3.9 GB | 1 | 635 s |
-| leakage, extracted array | sram | 449 s | 4.0 GB | 1 | 449 s |
+| march, 64 cycles, extracted array | sram | 1,848 s to 2,808 s | 3.9 GB | 12 | 26,981 s |
+| march8, 8 cycles, extracted array | sram | 312 s | 3.9 GB | 1 | 312 s |
+| standby, extracted array | sram | 172 s to 295 s | 3.9 GB | 5 | 988 s |
+| power, a supply a block, extracted array, rows 0 to 15, bypass=1 | sram | 601 s | 3.9 GB | 1 | 601 s |
+| leakage, extracted array | sram | 242 s | 4.0 GB | 1 | 242 s |
 | model: block benches, fit, Icarus and two reads of the macro with the extracted array | sram | 230 s to 378 s | 3.9 GB | 5 | 1,597 s |
 | model_fit: the model's block benches, fit and Icarus alone | sram | 32 s | 1.1 GB | 1, and 2 for the planted fault | 32 s, and 77 s |
 | ctrl_bench: cocotb bench, the model's limit cases, the random mix at two slow points and the reset test in Icarus | sram | 3 s | 0.10 GB | 1, and 2 for the planted fault | 3 s, and 6 s |
 | ctrl_flow: the stock OpenROAD flow, its timing at two corners and the comparison with the benches' netlist | sram | 62 s | 0.60 GB | 1, and 1 in make | 124 s |
 | read_abort: controller, decoder, replica and 16 columns, reads after cut reads | sram | 83 s to 92 s | 2.2 GB | 2, and 2 for the planted fault | 175 s, and 180 s |
-| snm, one mismatch sample | sram | 1 s to 2 s | 0.11 GB | 150 | 215 s |
-| wm, one mismatch sample | sram | under 1 s | 0.11 GB | 150 | 43 s |
-| row_decoder | blocks | 245 s to 290 s | 1.27 GB | 6 | 1,568 s |
-| reset_write: controller, decoder and two rows | blocks | 165 s to 171 s | 1.5 GB | 3 | 505 s |
-| column and write_end runs of columns.toml together, two jobs (CI on 0ff9d26) | columns | not kept | 0.67 GB | 155 column and 60 write_end, and 6 for the planted fault | 5,944 s of wall time, and 156 s |
-| column, nominal and mismatch samples, with the drawn array's loads | columns | 28 s to 53 s | 0.67 GB | 155, and 6 for the planted fault | 6,380 s, and 312 s |
-| write_end, one mismatch sample | columns | 18 s to 29 s | 0.51 GB | 60 | 1,344 s |
+| snm, one mismatch sample | sram | 2 s to 4 s | 0.11 GB | 150 | 392 s |
+| wm, one mismatch sample | sram | under 1 s | 0.11 GB | 150 | 88 s |
+| row_decoder | blocks | 308 s to 448 s | 1.27 GB | 6 | 2,278 s |
+| reset_write: controller, decoder and two rows | blocks | 203 s to 226 s | 1.5 GB | 3 | 647 s |
+| column and write_end runs of columns.toml together, two jobs | columns | 3,750 s in all | 0.67 GB | 155 column and 60 write_end, and 6 for the planted fault | 3,750 s of wall time with the fault |
+| column, nominal and mismatch samples, with the drawn array's loads, largest step 50 ps | columns | 15 s to 51 s | 0.67 GB | 155, and 6 for the planted fault | 4,145 s, the fault's runs not counted |
+| write_end, one mismatch sample | columns | 38 s to 71 s | 0.51 GB | 60 | 3,311 s |
 | DRC, LVS, extraction, three array_read runs and the layout fault | array | about 200 s in all | 2.33 GB | 1 | about 350 s |
 | array_loads: the committed wire loads against the extraction | array | under 1 s | 0.02 GB | 1 | under 1 s |
 
-The whole CI run on a clean clone of 2b1a42c, with huge pages and the column bench's 50 ps step, exited 0 in 1 h 56 min (6,951 s; signoff 6,815 s), inside the 120 minutes that CI allows and past the 90-minute bound: columns.toml took 3,750 s, blocks.toml 1,520 s, and sram.toml's last march ended about 6,680 s after signoff started, so the three marches that two of its five jobs run one after another set the time; the lowest free memory seen was 1.7 GB. The per-run times in the table are from the earlier runs that each row names. The whole CI run on a clean clone of 21793fe took 1 h 31 min of wall time (5,449 s), 0.8 minutes over the 90-minute bound and under the 120-minute limit, against the 60-minute aim; signoff itself took 5,349 s, and its runs add up to about 36,000 s of CPU (their wall times on one core each, summed). The block lane now ends with sram.toml, because the column bench on the drawn loads takes 6,380 s. The whole CI run on a clean clone of 0ff9d26 on the same kind of machine, with the same jobs, took 2 h 11 min (7,874 s), past the 120 minutes that CI allows: its marches took 1,996 s to 2,499 s each, and five march8 runs at once took about a third longer than one beside one other, so the runs slow each other on this machine (doc/design_notes.md, "CI time"). The 26 whole-macro runs of one CI (12 marches, march8, five standby runs, power, leakage and five model runs) hold about 3.9 GB each, because every kit MOSFET instance keeps its own copy of its binned model cards, so no more than five run at once in 24 GB, and with 12 marches two of the five jobs run three marches each, and the last march ended 4,860 s after signoff started. signoff/sram.toml runs with 5 jobs (`make JOBS=N check` changes it). Beside it one lane runs signoff/columns.toml (`COLUMN_JOBS=N`), then signoff/blocks.toml and signoff/array.toml (`BLOCK_JOBS=N`), each with 2 jobs, whose runs hold 0.5 GB to 2.3 GB. The lowest free memory seen during the run was 3.2 GB. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each and the options that were tried and refused). Every `signoff run` of `make signoff` starts with glibc's malloc on transparent huge pages (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`), which took 14 % off a march8's CPU time with the same figures, and the column bench's largest time step is 50 ps in place of the 20 ps that its step argument forced (doc/design_notes.md, "CI time"). On a machine with 2 cores the 32,430 s of CPU would take about 4 h 30 min, past the 120 minutes that CI allows.
+The whole CI run on a clean clone of 2b1a42c, with huge pages and the column bench's 50 ps step, exited 0 in 1 h 56 min (6,951 s; signoff 6,815 s), inside the 120 minutes that CI allows and past the 90-minute bound: columns.toml took 3,750 s, blocks.toml 1,520 s, and sram.toml's last march ended about 6,680 s after signoff started, so the three marches that two of its five jobs run one after another set the time; the lowest free memory seen was 1.7 GB. The whole CI run on a clean clone of 21793fe took 1 h 31 min of wall time (5,449 s), 0.8 minutes over the 90-minute bound and under the 120-minute limit, against the 60-minute aim; signoff itself took 5,349 s, and its runs add up to about 36,000 s of CPU (their wall times on one core each, summed). The block lane now ends with sram.toml, because the column bench on the drawn loads takes 6,380 s. The whole CI run on a clean clone of 0ff9d26 on the same kind of machine, with the same jobs, took 2 h 11 min (7,874 s), past the 120 minutes that CI allows: its marches took 1,996 s to 2,499 s each, and five march8 runs at once took about a third longer than one beside one other, so the runs slow each other on this machine (doc/design_notes.md, "CI time"). The 26 whole-macro runs of one CI (12 marches, march8, five standby runs, power, leakage and five model runs) hold about 3.9 GB each, because every kit MOSFET instance keeps its own copy of its binned model cards, so no more than five run at once in 24 GB, and with 12 marches two of the five jobs run three marches each, and the last march ended 4,860 s after signoff started. signoff/sram.toml runs with 5 jobs (`make JOBS=N check` changes it). Beside it one lane runs signoff/columns.toml (`COLUMN_JOBS=N`), then signoff/blocks.toml and signoff/array.toml (`BLOCK_JOBS=N`), each with 2 jobs, whose runs hold 0.5 GB to 2.3 GB. The lowest free memory seen during the run was 3.2 GB. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each and the options that were tried and refused). Every `signoff run` of `make signoff` starts with glibc's malloc on transparent huge pages (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`), which took 14 % off a march8's CPU time with the same figures, and the column bench's largest time step is 50 ps in place of the 20 ps that its step argument forced (doc/design_notes.md, "CI time"). On a machine with 2 cores the 32,430 s of CPU would take about 4 h 30 min, past the 120 minutes that CI allows.
 
 ## Layout of the project
 
