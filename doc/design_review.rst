@@ -307,5 +307,5 @@ Supply current on every row
    * - S1
      - Rows 0 to 3 and bare kit cells gave 146.1 uA; every row with extracted cells gives 171.4 uA.
      - serious
-     - Not met; two attempts reached 152.9 uA and 170.0 uA.
+     - Not met; three attempts reached 152.9 uA, 170.0 uA and 160.9 uA.
      - ``supply_current_every_row``

@@ -401,3 +401,7 @@ Attempt 1, on the decoder, the write drivers and the read side, in three separat
 With the decoder and read changes the power bench gave 161.11 uA (decoder 41.39, controller 40.89, read side 39.94), and with all three 152.91 uA (write drivers 26.32), still above 150 uA. The power bench with the decoder and read changes took 1,360 s of CPU against 985 s, and three marches on all three changes (sf, -40 C and ff, 125 C at 1.98 V, ss, -40 C at 1.35 V) had not ended after 41 minutes of CPU each, against 26 to 33 minutes in CI, with no cause found. None of the three is in the macro: CI has no room for slower whole-macro runs (see "CI time"), and the rows of each change were not run at every corner on the whole macro. The largest single share left is the controller's data register, 16 of the kit's flip-flops clocked on every write.
 
 Attempt 2, on the controller's data register, the largest share left: its 16 flip-flops lost their reset (`always_ff @(posedge data_clk) din <= d;`), since din reaches the bitlines only through wde, which the reset still clears, so a flip-flop without its reset path and its reset-gated stages would switch less charge on every write. In a trial copy outside the project the flow placed sky130_fd_sc_hd__dfxtp_4 for all 16, and the power bench gave 174.76 uA (controller 43.47 uA). With dfxtp_2 and dfxtp_4 added to the flow's cells not to use, it placed dfxtp_1, missed setup at the slow corner by 10 ps, and the power bench gave 170.04 uA (decoder 44.18, controller 40.39, array 4.13, write drivers 34.12, read side 47.22), 1.35 uA below the present macro and 20 uA above the limit. The flip-flop's own clock and data stages, not its reset, carry the charge of a write, so the attempt is not kept.
+
+Attempt 3 took the data register out of the controller: each column slice holds a custom flip-flop on the gated data clock, fed straight from D, and the din bus is gone. In a trial copy outside the project the controller kept its command register, reset synchroniser, write enable and the kit's clock gate, whose output drove a two-inverter clock buffer (1.0/2.0 um) on the write drivers' supply and two column-bus wires (ck and ck_n, 19 fF each). Each slice's flip-flop was the decoder's address flip-flop with every nFET and transmission gate at 0.42 um and the inverters' pFETs at 0.84 um, without reset, since wde alone reaches the bitlines. The flow placed 11 cells with 0.24 ns of setup slack and 0.12 ns of hold slack. At tt, 1.8 V, 27 C the power bench gave 160.85 uA (decoder 44.26, controller 17.00, array 4.11, write drivers with the slices' flip-flops and clock buffer 48.31, read side 47.17), against 171.39 uA for the macro as it is in a run beside it, and the march8 at tt read its 64 bits right with access 2.5901 ns against 2.5896 ns. The controller fell by 24.0 uA and the write supply rose by 13.6 uA, about 34 fC a bit for each write, most of it the two clock lines, which carry four transmission-gate gates of each of the 16 flip-flops. The slice flip-flops were not drawn and no other corner or row was run, and 160.9 uA is still above the limit, so the attempt is not kept.
+
+The three attempts act on separate blocks. Together, attempt 1's cuts (18.5 uA) and attempt 3's move (10.5 uA) would reach about 142 uA, an estimate that no run has measured. Both touch the read path, the write path and the data timing at every corner, and the marches of attempt 1 ran slower for a cause not found, so the row stands unmet in signoff/pending with the present 171.4 uA.
