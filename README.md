@@ -70,7 +70,7 @@ Each figure names the run that made it and says where it comes from. "Extracted"
 | routing, antenna and electrical violations of the routed controller | 0 | 0 | routed layout | CI, row ctrl_route_violations |
 | lines of the routed netlist and SPEF that differ between CI's flow run and the one that the benches simulate | 0 | 0 | routed layout | CI, row ctrl_netlist_same |
 
-The access time at every corner and supply is in the datasheet (doc/datasheet.md), from `make access-table`, which ran before the routed controller; the 10 marches of the CI run on a3f8ba3 at the same points read 23 ps to 160 ps sooner on the routed controller, because the routed controller loads CLK with one clock buffer in place of 20 flip-flop clock pins.
+The access time at every corner and supply is in the datasheet (doc/datasheet.md), from `make access-table` on the netlists of 1d7cf86, before the routed controller, the decoder's own wires and RWLR's run. The table reads short of the present netlists, on which CI's marches give 4.04 ns at ss, -40 C, 1.62 V and 8.19 ns at 1.35 V against the table's 3.81 ns and 7.76 ns.
 
 An earlier routed controller took the standby current at ss, 125 C, 1.98 V to 4.27 uA. The cause was an artefact of the kit's ss model in one pFET geometry of the flow's dlygate4sd3_1 hold buffer, which the flow no longer uses (doc/design_notes.md, "Delay cell leakage at the slow corner"); the same point now reads 0.054 uA.
 

@@ -86,7 +86,7 @@ All times are from CLK rising at half supply. The access time tACC is to Q at ha
 
 ### Access time
 
-tACC in ns, extracted array, from the marches of `make access-table` (doc/access_time.csv) and, at 1.8 V, from CI on the routed controller. The marches of `make access-table` simulated the controller as synthesised, and read up to 160 ps later than CI's on the routed controller (Sources of the figures). The specification's limits are 5 ns at 1.62 V and 12 ns at 1.35 V at ss, -40 C. The 15 marches of `make access-table` ran before the write word-line enable gate took its rst_ok input, a gate that no read passes through; every other netlist is as released.
+tACC in ns, extracted array, from the 15 marches of `make access-table` (doc/access_time.csv) and, at 1.8 V, from the CI run on a3f8ba3. The 15 marches ran on the netlists of 1d7cf86 and the CI run on those of a3f8ba3, both before the decoder's own wires and RWLR's run, which CI's marches on the present netlists show to add about 0.23 ns at ss, -40 C, 1.62 V (4.04 ns) and 0.43 ns at 1.35 V (8.19 ns). The table therefore reads short of the macro as released. The marches of `make access-table` also simulated the controller as synthesised, which read up to 160 ps later than the routed controller of a3f8ba3 (Sources of the figures). The specification's limits are 5 ns at 1.62 V and 12 ns at 1.35 V at ss, -40 C.
 
 | Corner | 1.35 V | 1.62 V | 1.8 V | 1.98 V |
 |---|---|---|---|---|
@@ -104,7 +104,7 @@ A read needs CLK high until its replica has fired. The word-line enables fall ab
 
 The three minimum clock times are bisections of CLK high or CLK low on block benches with the routed controller, the row decoder, the precharge driver and the replica column, with the array's drawn wire loads (schematic), measured at the CLK pin after the bench's clock buffer. The read's and the low searches (`make clock-limits`, scripts/clock_limits_search.py, doc/clock_high_read.csv and doc/clock_low.csv) hold all 16 write drivers and read columns, rows 0 and 15 and the rest of column 0. A read passes when every Q holds the addressed word at the next CLK rising edge, after a read of the complement word. A CLK low passes when a chain of eight accesses with that CLK low after each of the first seven (read then read once, and read then write, write then read and write then write twice each) returns every word and leaves every row with its word, and when wde falls no more than 300 ps before the word line of every write that a read follows. The read search closes to about 55 ps and the low search to about 40 ps. The read search also counts reads that come back wrong after a failed test read, and found none at any point. The minimum clock high of a write is the same kind of bisection on the controller, the row decoder and one row of cells with their write drivers (`make timing-table`, doc/clock_high.csv, scripts/clock_high_search.py); a write passes when every cell of the row has flipped before CLK falls at the pin and still holds 3 ns later.
 
-CLK to rdone falling is the latest over the 32 reads of each march of `make access-table` (doc/clock_times.csv, extracted array, written by scripts/clock_table.py), and the rdone recovery is from the timing table below. The marches were taken at 50 MHz, not searched by shortening the clock, on the netlists of 1d7cf86, before the decoder's own wires, RWLR's run and the corrected column bus; CI's marches on the present netlists are compared with them under Sources of the figures.
+CLK to rdone falling is the latest over the 32 reads of each march of `make access-table` (doc/clock_times.csv, extracted array, written by scripts/clock_table.py), and the rdone recovery is from the timing table below. The marches were taken at 50 MHz, not searched by shortening the clock, on the netlists of 1d7cf86, before the decoder's own wires, RWLR's run and the corrected column bus. CI's marches on the present netlists give later access times than these marches (Access time).
 
 | Corner | Supply | Minimum CLK high of a read (ns) | Minimum CLK high of a write (ns) | Minimum CLK low (ns) | CLK to rdone falling (ns) | rdone recovery (ns) | Minimum cycle after a read (ns) |
 |---|---|---|---|---|---|---|---|
@@ -150,7 +150,9 @@ Setup and hold of the sampled inputs and the recovery and removal of RST_N, in n
 | fs, 125 C | 1.62 V | 0.17 | 0.02 | 0.25 | -0.01 | 0.30 | -0.02 | -0.33 | 0.39 | -0.27 | 0.32 | 0.43 |
 | fs, 125 C | 1.98 V | 0.12 | 0.00 | 0.18 | -0.01 | 0.21 | -0.01 | -0.24 | 0.28 | -0.20 | 0.24 | 0.31 |
 
-D is taken by the data flip-flops on the gated data clock, which reaches them through the clock buffer and the kit's integrated clock gate, so D's setup is negative and its hold positive, up to 0.98 ns at ss, -40 C, 1.35 V. The controller's flow is constrained with the macro's hold of 0.7 ns on CS and WE and 2.2 ns on D, at its slow and fast Liberty corners, and these are the holds that a design using the macro must meet. They cover every figure of the table with margin. CS and WE set up against the clock gate's enable and the write command register, at most 1.17 ns (WE at sf, -40 C, 1.35 V). The CLK low that the write latch needs to pass the next command is part of the minimum CLK low of the clock table.
+D is taken by the data flip-flops on the gated data clock, which reaches them through the clock buffer and the kit's integrated clock gate, so D's setup is negative and its hold positive. The controller's flow is constrained with the macro's hold of 0.7 ns on CS and WE and 2.2 ns on D, at its slow and fast Liberty corners, and these are the holds that a design using the macro must meet.
+
+The table's holds of CS, WE and D failed on the whole macro at ss, -40 C, 1.35 V, with the controller's cells from their extracted layouts. A write was lost with WE falling 115 ps and CS 43 ps before CLK (the table's holds plus the 55 ps guard), and D changing 1.11 ns to 1.15 ns after CLK was written with its new level, against the table's 0.98 ns. The table is a bisection on block benches whose controller cells are the kit's bare netlists, and it is to be measured again. Design to the holds of 0.7 ns on CS and WE and 2.2 ns on D, which held on the whole macro at that corner and, for D, at ff, 125 C, 1.98 V. The behavioural model's hold checks take the table's figures, so they are looser than these holds and accept both failing cases. CS and WE set up against the clock gate's enable and the write command register, at most 1.17 ns (WE at sf, -40 C, 1.35 V). The CLK low that the write latch needs to pass the next command is part of the minimum CLK low of the clock table.
 
 ![setup, hold and minimum clock high](timing.png)
 
@@ -304,4 +306,4 @@ The design reviews (doc/design_review.rst) found 28 failing cases in the plan, t
 
 ## Sources of the figures
 
-"Extracted" means the drawn array, its capacitance extracted by Magic, simulated with the other blocks as schematics and estimated wires, and the routed controller with each kit cell from Magic's extraction of its layout in the kit. "Schematic" means block netlists alone. "Model" means rtl/sram16x16_model.sv with its parameters fitted at the corner. "CI" is the whole `.ci/run` on a clean clone of commit 21793fe, with the routed controller in every bench; all three configurations ended SIGNOFF PASS. The currents, the cell margins, the area and the model table are CI's figures. `make access-table` ran the 15 marches of the access and clock tables on the netlists of 1d7cf86, with the controller as synthesised, before the write word-line enable gate took rst_ok; on the routed controller the 10 marches of CI at the same points read 23 ps to 160 ps sooner, and their CLK to sae and CLK to rdone falling came 22 ps to 150 ps sooner, because CLK now drives one clock buffer in the controller in place of 20 flip-flop clock pins. The setup, hold and clock-high tables are from `make timing-table` on the routed controller with its cells from the kit's netlists, and were not rerun after the benches took the cells from their extracted layouts.
+"Extracted" means the drawn array, its capacitance extracted by Magic, simulated with the other blocks as schematics and estimated wires, and the routed controller with each kit cell from Magic's extraction of its layout in the kit. "Schematic" means block netlists alone. "Model" means rtl/sram16x16_model.sv with its parameters fitted at the corner. "CI" is the whole `.ci/run` on a clean clone of commit 21793fe, with the routed controller in every bench; all three configurations ended SIGNOFF PASS. The currents, the cell margins, the area and the model table are CI's figures. `make access-table` ran the 15 marches of the access and clock tables on the netlists of 1d7cf86, with the controller as synthesised, before the write word-line enable gate took rst_ok. On the routed controller the 10 marches of the CI run on a3f8ba3 at the same points read 23 ps to 160 ps sooner, and their CLK to sae and CLK to rdone falling came 22 ps to 150 ps sooner, because CLK drives one clock buffer in the controller in place of 20 flip-flop clock pins. Both ran before the decoder's own wires and RWLR's run (Access time). The setup, hold and clock-high tables are from `make timing-table` on the routed controller with its cells from the kit's netlists, and were not rerun after the benches took the cells from their extracted layouts.
