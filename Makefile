@@ -18,7 +18,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 
 .PHONY: all venv ctrl array array-loads layout benches test march access-table crossings timing signoff check clean \
-	plots cell-curves standby-temperature timing-table clock-limits model-limits
+	plots cell-curves standby-temperature timing-table clock-limits model-limits window-delays
 
 all: venv ctrl array layout benches
 
@@ -72,7 +72,9 @@ array-loads: layout
 BENCHES := benches/harness.sp benches/march.sp benches/march8.sp benches/power.sp benches/standby.sp benches/standby_settled.sp
 MODEL_DECKS := benches/model_decoder.sp benches/model_column.sp
 
-benches: $(BENCHES) benches/leakage.sp $(MODEL_DECKS) benches/reset_write.sp
+WINDOW_DECKS := benches/window_ss_cold.sp benches/window_ff_hot.sp
+
+benches: $(BENCHES) benches/leakage.sp $(MODEL_DECKS) benches/reset_write.sp $(WINDOW_DECKS)
 
 $(BENCHES): scripts/gen_benches.py scripts/patterns.py | $(VENV)/installed
 	python3 scripts/gen_benches.py benches
@@ -85,6 +87,20 @@ $(MODEL_DECKS): scripts/gen_model_decks.py scripts/patterns.py | $(VENV)/install
 
 benches/reset_write.sp: scripts/gen_reset_write.py | $(VENV)/installed
 	python3 scripts/gen_reset_write.py benches
+
+$(WINDOW_DECKS): scripts/gen_window.py scripts/gen_benches.py scripts/patterns.py scripts/model_limits.py doc/timing.csv \
+		benches/window_delays.csv | $(VENV)/installed
+	python3 scripts/gen_window.py benches
+
+# the input buffers' delays that place the window benches' edges, from a run of each bench; run
+# it again when the controller's routing or an input's load changes
+window-delays: all
+	signoff sim signoff/sram.toml window_ss_cold --corner ss_cold --at vdd=1.35 -j 1 --out build/window_delays/ss_cold
+	signoff sim signoff/sram.toml window_ff_hot --corner ff_hot --at vdd=1.98 -j 1 --out build/window_delays/ff_hot
+	python3 scripts/gen_window.py benches --measure \
+	    ss_cold=build/window_delays/ss_cold/spec/window_ss_cold/ss_cold_vdd_1.35/window.dat \
+	    ff_hot=build/window_delays/ff_hot/spec/window_ff_hot/ff_hot_vdd_1.98/window.dat
+	python3 scripts/gen_window.py benches
 
 test: all
 	python3 -m pytest -q tests

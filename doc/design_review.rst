@@ -309,3 +309,21 @@ Supply current on every row
      - serious
      - Not met; three attempts reached 152.9 uA, 170.0 uA and 160.9 uA.
      - ``supply_current_every_row``
+
+Setup and hold on the whole macro
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - Inputs held only inside the table's windows lose the write at ss, -40 C, 1.35 V and the read at ff, 125 C, 1.98 V.
+     - moderate
+     - Not fixed; the table is still from block benches.
+     - ``window_bits_ss_cold``, ``window_bits_ff_hot``

@@ -59,6 +59,7 @@ Each figure names the run that made it and says where it comes from. "Extracted"
 | write word line from 1.5 ns after reset is asserted in a write's clock-high phase, worst of five corners | 200 mV or less | 0.0002 mV | schematic | CI, row row_decoder_reset_wwl |
 | bits changed when RST_N falls at six points of a write's clock-high phase, ff and fs at 125 C, sf at -40 C | 0 | 0 | schematic | CI, row reset_write_changed |
 | write word line falling ahead of din and wde clearing, same runs | 0 ps or more | 138 ps (ff, 125 C, 1.98 V) | schematic | CI, row reset_write_order |
+| wrong bits of a write and two reads with every input valid only inside its window of the setup-and-hold table plus 55 ps, ss, -40 C, 1.35 V and ff, 125 C, 1.98 V | 0 | 16 and 8, not met | extracted, controller cells from their layouts | `signoff sim` window_ss_cold and window_ff_hot, rows window_bits_ss_cold and window_bits_ff_hot |
 | array, DRC errors in Magic and KLayout, LVS | 0, 0, match | 0, 0, match | layout | CI, signoff/array.toml |
 | read through the extracted array and one column, tt, ss, -40 C and ff, 125 C | 4 of 4 | 4 | extracted | CI, row array_reads |
 | model against transistors on access time, every corner at its own supply | 15 % or less | 4.8 % to 7.0 % (7.0 % at sf, -40 C, 1.35 V) | model and extracted | CI, row model_agreement |
@@ -118,6 +119,7 @@ CPU time and peak memory of one run of each bench, and the runs that one CI make
 |---|---|---|---|---|---|
 | march, 64 cycles, extracted array | sram | 1,848 s to 2,808 s | 3.9 GB | 12 | 26,981 s |
 | march8, 8 cycles, extracted array | sram | 312 s | 3.9 GB | 1 | 312 s |
+| window_ss_cold and window_ff_hot, 8 cycles, extracted array | sram | about 360 s, two at once here | 3.9 GB | 2 | about 720 s |
 | standby, extracted array | sram | 172 s to 295 s | 3.9 GB | 5 | 988 s |
 | power, a supply a block, extracted array, rows 0 to 15, bypass=1 | sram | 601 s | 3.9 GB | 1 | 601 s |
 | leakage, extracted array | sram | 242 s | 4.0 GB | 1 | 242 s |
@@ -136,7 +138,7 @@ CPU time and peak memory of one run of each bench, and the runs that one CI make
 | DRC, LVS, extraction, three array_read runs and the layout fault | array | about 200 s in all | 2.33 GB | 1 | about 350 s |
 | array_loads: the committed wire loads against the extraction | array | under 1 s | 0.02 GB | 1 | under 1 s |
 
-The whole CI run on a clean clone of 2b1a42c, with huge pages and the column bench's 50 ps step, exited 0 in 1 h 56 min (6,951 s; signoff 6,815 s), inside the 120 minutes that CI allows and past the 90-minute bound: columns.toml took 3,750 s, blocks.toml 1,520 s, and sram.toml's last march ended about 6,680 s after signoff started, so the three marches that two of its five jobs run one after another set the time; the lowest free memory seen was 1.7 GB. The whole CI run on a clean clone of 21793fe took 1 h 31 min of wall time (5,449 s), 0.8 minutes over the 90-minute bound and under the 120-minute limit, against the 60-minute aim; signoff itself took 5,349 s, and its runs add up to about 36,000 s of CPU (their wall times on one core each, summed). The block lane now ends with sram.toml, because the column bench on the drawn loads takes 6,380 s. The whole CI run on a clean clone of 0ff9d26 on the same kind of machine, with the same jobs, took 2 h 11 min (7,874 s), past the 120 minutes that CI allows: its marches took 1,996 s to 2,499 s each, and five march8 runs at once took about a third longer than one beside one other, so the runs slow each other on this machine (doc/design_notes.md, "CI time"). The 26 whole-macro runs of one CI (12 marches, march8, five standby runs, power, leakage and five model runs) hold about 3.9 GB each, because every kit MOSFET instance keeps its own copy of its binned model cards, so no more than five run at once in 24 GB, and with 12 marches two of the five jobs run three marches each, and the last march ended 4,860 s after signoff started. signoff/sram.toml runs with 5 jobs (`make JOBS=N check` changes it). Beside it one lane runs signoff/columns.toml (`COLUMN_JOBS=N`), then signoff/blocks.toml and signoff/array.toml (`BLOCK_JOBS=N`), each with 2 jobs, whose runs hold 0.5 GB to 2.3 GB. The lowest free memory seen during the run was 3.2 GB. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each and the options that were tried and refused). Every `signoff run` of `make signoff` starts with glibc's malloc on transparent huge pages (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`), which took 14 % off a march8's CPU time with the same figures, and the column bench's largest time step is 50 ps in place of the 20 ps that its step argument forced (doc/design_notes.md, "CI time"). On a machine with 2 cores the 32,430 s of CPU would take about 4 h 30 min, past the 120 minutes that CI allows.
+The whole CI run on a clean clone of 2b1a42c, with huge pages and the column bench's 50 ps step, exited 0 in 1 h 56 min (6,951 s; signoff 6,815 s), inside the 120 minutes that CI allows and past the 90-minute bound: columns.toml took 3,750 s, blocks.toml 1,520 s, and sram.toml's last march ended about 6,680 s after signoff started, so the three marches that two of its five jobs run one after another set the time; the lowest free memory seen was 1.7 GB. The whole CI run on a clean clone of 21793fe took 1 h 31 min of wall time (5,449 s), 0.8 minutes over the 90-minute bound and under the 120-minute limit, against the 60-minute aim; signoff itself took 5,349 s, and its runs add up to about 36,000 s of CPU (their wall times on one core each, summed). The block lane now ends with sram.toml, because the column bench on the drawn loads takes 6,380 s. The whole CI run on a clean clone of 0ff9d26 on the same kind of machine, with the same jobs, took 2 h 11 min (7,874 s), past the 120 minutes that CI allows: its marches took 1,996 s to 2,499 s each, and five march8 runs at once took about a third longer than one beside one other, so the runs slow each other on this machine (doc/design_notes.md, "CI time"). The 28 whole-macro runs of one CI (12 marches, march8, five standby runs, power, leakage, five model runs and the two window benches) hold about 3.9 GB each, because every kit MOSFET instance keeps its own copy of its binned model cards, so no more than five run at once in 24 GB, and with 12 marches two of the five jobs run three marches each, and the last march ended 4,860 s after signoff started. signoff/sram.toml runs with 5 jobs (`make JOBS=N check` changes it). Beside it one lane runs signoff/columns.toml (`COLUMN_JOBS=N`), then signoff/blocks.toml and signoff/array.toml (`BLOCK_JOBS=N`), each with 2 jobs, whose runs hold 0.5 GB to 2.3 GB. The lowest free memory seen during the run was 3.2 GB. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each and the options that were tried and refused). Every `signoff run` of `make signoff` starts with glibc's malloc on transparent huge pages (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`), which took 14 % off a march8's CPU time with the same figures, and the column bench's largest time step is 50 ps in place of the 20 ps that its step argument forced (doc/design_notes.md, "CI time"). On a machine with 2 cores the 32,430 s of CPU would take about 4 h 30 min, past the 120 minutes that CI allows.
 
 ## Layout of the project
 
@@ -145,7 +147,7 @@ The whole CI run on a clean clone of 2b1a42c, with huge pages and the column ben
 | spice/ | one subcircuit a file; sram_array.sp and sram16x16.sp (with sram16x16_blocks, the same top with a supply pin a block, for the power bench) are generated by scripts/gen_netlists.py, and array_loads.sp (the drawn array's wire loads) by scripts/gen_array_loads.py from the array's extraction |
 | rtl/sram_ctrl.sv | the controller |
 | rtl/sram16x16_model.sv | the real-number model of the macro, which instantiates the controller |
-| benches/ | ngspice decks; harness, march, march8, power and standby are generated by scripts/gen_benches.py from scripts/patterns.py, leakage by scripts/gen_leakage.py, the model's block decks by scripts/gen_model_decks.py, reset_write by scripts/gen_reset_write.py; benches/ctrl/ holds the cocotb bench and the reset test; crossings.toml and crossings.txt hold the crossings outside CI, datasheet.toml the datasheet's characterisation |
+| benches/ | ngspice decks; harness, march, march8, power and standby are generated by scripts/gen_benches.py from scripts/patterns.py, leakage by scripts/gen_leakage.py, the model's block decks by scripts/gen_model_decks.py, reset_write by scripts/gen_reset_write.py, window_ss_cold and window_ff_hot by scripts/gen_window.py from doc/timing.csv and window_delays.csv (`make window-delays` measures the input buffers' delays that it holds); benches/ctrl/ holds the cocotb bench and the reset test; crossings.toml and crossings.txt hold the crossings outside CI, datasheet.toml the datasheet's characterisation |
 | flow/ctrl/ | the controller's configuration, constraints and clock buffer for the stock OpenROAD flow, which make runs into build/ctrl/flow; scripts/extract_kit_cells.py extracts its kit cells from their layouts and scripts/ctrl_netlist.py converts it into build/ctrl/sram_ctrl.sp |
 | scripts/ | netlist and bench generators, the array drawing and its plots, the march checker, the butterfly square, the model bench and its fit, the controller's bench and flow, the access, clock and timing tables and the datasheet's plots |
 | tests/ | pytest tests of the scripts, and tests/faults/ with the planted faults |

@@ -152,7 +152,7 @@ Setup and hold of the sampled inputs and the recovery and removal of RST_N, in n
 
 D is taken by the data flip-flops on the gated data clock, which reaches them through the clock buffer and the kit's integrated clock gate, so D's setup is negative and its hold positive. The controller's flow is constrained with the macro's hold of 0.7 ns on CS and WE and 2.2 ns on D, at its slow and fast Liberty corners, and these are the holds that a design using the macro must meet.
 
-The table's holds of CS, WE and D failed on the whole macro at ss, -40 C, 1.35 V, with the controller's cells from their extracted layouts. A write was lost with WE falling 115 ps and CS 43 ps before CLK (the table's holds plus the 55 ps guard), and D changing 1.11 ns to 1.15 ns after CLK was written with its new level, against the table's 0.98 ns. The table is a bisection on block benches whose controller cells are the kit's bare netlists, and it is to be measured again. Design to the holds of 0.7 ns on CS and WE and 2.2 ns on D, which held on the whole macro at that corner and, for D, at ff, 125 C, 1.98 V. The behavioural model's hold checks take the table's figures, so they are looser than these holds and accept both failing cases. CS and WE set up against the clock gate's enable and the write command register, at most 1.17 ns (WE at sf, -40 C, 1.35 V). The CLK low that the write latch needs to pass the next command is part of the minimum CLK low of the clock table.
+The table's holds of CS, WE and D failed on the whole macro, with the controller's cells from their extracted layouts. At ss, -40 C, 1.35 V a write was lost with WE falling 115 ps and CS 43 ps before CLK (the table's holds plus the 55 ps guard), and D changing 1.11 ns to 1.15 ns after CLK was written with its new level, against the table's 0.98 ns. The window benches, which hold every input only inside its window of the table plus the guard (rows window_bits_ss_cold and window_bits_ff_hot), lose the write at ss, -40 C, 1.35 V and the read of the written row at ff, 125 C, 1.98 V. The table is a bisection on block benches whose controller cells are the kit's bare netlists, and it is to be measured again. Design to the holds of 0.7 ns on CS and WE and 2.2 ns on D, which held on the whole macro at that corner and, for D, at ff, 125 C, 1.98 V. The behavioural model's hold checks take the table's figures, so they are looser than these holds and accept both failing cases. CS and WE set up against the clock gate's enable and the write command register, at most 1.17 ns (WE at sf, -40 C, 1.35 V). The CLK low that the write latch needs to pass the next command is part of the minimum CLK low of the clock table.
 
 ![setup, hold and minimum clock high](timing.png)
 

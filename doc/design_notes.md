@@ -405,3 +405,18 @@ Attempt 2, on the controller's data register, the largest share left: its 16 fli
 Attempt 3 took the data register out of the controller: each column slice holds a custom flip-flop on the gated data clock, fed straight from D, and the din bus is gone. In a trial copy outside the project the controller kept its command register, reset synchroniser, write enable and the kit's clock gate, whose output drove a two-inverter clock buffer (1.0/2.0 um) on the write drivers' supply and two column-bus wires (ck and ck_n, 19 fF each). Each slice's flip-flop was the decoder's address flip-flop with every nFET and transmission gate at 0.42 um and the inverters' pFETs at 0.84 um, without reset, since wde alone reaches the bitlines. The flow placed 11 cells with 0.24 ns of setup slack and 0.12 ns of hold slack. At tt, 1.8 V, 27 C the power bench gave 160.85 uA (decoder 44.26, controller 17.00, array 4.11, write drivers with the slices' flip-flops and clock buffer 48.31, read side 47.17), against 171.39 uA for the macro as it is in a run beside it, and the march8 at tt read its 64 bits right with access 2.5901 ns against 2.5896 ns. The controller fell by 24.0 uA and the write supply rose by 13.6 uA, about 34 fC a bit for each write, most of it the two clock lines, which carry four transmission-gate gates of each of the 16 flip-flops. The slice flip-flops were not drawn and no other corner or row was run, and 160.9 uA is still above the limit, so the attempt is not kept.
 
 The three attempts act on separate blocks. Together, attempt 1's cuts (18.5 uA) and attempt 3's move (10.5 uA) would reach about 142 uA, an estimate that no run has measured. Both touch the read path, the write path and the data timing at every corner, and the marches of attempt 1 ran slower for a cause not found, so the row stands unmet in signoff/pending with the present 171.4 uA.
+
+## Input windows on the whole macro
+
+The setup-and-hold table is a bisection on block benches, with the controller's kit cells from the kit's bare netlists. On the whole macro, with the controller's cells from their extracted layouts, its holds of CS, WE and D did not hold at ss, -40 C, 1.35 V: a write was lost with WE falling 115 ps and CS 43 ps before CLK (the table's holds plus the 55 ps guard), because the write latch wr_gate, transparent while CLK is low, took them low before it closed, and D changing 1.11 ns to 1.15 ns after CLK was written with its new level against the table's 0.98 ns. On the controller alone at that corner, D changing 1.02 ns after CLK was taken as the new value with the cells' parasitics and as the old value without them, and CLK to din was 3.2 ns against 2.0 ns.
+
+Two benches show it on the whole macro (benches/window_ss_cold.sp and window_ff_hot.sp, typed by scripts/gen_window.py from doc/timing.csv). Each writes C3A5 into row 5, runs a deselected cycle, reads row 5 and reads row 10, with every input valid only inside its window of the table plus 55 ps on each side. Outside its window an input takes the level that would harm if sampled (the other level of CS and WE, row 10 on A, the inverse word on D). A window narrower than 1 ns is opened on its setup side, since a narrower pulse through the bench's buf_2 does not reach the far rail at ss, -40 C, 1.35 V. The source edges lead the pins by the buffers' own delays, measured for each input and direction on a run of each bench (benches/window_delays.csv, `make window-delays`), because the delays spread from 0.18 ns to 0.26 ns rising and 0.36 ns to 0.40 ns falling at ss, -40 C, 1.35 V with the loads of the pins. scripts/window_check.py voids a run where any edge at a pin lies inside its window or more than 40 ps outside it.
+
+First runs, `signoff sim signoff/sram.toml window_ss_cold --corner ss_cold --at vdd=1.35` and the same for window_ff_hot at ff_hot and 1.98 V, with edges 19.4 ps and 12.1 ps outside their windows at most:
+
+| Corner | Read of row 5 | Read of row 10 | Wrong bits |
+|---|---|---|---|
+| ss, -40 C, 1.35 V | 3C5A, the write lost | 5555 | 16 |
+| ff, 125 C, 1.98 V | Q unchanged from reset (0000), the read lost with CS held to 49 ps after CLK | 5555 | 8 |
+
+A first run at each corner with one guessed delay a corner, whose edges lay up to 127 ps outside their windows, lost both reads at ss, -40 C, 1.35 V, with CS falling about 80 ps after CLK, and the write at ff, 125 C, 1.98 V. The rows window_bits_ss_cold and window_bits_ff_hot stand in signoff/pending until the table is measured again on benches that agree with the whole macro.
