@@ -419,4 +419,13 @@ First runs, `signoff sim signoff/sram.toml window_ss_cold --corner ss_cold --at 
 | ss, -40 C, 1.35 V | 3C5A, the write lost | 5555 | 16 |
 | ff, 125 C, 1.98 V | Q unchanged from reset (0000), the read lost with CS held to 49 ps after CLK | 5555 | 8 |
 
-A first run at each corner with one guessed delay a corner, whose edges lay up to 127 ps outside their windows, lost both reads at ss, -40 C, 1.35 V, with CS falling about 80 ps after CLK, and the write at ff, 125 C, 1.98 V. The rows window_bits_ss_cold and window_bits_ff_hot stand in signoff/pending until the table is measured again on benches that agree with the whole macro.
+A first run at each corner with one guessed delay a corner put edges up to 108 ps inside their windows and 127 ps outside them, which the check now refuses; it read FFFF from both rows at ss, -40 C, 1.35 V and lost the write at ff, 125 C, 1.98 V. The rows window_bits_ss_cold and window_bits_ff_hot stand in signoff/pending until the table is measured again on benches that agree with the whole macro.
+
+Runs toward a bench that agrees with the macro, none of them kept:
+
+- The window benches with every setup side opened to at least 2.6 ns less the hold, holds as before (a trial deck, `signoff sim` at ss_cold, 1.35 V and ff_hot, 1.98 V), failed in the same way: row 5 read 3C5A at ss, -40 C, 1.35 V, with WE leaving at 0.10 ns and CS at 0.03 ns before CLK, and Q did not change in the read of row 5 at ff, 125 C, 1.98 V, with CS, WE and A held to 0.055 ns after CLK. The holds, not the setups, lose the write and the read.
+- The timing search's block bench on the controller with its cells from their layouts (`make build/datasheet/timing/ss_cold@1.35.log` and ff_hot@1.98, 1,369 s and 1,401 s of CPU) gave at ss, -40 C, 1.35 V setups of CS and WE of 1.65 ns and 1.66 ns (table 1.07 ns and 1.08 ns), holds of CS -0.14 ns, WE -0.20 ns and D 1.44 ns (table -0.10 ns, -0.17 ns and 0.98 ns), and at ff, 125 C, 1.98 V holds of CS -0.007 ns, WE -0.022 ns and D 0.32 ns (table -0.006 ns, -0.009 ns and 0.24 ns). Its D hold now covers the macro's, between 1.15 ns and 1.29 ns at ss, -40 C, 1.35 V and 0.30 ns to 0.32 ns at ff, 125 C, 1.98 V, but its CS and WE holds stay negative where the macro loses the write with WE leaving 0.10 ns before CLK.
+- The same bench with the decoder's clock lines carrying all four address flip-flops and the dummy flip-flop, as in the decoder, where the bench had one address flip-flop, moved the CS hold at ss, -40 C, 1.35 V to -0.10 ns and the A hold from -0.04 ns to -0.03 ns, and left the WE hold at -0.20 ns.
+- The same bench with `trtol=1` and a 0.05 ns step, as the marches and the window benches run, moved no hold by more than 21 ps (CS -0.14 ns, WE -0.22 ns, D 1.42 ns) and the setups of CS and WE by 70 ps.
+
+So neither the controller's view, the decoder's clock load nor the time step accounts for the 0.1 ns by which the bench's WE hold is shorter than the macro's at ss, -40 C, 1.35 V.
