@@ -59,14 +59,20 @@ def pwl(name, node, changes, end_ns):
     return f"v{name} {node} 0 pwl({text})"
 
 
+def clock(cycles, end_ns):
+    """CLK's source: the given number of cycles at 50 % duty, the first rising half a period in."""
+    half = pat.PERIOD_NS / 2
+    changes = [(0.0, 0)]
+    for cycle in range(cycles):
+        rise = half + cycle * pat.PERIOD_NS
+        changes += [(rise, 1), (rise + half, 0)]
+    return pwl("clk", "in_clk", changes, end_ns)
+
+
 def stimulus(operations, clock_cycles, end_ns, reset=True):
     """Sources for every input: CLK, RST_N, CS, WE, A and D, changing on the CLK falling edge before each cycle."""
     half = pat.PERIOD_NS / 2
-    clock = [(0.0, 0)]
-    for cycle in range(clock_cycles):
-        rise = half + cycle * pat.PERIOD_NS
-        clock += [(rise, 1), (rise + half, 0)]
-    lines = [pwl("clk", "in_clk", clock, end_ns)]
+    lines = [clock(clock_cycles, end_ns)]
     lines.append(pwl("rst_n", "in_rst_n", [(0.0, 0), (pat.PERIOD_NS, 1)] if reset else [(0.0, 1)], end_ns))
 
     signals = {"cs": [(0.0, 0)], "we": [(0.0, 0)]}

@@ -216,14 +216,9 @@ def deck(corner):
     _, changes = plan(corner)
     ops = operations()
     end_ns = pat.cycle_start_ns(len(ops)) + pat.PERIOD_NS / 2
-    half = pat.PERIOD_NS / 2
-    clock = [(0.0, 0)]
-    for cycle in range(pat.RESET_CYCLES + len(ops) + 1):
-        rise = half + cycle * pat.PERIOD_NS
-        clock += [(rise, 1), (rise + half, 0)]
     lines = [f"sram16x16 input windows at {corner}, {spec['vdd']:g} V: a write, a deselected cycle and two reads, "
              f"every input valid only inside its window", HEADER, ".include benches/harness.sp",
-             gen_benches.pwl("clk", "in_clk", clock, end_ns),
+             gen_benches.clock(pat.RESET_CYCLES + len(ops) + 1, end_ns),
              gen_benches.pwl("rst_n", "in_rst_n", [(0.0, 0), (pat.PERIOD_NS, 1)], end_ns)]
     lines += sources(corner, changes)
     lines += pat.held_ic("xsram.xarr.xr{row}c{col}_{side}", held_word)

@@ -168,6 +168,17 @@ def report(result):
     return lines
 
 
+def data_path(given, data, script):
+    """The wrdata file given, or the bench's own in $SIGNOFF_DIR; None, with a message, when neither is known."""
+    if given:
+        return Path(given)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{script}: SIGNOFF_DIR is not set and no file was given", file=sys.stderr)
+        return None
+    return Path(folder) / data
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--rows", type=int, default=pat.ROWS, help="rows that the march covers")
@@ -175,14 +186,9 @@ def main():
     parser.add_argument("path", nargs="?", help="wrdata file, in place of --data")
     parser.add_argument("--strict", action="store_true", help="exit 1 unless every bit reads back")
     args = parser.parse_args()
-    if args.path:
-        path = Path(args.path)
-    else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("march_check: SIGNOFF_DIR is not set and no file was given", file=sys.stderr)
-            return 2
-        path = Path(folder) / args.data
+    path = data_path(args.path, args.data, "march_check")
+    if path is None:
+        return 2
     operations = pat.march(args.rows)
     try:
         waves = load(path)

@@ -35,12 +35,12 @@ def clock_edges(waves, count):
     return edges[pat.RESET_CYCLES:pat.RESET_CYCLES + count] * 1e9
 
 
-def edge_near(waves, name, level, when_ns):
+def edge_near(waves, name, level, when_ns, half):
     """The pin's crossing of half supply towards the level that lies nearest the time, in ns."""
     vector = f"v({name})"
     if vector not in waves:
         raise WindowError(f"no {vector} in the data")
-    found = march_check.crossings(waves["time"], waves[vector], march_check.supply(waves) / 2, rising=bool(level)) * 1e9
+    found = march_check.crossings(waves["time"], waves[vector], half, rising=bool(level)) * 1e9
     if not len(found):
         raise WindowError(f"{name} never crosses half supply towards {level}")
     return float(found[np.argmin(np.abs(found - when_ns))])
@@ -48,11 +48,12 @@ def edge_near(waves, name, level, when_ns):
 
 def windows_held(waves, windows, edges):
     """The furthest any window edge lay outside its window, in ns; an edge inside its window is an error."""
+    half = march_check.supply(waves) / 2
     excess = []
     for name, index, level, start, end in windows:
         clock = edges[index]
-        opened = edge_near(waves, name, level, clock + start) - clock
-        closed = edge_near(waves, name, 1 - level, clock + end) - clock
+        opened = edge_near(waves, name, level, clock + start, half) - clock
+        closed = edge_near(waves, name, 1 - level, clock + end, half) - clock
         for what, outside in (("opens", start - opened), ("closes", closed - end)):
             if outside < -INSIDE_NS:
                 raise WindowError(f"{name} {what} {-outside * 1e3:.0f} ps inside its window of op {index}")
@@ -99,14 +100,9 @@ def main():
         print(f"window_check: the windows are those of {args.corner} at {spec['vdd']:g} V, "
               f"and the run was at {ran_at}, {ran_vdd} V", file=sys.stderr)
         return 1
-    if args.path:
-        path = Path(args.path)
-    else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("window_check: SIGNOFF_DIR is not set and no file was given", file=sys.stderr)
-            return 2
-        path = Path(folder) / args.data
+    path = march_check.data_path(args.path, args.data, "window_check")
+    if path is None:
+        return 2
     try:
         waves = march_check.load(path)
         reads, excess = check(waves, args.corner)
