@@ -43,6 +43,10 @@ CUT_PITCH = 0.34
 # rows of the tile, bottom to top: vss rail and substrate tap, nmos, the routing
 # levels of the poly contacts, pmos, vdd rail and well tap
 TAP_HALF = 0.125
+# a tap row's end at the array's edge: inside the implant by its enclosure (nsd.5, psd.5),
+# and past its last contact by the 0.12 um that a tap contact needs in one direction
+TAP_END = 0.125
+TAP_CUT_END = 0.12
 N_BOTTOM = TAP_HALF + 0.27
 READ_N_TOP = N_BOTTOM + SMALL_W
 PG_TOP = N_BOTTOM + PG_W
@@ -140,28 +144,35 @@ class Tile:
 
 
 def draw_tile(layout, name, strap=None, wwl="line", rwl="line", replica=False, rwlr_via=False,
-              cut_right=False):
+              cut_right=False, edge=None):
     """The bit cell, or a replica or dummy tile of the same devices.
 
     strap: None, "vss" or "vdd" for q. wwl: "line" or "vss". rwl: "line", "track" (to the
     replica column's rwlr track) or "vss". replica: the replica column's tile, whose write
-    bitlines are tied to vss and which carries the rwlr track.
+    bitlines are tied to vss and which carries the rwlr track. edge: None, "left" or "right",
+    the side of the tile that is the array's edge.
     """
     tile = Tile(layout, name)
     box = tile.box
 
-    # wells, implants and taps
+    # wells, implants and taps; the implants stop at the tile's sides, so a tap row runs on
+    # into the next tile, but at the array's edge it stops short by the implants' enclosure
+    # (nsd.5, psd.5)
     box(NWELL, -0.2, NWELL_BOTTOM, WIDTH + 0.2, HEIGHT + 0.4)
     implant = TAP_HALF + 0.125
     box(PSDM, 0, -implant, WIDTH, implant)
     box(NSDM, 0, implant, WIDTH, N_TOP + 0.125)
     box(PSDM, 0, P_BOTTOM - 0.125, WIDTH, HEIGHT - implant)
     box(NSDM, 0, HEIGHT - implant, WIDTH, HEIGHT + implant)
+    tap_left = TAP_END if edge == "left" else 0
+    tap_right = WIDTH - TAP_END if edge == "right" else WIDTH
+    # the first tap contact is surrounded by 0.12 um of tap along the row where the row ends
+    first_cut = tap_left + TAP_CUT_END + CUT / 2 if edge == "left" else 0.255
     for y in (0, HEIGHT):
-        box(TAP, 0, y - TAP_HALF, WIDTH, y + TAP_HALF)
+        box(TAP, tap_left, y - TAP_HALF, tap_right, y + TAP_HALF)
         box(LI, 0, y - 0.17, WIDTH, y + 0.17)
-        x = 0.255
-        while x < WIDTH - 0.25:
+        x = first_cut
+        while x < tap_right - TAP_CUT_END - CUT / 2:
             tile.cut(LICON, x, y)
             x += CUT_PITCH
 
@@ -281,15 +292,20 @@ def draw_tile(layout, name, strap=None, wwl="line", rwl="line", replica=False, r
 
 
 def tile_kinds(layout):
+    """Every tile; column 0 (data and dummy) and the replica column hold the array's side edges."""
     return {
         "data": draw_tile(layout, "bitcell"),
-        "replica_cell": draw_tile(layout, "replica_cell", strap="vss", wwl="vss", rwl="track", replica=True),
-        "replica_load": draw_tile(layout, "replica_load", strap="vdd", wwl="vss", replica=True),
+        "data_left": draw_tile(layout, "bitcell_left", edge="left"),
+        "replica_cell": draw_tile(layout, "replica_cell", strap="vss", wwl="vss", rwl="track", replica=True,
+                                  edge="right"),
+        "replica_load": draw_tile(layout, "replica_load", strap="vdd", wwl="vss", replica=True, edge="right"),
         "dummy_off": draw_tile(layout, "dummy_off", strap="vdd", wwl="vss", rwl="vss"),
+        "dummy_off_left": draw_tile(layout, "dummy_off_left", strap="vdd", wwl="vss", rwl="vss", edge="left"),
         "dummy_off_end": draw_tile(layout, "dummy_off_end", strap="vdd", wwl="vss", rwl="vss", cut_right=True),
         "dummy_rwlr_end": draw_tile(layout, "dummy_rwlr_end", strap="vdd", wwl="vss", cut_right=True),
         "dummy_rwlr": draw_tile(layout, "dummy_rwlr", strap="vdd", wwl="vss"),
-        "dummy_replica": draw_tile(layout, "dummy_replica", strap="vdd", wwl="vss", replica=True, rwlr_via=True),
+        "dummy_replica": draw_tile(layout, "dummy_replica", strap="vdd", wwl="vss", replica=True, rwlr_via=True,
+                                   edge="right"),
     }
 
 
@@ -301,10 +317,12 @@ def kind_at(row, col):
             return "dummy_off_end"
         if col == DUMMY_RWLR_FROM:
             return "dummy_rwlr_end"
+        if col == 0:
+            return "dummy_off_left"
         return "dummy_rwlr" if col > DUMMY_RWLR_FROM else "dummy_off"
     if col == COLS:
         return "replica_cell" if row < REPLICA_CELLS else "replica_load"
-    return "data"
+    return "data_left" if col == 0 else "data"
 
 
 def placement(row, col):

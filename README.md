@@ -61,6 +61,7 @@ Each figure names the run that made it and says where it comes from. "Extracted"
 | write word line falling ahead of din and wde clearing, same runs | 0 ps or more | 138 ps (ff, 125 C, 1.98 V) | schematic | CI, row reset_write_order |
 | wrong bits of a write and two reads with every input valid only inside its window of the setup-and-hold table plus 55 ps, ss, -40 C, 1.35 V and ff, 125 C, 1.98 V | 0 | 16 and 8, not met | extracted, controller cells from their layouts | `signoff sim` window_ss_cold and window_ff_hot, rows window_bits_ss_cold and window_bits_ff_hot |
 | array, DRC errors in Magic and KLayout, LVS | 0, 0, match | 0, 0, match | layout | CI, signoff/array.toml |
+| array, places where nsdm or psdm encloses diffusion or tap by less than 0.125 um (nsd.5, psd.5), counted also where a shape ends on its implant's edge, which the drc check of signoff/array.toml passes | 0 | 0 | layout | CI, tests/test_draw_array.py with scripts/check_implants.py, which also catches the planted fault tap_to_array_edge |
 | read through the extracted array and one column, tt, ss, -40 C and ff, 125 C | 4 of 4 | 4 | extracted | CI, row array_reads |
 | model against transistors on access time, every corner at its own supply | 15 % or less | 4.8 % to 7.0 % (7.0 % at sf, -40 C, 1.35 V) | model and extracted | CI, row model_agreement |
 | access time of the model, ss, -40 C, 1.62 V | 5 ns or less | 3.79 ns | model | CI, row model_access |
@@ -81,7 +82,7 @@ The kit's standard-cell netlists carry no junction areas (ad, as, pd, ps) and no
 
 ## Layout
 
-scripts/draw_array.py draws the bit cell under the kit's logic rules and tiles it, mirrored between neighbouring rows and columns, into 16 rows of 16 data columns, the replica column and a dummy edge row that carries RWLR's load. Replica and dummy cells are the same 10T tile with their storage node strapped and their write word line tied low, in the layout and in spice/sram_array.sp alike.
+scripts/draw_array.py draws the bit cell under the kit's logic rules and tiles it, mirrored between neighbouring rows and columns, into 16 rows of 16 data columns, the replica column and a dummy edge row that carries RWLR's load. Replica and dummy cells are the same 10T tile with their storage node strapped and their write word line tied low, in the layout and in spice/sram_array.sp alike. The substrate and well taps run in rows along the tiles' top and bottom edges, and the tiles of column 0 and of the replica column stop them 0.125 um inside the array's left and right sides, so that their implants enclose them there too.
 
 | Figure | Target | Value |
 |---|---|---|

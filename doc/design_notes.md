@@ -36,6 +36,8 @@ The schematic's replica column held bare 4T read buffers for the four dischargin
 
 Magic's full rules found a poly contact 0.20 um from the sense pFET's p-diffusion (licon.9 and psdm.5a, eight places), which the kit's KLayout deck did not flag. The pFET row was moved so that every poly contact sits 0.235 um clear of p-diffusion. When the tile was compacted, the kit's KLayout deck found a narrow neck where two nitride poly-cut bands overlapped by only 0.1 um (npc.1). The read buffer's band now reaches the core's band with an overlap of 0.28 um by 0.27 um.
 
+Each tile's implants stop at its sides, and its tap rows run on into the next tile. A tap row that reaches the tile's side at the array's left or right edge ends on its implant's edge, with no enclosure where nsd.5 and psd.5 ask 0.125 um: 36 places, both ends of the 18 tap rows. Neither the kit's KLayout deck nor Magic's rules, as the drc check of signoff/array.toml runs them, report an enclosure of zero. The tiles of column 0 and of the replica column therefore stop their tap rows 0.125 um inside the array's sides, and at the left the first tap contact keeps 0.12 um of tap beyond it. Magic's extraction of the array (`signoff extract signoff/array.toml`) is the same byte for byte with the rows cut short as without. scripts/check_implants.py counts the implants' enclosure of every diffusion and tap, ends on an implant's edge included; tests/test_draw_array.py runs it on the drawn array and on the planted fault tests/faults/tap_to_array_edge.patch, which lets the tap rows run to the array's sides and gives 36.
+
 ## Standby bench and the extracted array
 
 With the extracted array, the standby bench failed at once with an .ic syntax error. Its .ic lines named the cells' storage nodes hierarchically (xsram.xarr.xr0c0.q), but the extracted array is flat, and signoff renames such a probe only when the extracted cell is instantiated in the deck itself. The bench generator now writes the flat names (xsram.xarr.xr0c0_q), so the standby bench runs only with the extracted array.
