@@ -40,12 +40,11 @@ def violations(layout, top):
     implants = {"nsdm": flat_region(layout, top, NSDM), "psdm": flat_region(layout, top, PSDM)}
     found = {}
     for name, implant in implants.items():
-        other = implants["psdm" if name == "nsdm" else "nsdm"]
+        # a butting edge needs no enclosure: what grows across it lies on the other
+        # implant's diffusion or tap
+        butted = (diff + tap) & implants["psdm" if name == "nsdm" else "nsdm"]
         for kind, shapes in (("diffusion", diff), ("tap", tap)):
             doped = shapes & implant
-            # a butting edge needs no enclosure: what grows across it lies on the other
-            # implant's diffusion or tap
-            butted = (diff + tap) & other
             # square corners: a rectangle of implant that meets the rule on each side passes
             missing = doped.sized(grow, grow, 2) - implant - butted
             missing.merge()
