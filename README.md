@@ -33,7 +33,7 @@ Every analog block is a hand-written SPICE subcircuit on nfet_01v8 and pfet_01v8
 
 Each figure names the run that made it and says where it comes from. "Extracted" means the array from its drawn layout (capacitance extracted by Magic) with the other blocks as schematics and estimated wires and the controller from its routed netlist, its kit cells from their extracted layouts; "schematic" means block netlists alone; "model" means rtl/sram16x16_model.sv with the parameters that the model bench fitted at that corner. signoff's table says "met on the schematic" for the whole-macro rows as well, because most of their blocks are schematics. The full list of what is not met or not built is signoff/pending.
 
-"CI" is the whole .ci/run on a clean clone of commit 21793fe on 8 cores, with an empty HOME. It passed (exit 0) in 1 h 31 min, 0.8 minutes over the 90-minute bound (signoff/pending): signoff/array.toml, signoff/blocks.toml and signoff/sram.toml each ended SIGNOFF PASS, every planted fault was caught, and only the stretch access row is missed.
+"CI" is the whole .ci/run on a clean clone of commit 21793fe on 8 cores, with an empty HOME. It passed (exit 0) in 1 h 31 min, 0.8 minutes over the 90-minute bound: signoff/array.toml, signoff/blocks.toml and signoff/sram.toml each ended SIGNOFF PASS, every planted fault was caught, and only the stretch access row is missed.
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
@@ -139,7 +139,7 @@ CPU time and peak memory of one run of each bench, and the runs that one CI make
 | DRC, LVS, extraction, three array_read runs and the layout fault | array | about 200 s in all | 2.33 GB | 1 | about 350 s |
 | array_loads: the committed wire loads against the extraction | array | under 1 s | 0.02 GB | 1 | under 1 s |
 
-The whole CI run on a clean clone of c206055, with the two window benches, exited 0 in 1 h 49 min (6,557 s): sram.toml SIGNOFF OPEN with only the supply-current and window rows failing, all four in signoff/pending, columns.toml and blocks.toml SIGNOFF PASS, 284 script tests passed, its 12 marches 1,730 s to 2,456 s each (25,924 s in all), and the lowest free memory seen, sampled each minute, 0.78 GB. The whole CI run on a clean clone of 2b1a42c, with huge pages and the column bench's 50 ps step, exited 0 in 1 h 56 min (6,951 s; signoff 6,815 s), inside the 120 minutes that CI allows and past the 90-minute bound: columns.toml took 3,750 s, blocks.toml 1,520 s, and sram.toml's last march ended about 6,680 s after signoff started, so the three marches that two of its five jobs run one after another set the time; the lowest free memory seen was 1.7 GB. The whole CI run on a clean clone of 21793fe took 1 h 31 min of wall time (5,449 s), 0.8 minutes over the 90-minute bound and under the 120-minute limit, against the 60-minute aim; signoff itself took 5,349 s, and its runs add up to about 36,000 s of CPU (their wall times on one core each, summed). The block lane now ends with sram.toml, because the column bench on the drawn loads takes 6,380 s. The whole CI run on a clean clone of 0ff9d26 on the same kind of machine, with the same jobs, took 2 h 11 min (7,874 s), past the 120 minutes that CI allows: its marches took 1,996 s to 2,499 s each, and five march8 runs at once took about a third longer than one beside one other, so the runs slow each other on this machine (doc/design_notes.md, "CI time"). The 28 whole-macro runs of one CI (12 marches, march8, five standby runs, power, leakage, five model runs and the two window benches) hold about 3.9 GB each, because every kit MOSFET instance keeps its own copy of its binned model cards, so no more than five run at once in 24 GB, and with 12 marches two of the five jobs run three marches each, and the last march ended 4,860 s after signoff started. signoff/sram.toml runs with 5 jobs (`make JOBS=N check` changes it). Beside it one lane runs signoff/columns.toml (`COLUMN_JOBS=N`), then signoff/blocks.toml and signoff/array.toml (`BLOCK_JOBS=N`), each with 2 jobs, whose runs hold 0.5 GB to 2.3 GB. The lowest free memory seen during the run was 3.2 GB. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each and the options that were tried and refused). Every `signoff run` of `make signoff` starts with glibc's malloc on transparent huge pages (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`), which took 14 % off a march8's CPU time with the same figures, and the column bench's largest time step is 50 ps in place of the 20 ps that its step argument forced (doc/design_notes.md, "CI time"). On a machine with 2 cores the 32,430 s of CPU would take about 4 h 30 min, past the 120 minutes that CI allows.
+The whole CI run on a clean clone of fbc22ee, with the same benches as c206055, exited 0 in 1 h 15 min (4,521 s; signoff 4,417 s), inside the 90-minute bound: sram.toml SIGNOFF OPEN with only the supply-current and window rows failing, all four in signoff/pending, array.toml, columns.toml and blocks.toml SIGNOFF PASS, 293 script tests passed, columns.toml's runs 2,024 s and sram.toml's 4,346 s, and its 12 marches 1,243 s to 1,616 s each (17,253 s in all, read from the times of each run folder's files). The marches took 1,730 s to 2,456 s on c206055 with the same decks, so the saving is this machine's speed on that day, not the project's; on the slower runs below the whole CI took 91 to 131 minutes, and the bench-cost table above keeps the slower runs' times. Free memory was not sampled on fbc22ee. The whole CI run on a clean clone of c206055, with the two window benches, exited 0 in 1 h 49 min (6,557 s): sram.toml SIGNOFF OPEN with only the supply-current and window rows failing, all four in signoff/pending, columns.toml and blocks.toml SIGNOFF PASS, 284 script tests passed, its 12 marches 1,730 s to 2,456 s each (25,924 s in all), and the lowest free memory seen, sampled each minute, 0.78 GB. The whole CI run on a clean clone of 2b1a42c, with huge pages and the column bench's 50 ps step, exited 0 in 1 h 56 min (6,951 s; signoff 6,815 s), inside the 120 minutes that CI allows and past the 90-minute bound: columns.toml took 3,750 s, blocks.toml 1,520 s, and sram.toml's last march ended about 6,680 s after signoff started, so the three marches that two of its five jobs run one after another set the time; the lowest free memory seen was 1.7 GB. The whole CI run on a clean clone of 21793fe took 1 h 31 min of wall time (5,449 s), 0.8 minutes over the 90-minute bound and under the 120-minute limit, against the 60-minute aim; signoff itself took 5,349 s, and its runs add up to about 36,000 s of CPU (their wall times on one core each, summed). The block lane now ends with sram.toml, because the column bench on the drawn loads takes 6,380 s. The whole CI run on a clean clone of 0ff9d26 on the same kind of machine, with the same jobs, took 2 h 11 min (7,874 s), past the 120 minutes that CI allows: its marches took 1,996 s to 2,499 s each, and five march8 runs at once took about a third longer than one beside one other, so the runs slow each other on this machine (doc/design_notes.md, "CI time"). The 28 whole-macro runs of one CI (12 marches, march8, five standby runs, power, leakage, five model runs and the two window benches) hold about 3.9 GB each, because every kit MOSFET instance keeps its own copy of its binned model cards, so no more than five run at once in 24 GB, and with 12 marches two of the five jobs run three marches each, and the last march ended 4,860 s after signoff started. signoff/sram.toml runs with 5 jobs (`make JOBS=N check` changes it). Beside it one lane runs signoff/columns.toml (`COLUMN_JOBS=N`), then signoff/blocks.toml and signoff/array.toml (`BLOCK_JOBS=N`), each with 2 jobs, whose runs hold 0.5 GB to 2.3 GB. The lowest free memory seen during the run was 3.2 GB. The marches run the KLU solver with a 0.5 ns print step, a truncation-error tolerance of 1 and bypass=1 (doc/design_notes.md gives the evidence for each and the options that were tried and refused). Every `signoff run` of `make signoff` starts with glibc's malloc on transparent huge pages (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`), which took 14 % off a march8's CPU time with the same figures, and the column bench's largest time step is 50 ps in place of the 20 ps that its step argument forced (doc/design_notes.md, "CI time"). On a machine with 2 cores the 32,430 s of CPU would take about 4 h 30 min, past the 120 minutes that CI allows.
 
 ## Layout of the project
 

@@ -159,6 +159,8 @@ The CI run of a0b9717, whose netlists and jobs are those of 0ff9d26, did not fin
 
 The whole CI run on a clean clone of 2b1a42c, with both changes, exited 0 in 1 h 56 min (6,951 s; signoff 6,815 s), against 2 h 11 min on 0ff9d26 on the same kind of machine: sram.toml ended SIGNOFF OPEN with only supply_current and supply_current_every_row failing, both pending, and columns.toml, blocks.toml and array.toml SIGNOFF PASS, with 260 script tests passed. columns.toml took 3,750 s against 6,100 s, blocks.toml 1,520 s, and the lane ended about 1,200 s before sram.toml. The first five marches ended 1,950 s to 2,200 s after signoff started, and the last (ss, -40 C, 1.62 V) at about 6,680 s, so the three marches a job are still the whole of the time, and the run is still past the 90-minute bound. The lowest free memory seen, sampled each minute, was 1.7 GB.
 
+The whole CI run on a clean clone of fbc22ee, with the same decks as c206055, exited 0 in 1 h 15 min (4,521 s), inside the 90-minute bound. Its 12 marches took 1,243 s to 1,616 s each against 1,730 s to 2,456 s on c206055, and columns.toml 2,024 s against 3,750 s on 2b1a42c, so the machine ran the same work about a third faster; no change of the project's made the saving, and the three marches a job still set the time.
+
 ## Model writes at the clock edge
 
 The first cut of the real-number model wrote the array while wr_en was high. wr_en rises in the same simulation time step as CLK, before the address and data registers take their new values, so every write also stored the old data at the old address. In Icarus this showed as a stale word surviving a write with an unknown address. The model now writes one decoder delay (t_clk_rwl) after wr_en rises, as the macro's WWL does.
